@@ -1,0 +1,34 @@
+* Supply power at trim code 31
+.include circuit/bias.spice
+.include circuit/gyrator_l1.spice
+.include circuit/gmc_bpf.spice
+
+* SUPPLY AND CODE
+* the run starts from zero supply, so the bias must start up by itself
+vsup vsrc 0 pwl(0 0 1u {vdd})
+rsup vsrc vdd 1
+rt4 vsrc trim4 1k
+rt3 vsrc trim3 1k
+rt2 vsrc trim2 1k
+rt1 vsrc trim1 1k
+rt0 vsrc trim0 1k
+
+* SOURCE AND LOAD
+vip sp 0 dc {vdd/2}
+vin sn 0 dc {vdd/2}
+rip sp inp 100
+rin sn inn 100
+cop outp 0 2p
+con outn 0 2p
+
+xdut inp inn outp outn trim4 trim3 trim2 trim1 trim0 vdd 0 gmc_bpf
+
+.option method=gear
+.tran 10n 20u
+.meas tran isup avg i(vsup) from=15u to=20u
+.meas tran power_mw param='-isup*vdd*1e3'
+.control
+set num_threads=1
+save i(vsup)
+.endc
+.end

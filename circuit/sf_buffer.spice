@@ -1,0 +1,16 @@
+.subckt sf_buffer in out vbs vdd vss
+
+* FOLLOWER
+* The native device runs at a Vgs near zero, which leaves the sink about 0.5 V of
+* headroom at ss_cold. W = 30 um gives gm of 2.9 mS at ff_hot, the weakest corner,
+* so the pole into 2 pF stays near 250 MHz. The drain takes the outer diffusions
+* to keep the output node small.
+* Keep L below 0.6 um. The next model bin starts there and raises Vth by about 0.2 V.
+xfollower vdd in out vss sky130_fd_pr__nfet_03v3_nvt w=30 l=0.5 nf=6 ad=5.8 as=4.35 pd=42.32 ps=31.74
+
+* SINK
+* 20 copies of the 2 um x 1 um bias diode finger, so 20 uA becomes 400 uA
+xsink out vbs vss vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=40 ad=11.6 as=12.18 pd=91.6 ps=96.18
+
+.include circuit/wire/sf_buffer.spice
+.ends sf_buffer

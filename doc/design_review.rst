@@ -1,0 +1,161 @@
+Design review
+=============
+
+We reviewed the architecture plan before starting design work, by working
+concrete cases through it by hand. Nothing was simulated during the review.
+Every finding below names the testbench or run that covers it. A blocking
+finding fails a specification row at some corner, a major one puts a row at
+risk, and a minor one costs margin or accuracy only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 17 8
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R1
+     - At ss_cold (1.62 V, -40 C) with vcm at vdd/2, the pfet_01v8_lvt half of
+       the IFCS stack needs a Vth near 0.70 V plus its overdrive above vcm, and
+       its tail drops out of saturation. At ff_hot (1.98 V, 125 C) the PMOS Vgs
+       is only about 0.34 V, which barely covers the input and cascode Vdsat.
+     - Blocking, every row at ss_cold
+     - Write one headroom inequality per half at ss_cold with code 31, and
+       check cascode compliance at ff_hot with code 0. Take vcm from a replica
+       of the stack and derive the cascode gates from vcm. Place the NMOS
+       inputs in an isolated p-well with the body tied to the source.
+     - Headroom bench, which prints the least Vds - Vdsat of every device at
+       tt, ss_cold and ff_hot for codes 0 and 31 against the 50 mV limit
+     - bench exists
+   * - R2
+     - With the tail current set by (B + code) and Gm following I^a, a 3% step
+       at code 0 caps f0(31)/f0(0) near 1.7, while the process spread needs
+       1.8. The ss corner then cannot trim above about 28.3 MHz.
+     - Blocking, f0 at ss_cold or ff_hot
+     - Make f0(31)/f0(0) at least 1.9 with a step of at most 3.6% at the
+       chosen code. B near 20 with a = 0.7 puts tt near code 12. Keep 0.5% in
+       reserve for the search and the measurement.
+     - 32-code trim curve at 27 C for each corner (make target), and the trim
+       rows at ss_cold and ff_hot
+     - trim bench exists, 32-code curve record not built yet
+   * - R3
+     - The 90 MHz harmonics that G5, G7 and G9 feed into nl2 are only 15 dB
+       down, not 36 dB. With the cells at gm/Id near 17 and each seeing
+       +-100 mV, THD comes to 1.4 to 3.4% at tt and about 4% at ss_cold.
+     - Major, THD row
+     - Add an on-chip capacitive input divider of two, so every node swings
+       +-50 mV for a 400 mVpp input. Run the cells at gm/Id of 12 to 17 at the
+       trimmed code. The centre gain drops to -12 dB and is given in the
+       datasheet.
+     - DC sweep of one IFCS per corner for HD3, and the thd bench at ss_cold
+       and ff_hot
+     - thd bench exists, IFCS sweep to be confirmed
+   * - R4
+     - A CMFB in every cell put four high-gain common-mode loops on n1 and
+       three on nl2. An offset of 3.4 mV between two of them steers a whole
+       tail current into one cell, and in a mismatch sample that cell's Gm
+       falls to about half. The four sense pairs also loaded n1 by 3.2%.
+     - Major, mismatch rows
+     - Use one CMFB per node with its own correction pair and a single sense
+       pair. Set the IFCS PMOS tails slightly below the NMOS tails.
+     - Mismatch run printing every tail current, and a tt run with 5 mV added
+       at the vcm input of one CMFB
+     - cmfb bench exists, mismatch run to be confirmed
+   * - R5
+     - At ss_cold an lvt source follower leaves its sink near 0.05 V. The sink
+       goes into triode and both the gain and the 200 MHz pole collapse.
+     - Major, THD and function at ss_cold
+     - Use a native nfet_03v3_nvt follower biased from an untrimmed current,
+       and add a line for the sink Vds to the headroom budget.
+     - Headroom bench, and the buffer at ss_cold with its 30 MHz gain printed
+     - headroom bench exists, buffer run to be confirmed
+   * - R6
+     - The trim search returned the nearer of the last two codes it ran, which
+       can be two codes above the last kept code. In one case this gives
+       30.85 MHz where code 20 would give 29.95 MHz.
+     - Major, f0 after trim
+     - Compare the last kept code k with k + 1, reusing earlier runs. Handle
+       k = 31 and the case where no bit was kept.
+     - Unit test of the search against an exhaustive search on tabulated
+       f0(code) curves, with both ends of the code range included
+     - to be confirmed
+   * - R7
+     - When two peaks of nearly equal height swap order over a dip deeper than
+       3 dB, band edges found around the highest peak move f0 from 26.4 to
+       34 MHz.
+     - Minor
+     - Take the outermost interpolated -3 dB crossings around the global
+       maximum, and refer the rejection to the gain at f0.
+     - Unit tests on two-peak responses in both orders, one of them with a dip
+       deeper than 3 dB
+     - not built yet
+   * - R8
+     - The res_high_po tc1 of 514 ppm/K moves f0 by -5.8% at 125 C and by
+       +2.9% at -40 C, one-sided about the trimmed value. A part trimmed to
+       29.25 MHz reaches 27.6 MHz at 125 C, outside the 6% stretch goal. The
+       binding 12% row keeps 4% margin.
+     - Stretch goal missed by design
+     - Budget the drift one-sided from the trimmed value. The stretch goal
+       needs the resistor TC cancelled in the bias with a PTAT share,
+       otherwise it stays unmet and is recorded as such. res_xhigh_po cannot
+       be used because ngspice drops its TC.
+     - f0 temperature rows at every corner, and a make target that sweeps f0
+       from -40 to 125 C with the code held
+     - sweep target not built yet, temperature rows to be confirmed
+   * - R9
+     - Output noise is set by the noise currents of the cells through their
+       transimpedance to the output, not by kT/C. Current into nl1 and nc2
+       sees 8.5 kohm to the output, so G8 and G3 give about three quarters of
+       the total, and node scaling raises it by 7%. The estimate is 118 to
+       192 uVrms.
+     - Minor
+     - Build the noise budget around G3 and G8. Scaling is not claimed to
+       lower the noise.
+     - Noise bench at every corner, printing the share of each cell
+     - bench exists
+   * - R10
+     - G1 received the full 400 mVpp input (+-200 mV, which is its whole tail
+       current at the peak), and at ff_hot its PMOS inputs left saturation at
+       every peak. The allowed pin common mode (vdd/2 +-50 mV) also left the
+       G1 PMOS tail without headroom at ss_cold.
+     - Minor
+     - The input divider of R3 halves the G1 input. AC coupling holds the G1
+       gates at the internal vcm for any pin common mode.
+     - DC sweep of G1 over its full-scale input at ss_cold and ff_hot,
+       printing its saturation margins
+     - to be confirmed
+
+Second review
+-------------
+
+The second review added one finding, a large-signal state that a bench
+starting from a solved operating point cannot reach.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 17 8
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R11
+     - The gyrators can latch in a common-mode state that the CMFBs cannot
+       leave. With both sides of n1 near vss and both sides of nl1 near vdd,
+       the G3 NMOS inputs are off, so G3 sources its PMOS tail current into
+       nl1 where nothing sinks it (the CMFB only sources). The G4 PMOS inputs
+       are off too, so G4 sinks four unit tails from n1, more than G2, G6 and
+       the CMFB can source. The state holds and the filter is dead. G7 and G8
+       can latch in the same way.
+     - Blocking
+     - Give the CMFB of every node a push-pull correction pair that both
+       sources and sinks, with a sink range larger than the PMOS tail current
+       of one unit cell on nl1 and nc2. Start the function bench from both
+       latched states as well.
+     - The two latched-start runs of the function bench at every corner
+     - being built
