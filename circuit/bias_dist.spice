@@ -14,29 +14,36 @@ xcbp vbp vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * COMMON MODE
 * a replica of the PMOS input at its own density sets vcm, and xrm leaves the PMOS tail its Vdsat plus margin
-xrm vdd a1 vss sky130_fd_pr__res_high_po w=1 l=36  ; 0.24 V at 20 uA
+xrm vdd a1 vss sky130_fd_pr__res_high_po w=1 l=48  ; 0.2 V at code 0, grows with the tail's Vdsat
 xrep1 vcm vcm a1 a1 sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=4 ad=3.48 as=3.48 pd=26.32 ps=26.32  ; as the IFCS PMOS input
-xrcp vcm vcp vss sky130_fd_pr__res_high_po w=1 l=36  ; vcp 0.24 V under vcm
-xsk1 vcp vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=5 ad=1.45 as=1.45 pd=12.9 ps=12.9  ; 20 uA at code 12
+xsk1 vcm vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=5 ad=1.45 as=1.45 pd=12.9 ps=12.9  ; 20 uA at code 12
 xcvcm vcm vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+* PMOS CASCODE GATE
+* The cascode shift comes from an untrimmed current, because the input and cascode need about
+* the same share of Vsg at every code. xuvcm returns to vcm what xrcp takes out of it.
+xuvcm vcm pu vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16  ; 10 uA, half of xpu
+xrcp vcm vcp vss sky130_fd_pr__res_high_po w=1 l=70  ; vcp 0.23 V under vcm
+xuvcp vcp vbc vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; 10 uA, half of the vbc diode
 xcvcp vcp vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * NMOS CASCODE GATE
-* a second replica makes a copy of vcm at x3, and a current from the top lifts vcn above it
-xsrc vcn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=4 ad=3.48 as=3.48 pd=26.32 ps=26.32  ; 19 uA
-xrcn vcn x3 vss sky130_fd_pr__res_high_po w=1 l=36  ; vcn 0.23 V over vcm
-xrm3 vdd a3 vss sky130_fd_pr__res_high_po w=1 l=36
+* a second replica makes a copy of vcm at x3, and the untrimmed current lifts vcn above it
+xuvcn vcn pu vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16  ; 10 uA
+xrcn vcn x3 vss sky130_fd_pr__res_high_po w=1 l=70  ; vcn 0.23 V over vcm
+xrm3 vdd a3 vss sky130_fd_pr__res_high_po w=1 l=48
 xrep3 x3 x3 a3 a3 sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=4 ad=3.48 as=3.48 pd=26.32 ps=26.32
-xsk3 x3 vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=10 ad=2.9 as=2.9 pd=25.8 ps=25.8  ; sinks both currents, the replica keeps about 20 uA
+xsk3 x3 vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=5 ad=1.45 as=1.45 pd=12.9 ps=12.9  ; the replica keeps exactly the vcm current
+xux3 x3 vbc vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; takes back the lifting current
 xcvcn vcn vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * UNTRIMMED BIASES
 * the CMFB tails and the buffer sinks do not follow the trim code
 xnu pu vnref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16  ; 2 x the cgm_bias core
-xpu pu pu vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16
-xpc vbc pu vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16
+xpu pu pu vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32  ; wide, so the 10 uA copies into vcm and vcn keep their Vdsat low
+xpc vbc pu vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32
 xnc vbc vbc vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16  ; 20 uA reference of the CMFB tails
-xps vbs pu vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16
+xps vbs pu vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32
 xns vbs vbs vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16  ; 20 uA reference of the buffer sinks
 xcvbc vbc vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcvbs vbs vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10

@@ -1,0 +1,165 @@
+import argparse
+import math
+import sys
+
+import numpy as np
+
+from . import headroom, measure, spice
+from .search import TARGET_MHZ, search_code
+
+# THD BENCH
+THD_TONE = (30e6, 0.1)  # Hz, peak volts per side (400 mVpp differential)
+THD_SETTLE_S = 1.5e-6
+THD_PERIODS = 20
+THD_STEP_S = 50e-12
+
+# FUNCTION BENCH
+FUNCTION_TONES = ((10e6, 0.0325), (30e6, 0.0325), (90e6, 0.0325))  # 130 mVpp differential each
+FUNCTION_RAMP_S = 1e-6
+FUNCTION_STOP_S = 12e-6
+FUNCTION_WINDOW_S = 1e-6  # whole periods of every tone
+FUNCTION_STEP_S = 0.1e-9
+FUNCTION_POINTS = 20000
+LATCHED_STATES = {
+    "latched_n1_low": (("xdut.n1p", "0.1"), ("xdut.n1n", "0.1"),
+                       ("xdut.xl1.nl1p", "{vdd-0.1}"), ("xdut.xl1.nl1n", "{vdd-0.1}")),
+    "latched_n1_high": (("xdut.n1p", "{vdd-0.1}"), ("xdut.n1n", "{vdd-0.1}"),
+                        ("xdut.xl1.nl1p", "0.1"), ("xdut.xl1.nl1n", "0.1"),
+                        ("xdut.nc2p", "{vdd-0.1}"), ("xdut.nc2n", "{vdd-0.1}"),
+                        ("xdut.nl2p", "0.1"), ("xdut.nl2n", "0.1")),
+}
+
+# NOISE BENCH
+NOISE_SWEEP = (201, 20e6, 40e6)  # points, start, stop
+NOISE_AGREEMENT = 0.02  # ngspice total against our own integral
+
+
+def note(text):
+    print(text, file=sys.stderr)
+
+
+# TRIM SEARCH
+
+def ac_response(setup, code, temp=None):
+    """One AC run; temp=None keeps the header's temperature."""
+    name = f"ac_code{code:02d}_{'t27' if temp is not None else 'run'}"
+    table = setup.run_dir / f"{name}.txt"
+    table.unlink(missing_ok=True)
+    spice.run(setup, name, spice.ac_deck(setup, code, table, temp),
+              setup.temp if temp is None else temp)
+    data = spice.read_table(table, 2, rows=spice.AC_SWEEP[0])
+    return measure.response(data[:, 0], data[:, 1])
+
+
+def find_code(setup):
+    found = search_code(lambda code: ac_response(setup, code, spice.SEARCH_TEMP),
+                        key=lambda result: result.f0_mhz)
+    note(f"trim code {found.code}, f0 {found.f0_mhz:.4f} MHz at {spice.SEARCH_TEMP:g} C "
+         f"after {len(found.results)} AC runs")
+    if not found.crossed:
+        note(f"warning: search ended at code {found.code} without crossing {TARGET_MHZ:g} MHz")
+    return found
+
+
+def bench_trim(setup):
+    found = find_code(setup)
+    if math.isclose(setup.temp, spice.SEARCH_TEMP):
+        result = found.results[found.code]
+    else:
+        result = ac_response(setup, found.code)
+    return [("code", found.code), ("f0_mhz", result.f0_mhz), ("bw_mhz", result.bw_mhz),
+            ("rej10_db", result.rej10_db), ("rej90_db", result.rej90_db),
+            ("gain_db", result.gain_db)]
+
+
+# TRANSIENT BENCHES
+
+def transient(setup, name, body, stop_s, start_s, step_s):
+    table = setup.run_dir / f"{name}.txt"
+    table.unlink(missing_ok=True)
+    text = spice.tran_deck(setup, f"gmc_bpf transient, {name}", body, table, stop_s, start_s, step_s)
+    spice.run(setup, name, text, setup.temp)
+    data = spice.read_table(table, 2)
+    return data[:, 0], data[:, 1]
+
+
+def bench_thd(setup):
+    code = find_code(setup).code
+    frequency, _ = THD_TONE
+    stop = THD_SETTLE_S + THD_PERIODS / frequency
+    body = spice.tran_body(code, [THD_TONE])
+    time, vout = transient(setup, "thd", body, stop, THD_SETTLE_S - 2 * THD_STEP_S, THD_STEP_S)
+    return [("thd_pct", measure.thd_percent(time, vout, frequency, THD_SETTLE_S, THD_PERIODS))]
+
+
+def selectivity(time, vout):
+    start = FUNCTION_STOP_S - FUNCTION_WINDOW_S
+    grid, samples = measure.resample(time, vout, start, FUNCTION_STOP_S, FUNCTION_POINTS)
+    low, centre, high = (measure.tone_amplitude(grid, samples, frequency)
+                         for frequency, _ in FUNCTION_TONES)
+    if min(low, centre, high) <= 0:
+        raise measure.MeasureError("selectivity: a tone amplitude is zero")
+    note(f"tones at the output: {low * 1e3:.3f}, {centre * 1e3:.3f}, {high * 1e3:.3f} mV peak")
+    return 20 * math.log10(centre / max(low, high))
+
+
+def bench_function(setup):
+    code = find_code(setup).code
+    runs = [("function_startup", spice.tran_body(code, FUNCTION_TONES, ramp_s=FUNCTION_RAMP_S))]
+    runs += [(f"function_{state}", spice.tran_body(code, FUNCTION_TONES, initial=nodes))
+             for state, nodes in LATCHED_STATES.items()]
+
+    figures = []
+    start = FUNCTION_STOP_S - FUNCTION_WINDOW_S - 100 * FUNCTION_STEP_S
+    for name, body in runs:
+        time, vout = transient(setup, name, body, FUNCTION_STOP_S, start, FUNCTION_STEP_S)
+        figures.append(("selectivity_db", selectivity(time, vout)))
+    return figures
+
+
+# NOISE BENCH
+
+def bench_noise(setup):
+    code = find_code(setup).code
+    points, start, stop = NOISE_SWEEP
+    table = setup.run_dir / "noise.txt"
+    table.unlink(missing_ok=True)
+    log = spice.run(setup, "noise", spice.noise_deck(setup, code, table, points, start, stop), setup.temp)
+
+    total = spice.read_value(log, "noise2.onoise_total")
+    data = spice.read_table(table, 2, rows=points)
+    density = data[:, 1] ** 2
+    ours = math.sqrt(float(np.sum((density[1:] + density[:-1]) / 2 * np.diff(data[:, 0]))))
+    note(f"output noise {total * 1e6:.4f} uV rms from ngspice, {ours * 1e6:.4f} uV rms integrated here")
+    if not math.isclose(total, ours, rel_tol=NOISE_AGREEMENT):
+        raise spice.TableError(f"noise: onoise_total {total:.4g} V against integrated spectrum {ours:.4g} V")
+    return [("noise_uvrms", total * 1e6)]
+
+
+# COMMAND LINE
+
+BENCHES = {"trim": bench_trim, "thd": bench_thd, "noise": bench_noise, "function": bench_function,
+           "headroom": headroom.bench_headroom}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m trim",
+                                     description="Trim search and measurements for gmc_bpf")
+    parser.add_argument("bench", choices=BENCHES)
+    arguments = parser.parse_args(argv)
+
+    try:
+        setup = spice.Setup.from_environment()
+        figures = BENCHES[arguments.bench](setup)
+    except (spice.SimulationError, spice.TableError, measure.MeasureError, headroom.NetlistError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    # print only once every run has passed
+    for name, value in figures:
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,104 @@
+import re
+import sys
+from pathlib import Path
+
+from . import measure, spice
+
+CODES = (0, 31)
+OFF_AMPS = 0.1e-6  # devices carrying less are off: start-up, open switches
+
+# Devices that work as switches or logic sit in triode by design; every other device must keep its margin.
+SWITCHES = {
+    "trim_dac": re.compile(r"^x(sw|inv)", re.I),
+}
+
+KIT_MOS = re.compile(r"^sky130_fd_pr__[np]fet_\w+$", re.I)
+
+
+class NetlistError(ValueError):
+    pass
+
+
+# NETLIST
+
+def read_subcircuits(paths):
+    """{name: [(instance, subcircuit), ...]} from the .subckt blocks of the given files."""
+    cells, current = {}, None
+    for path in paths:
+        lines = Path(path).read_text(errors="replace").splitlines()
+        joined = []
+        for line in lines:
+            if line.startswith("+") and joined:
+                joined[-1] += " " + line[1:]
+            else:
+                joined.append(line)
+        for line in joined:
+            words = line.split(";")[0].split()
+            if not words or words[0].startswith("*"):
+                continue
+            keyword = words[0].lower()
+            if keyword == ".subckt":
+                current = words[1].lower()
+                if current in cells:
+                    raise NetlistError(f"subcircuit {current} defined twice")
+                cells[current] = []
+            elif keyword == ".ends":
+                current = None
+            elif current and keyword.startswith("x"):
+                plain = [word for word in words[1:] if "=" not in word]
+                if not plain:
+                    raise NetlistError(f"instance {words[0]} in {current} names no subcircuit")
+                cells[current].append((keyword, plain[-1].lower()))
+    return cells
+
+
+def devices(cells, top="gmc_bpf", path="xdut"):
+    """(vector prefix, owning cell, instance) of every kit MOS device below the top cell."""
+    if top not in cells:
+        raise NetlistError(f"subcircuit {top} not found")
+    found = []
+    for instance, child in cells[top]:
+        if KIT_MOS.match(child):
+            found.append((f"@m.{path}.{instance}.m{child}", top, instance))
+        elif child in cells:
+            found += devices(cells, child, f"{path}.{instance}")
+        elif not child.startswith("sky130_fd_pr__"):
+            raise NetlistError(f"{path}.{instance} uses {child}, which no file defines")
+    return found
+
+
+# BENCH
+
+def op_deck(setup, code, found):
+    body = spice.trim_params(code) + [f".include {setup.fragment(spice.AC_FRAGMENT)}"]
+    control = ["op"] + [f"print {vector}[vds] {vector}[vdsat] {vector}[id]" for vector, _, _ in found]
+    return spice.deck(setup, f"gmc_bpf operating point, code {code}", body, control)
+
+
+def margins(log, found):
+    """{vector prefix: |vds| - |vdsat|} of the devices that carry current and are no switch."""
+    table = []
+    for vector, cell, instance in found:
+        values = [spice.read_value(log, f"{vector}[{name}]") for name in ("vds", "vdsat", "id")]
+        if abs(values[2]) < OFF_AMPS:
+            continue
+        if cell in SWITCHES and SWITCHES[cell].match(instance):
+            continue
+        table.append(f"{vector} {values[0]:.6g} {values[1]:.6g}")
+    return measure.least_margin("\n".join(table))
+
+
+def bench_headroom(setup):
+    cells = read_subcircuits([setup.netlist, *setup.hierarchy()])
+    found = devices(cells)
+    if not found:
+        raise NetlistError("no kit MOS devices below gmc_bpf")
+    figures = []
+    for code in CODES:
+        log = spice.run(setup, f"op_code{code:02d}", op_deck(setup, code, found), setup.temp)
+        if spice.TRANSIENT_OP in log:
+            raise spice.SimulationError(f"code {code}: the operating point needed the transient fallback")
+        name, least = margins(log, found)
+        print(f"code {code}: least margin {least * 1e3:.1f} mV at {name}", file=sys.stderr)
+        figures.append(("margin_mv", least * 1e3))
+    return figures

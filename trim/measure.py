@@ -1,0 +1,235 @@
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    pass
+
+
+MIN_ROWS = 20
+
+
+@dataclass
+class Response:
+    f0_mhz: float
+    bw_mhz: float
+    gain_db: float
+    rej10_db: float
+    rej90_db: float
+    f_low_mhz: float
+    f_high_mhz: float
+
+
+# INPUT CHECKS
+
+def _check_axis(x, y, name):
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y)
+    if x.ndim != 1 or x.shape != y.shape:
+        raise MeasureError(f"{name}: axis and values differ in shape")
+    if len(x) < MIN_ROWS:
+        raise MeasureError(f"{name}: only {len(x)} points, need at least {MIN_ROWS}")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise MeasureError(f"{name}: non-finite values")
+    if np.any(np.diff(x) <= 0):
+        raise MeasureError(f"{name}: axis is not strictly increasing")
+    return x, y
+
+
+def _interp(x, xp, fp, name):
+    if not xp[0] <= x <= xp[-1]:
+        raise MeasureError(f"{name}: {x:g} lies outside the table ({xp[0]:g} to {xp[-1]:g})")
+    return float(np.interp(x, xp, fp))
+
+
+# BAND-PASS RESPONSE
+
+def response(freq_hz, gain_db):
+    """Centre frequency, bandwidth and rejection of a band-pass gain table.
+
+    The band edges are the outermost -3 dB crossings around the global
+    maximum, so a dip between two peaks never ends the band early.
+    """
+    freq, gain = _check_axis(freq_hz, gain_db, "response")
+    gain = gain.astype(float)
+
+    peak = int(np.argmax(gain))
+    threshold = gain[peak] - 3.0
+    above = gain >= threshold
+
+    # lower edge
+    if above[0]:
+        raise MeasureError("response: no -3 dB edge below the peak inside the sweep")
+    first = int(np.argmax(above))
+    f_low = _crossing(freq, gain, first - 1, first, threshold)
+
+    # upper edge
+    if above[-1]:
+        raise MeasureError("response: no -3 dB edge above the peak inside the sweep")
+    last = len(gain) - 1 - int(np.argmax(above[::-1]))
+    f_high = _crossing(freq, gain, last, last + 1, threshold)
+
+    f0 = math.sqrt(f_low * f_high)
+    centre = _interp(f0, freq, gain, "centre gain")
+    return Response(
+        f0_mhz=f0 / 1e6,
+        bw_mhz=(f_high - f_low) / 1e6,
+        gain_db=centre,
+        rej10_db=centre - _interp(10e6, freq, gain, "gain at 10 MHz"),
+        rej90_db=centre - _interp(90e6, freq, gain, "gain at 90 MHz"),
+        f_low_mhz=f_low / 1e6,
+        f_high_mhz=f_high / 1e6,
+    )
+
+
+def _crossing(freq, gain, left, right, level):
+    span = gain[right] - gain[left]
+    return float(freq[left] + (level - gain[left]) * (freq[right] - freq[left]) / span)
+
+
+# WAVEFORMS
+
+def resample(time_s, values, start_s, stop_s, points):
+    """Uniform samples on [start, stop), endpoint excluded."""
+    time, values = _check_axis(time_s, values, "waveform")
+    span = stop_s - start_s
+    slack = 1e-6 * span
+    if time[0] > start_s + slack or time[-1] < stop_s - slack:
+        raise MeasureError(
+            f"waveform: covers {time[0]:g} to {time[-1]:g} s, "
+            f"window is {start_s:g} to {stop_s:g} s")
+    grid = start_s + span * np.arange(points) / points
+    return grid, np.interp(grid, time, values.astype(float))
+
+
+def tone_amplitude(grid_s, samples, frequency_hz):
+    """Peak amplitude of one tone by a single-bin DFT over whole periods."""
+    phasor = np.exp(-2j * np.pi * frequency_hz * (grid_s - grid_s[0]))
+    return float(2 * abs(np.dot(samples, phasor)) / len(samples))
+
+
+def thd_percent(time_s, values, fundamental_hz, start_s, periods,
+                points_per_period=200, harmonics=5):
+    stop_s = start_s + periods / fundamental_hz
+    grid, samples = resample(time_s, values, start_s, stop_s, periods * points_per_period)
+    fundamental = tone_amplitude(grid, samples, fundamental_hz)
+    if fundamental <= 0:
+        raise MeasureError("thd: no fundamental")
+    distortion = [tone_amplitude(grid, samples, k * fundamental_hz)
+                  for k in range(2, harmonics + 1)]
+    return 100 * math.sqrt(sum(a * a for a in distortion)) / fundamental
+
+
+# LOOP STABILITY
+
+def phase_margin(freq_hz, loop_gain):
+    """Phase margin in degrees at the first unity-gain crossing of T.
+
+    The loop gain is taken as positive at low frequency, so phase(T) starts
+    near 0 (or near -90 for an integrating loop) and the margin is
+    180 + phase(T). A table starting near +/-180 has its sign inverted and
+    is rejected rather than reported with a margin off by 180 degrees.
+    """
+    freq, loop = _check_axis(freq_hz, loop_gain, "loop gain")
+    loop = loop.astype(complex)
+    if np.any(loop == 0):
+        raise MeasureError("loop gain: zero magnitude in table")
+
+    magnitude_db = 20 * np.log10(np.abs(loop))
+    phase_deg = np.degrees(np.unwrap(np.angle(loop)))
+    if not -135.0 <= phase_deg[0] <= 45.0:
+        raise MeasureError(
+            f"loop gain: phase starts at {phase_deg[0]:.1f} deg, sign looks inverted")
+
+    falling = np.nonzero((magnitude_db[:-1] >= 0) & (magnitude_db[1:] < 0))[0]
+    if len(falling) == 0:
+        raise MeasureError("loop gain: no unity-gain crossing inside the table")
+    i = int(falling[0])
+
+    # crossing found on the dB scale
+    weight = magnitude_db[i] / (magnitude_db[i] - magnitude_db[i + 1])
+    phase = phase_deg[i] + weight * (phase_deg[i + 1] - phase_deg[i])
+    return 180.0 + float(phase)
+
+
+# HEADROOM
+
+def least_margin(text):
+    """Smallest |vds| - |vdsat| and its device name.
+
+    Reads either a plain table (name vds vdsat per line, '*' or '#' comments)
+    or the column blocks printed by ngspice 'show ... : vds vdsat'. Absolute
+    values are used because PMOS values may be printed negative.
+    """
+    margins = _show_blocks(text) if _is_show_output(text) else _plain_table(text)
+    if not margins:
+        raise MeasureError("margins: no devices found")
+    name = min(margins, key=margins.get)
+    return name, margins[name]
+
+
+def _number(token, where):
+    try:
+        value = float(token)
+    except ValueError:
+        raise MeasureError(f"margins: '{token}' is not a number ({where})") from None
+    if not math.isfinite(value):
+        raise MeasureError(f"margins: non-finite value ({where})")
+    return value
+
+
+def _store(margins, name, vds, vdsat):
+    if name in margins:
+        raise MeasureError(f"margins: device {name} listed twice")
+    margins[name] = abs(vds) - abs(vdsat)
+
+
+def _plain_table(text):
+    margins = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        line = line.strip()
+        if not line or line[0] in "*#":
+            continue
+        fields = line.split()
+        if len(fields) != 3:
+            raise MeasureError(f"margins: line {number} has {len(fields)} fields, expected 3")
+        if fields[1].lower() == "vds":
+            continue
+        where = f"line {number}"
+        _store(margins, fields[0], _number(fields[1], where), _number(fields[2], where))
+    return margins
+
+
+def _is_show_output(text):
+    return any(line.split()[:1] == ["device"] for line in text.splitlines())
+
+
+def _show_blocks(text):
+    margins = {}
+    names = None
+    rows = {}
+
+    def flush():
+        if names is None:
+            return
+        for key in ("vds", "vdsat"):
+            if key not in rows or len(rows[key]) != len(names):
+                raise MeasureError(f"margins: show block for {names} lacks a full {key} row")
+        for column, name in enumerate(names):
+            where = f"device {name}"
+            _store(margins, name, _number(rows["vds"][column], where),
+                   _number(rows["vdsat"][column], where))
+
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        if fields[0] == "device":
+            flush()
+            names, rows = fields[1:], {}
+        elif names is not None and fields[0] in ("vds", "vdsat"):
+            rows[fields[0]] = fields[1:]
+    flush()
+    return margins
