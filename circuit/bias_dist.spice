@@ -39,7 +39,7 @@ xcvcn vcn vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * UNTRIMMED BIASES
 * the CMFB tails and the buffer sinks do not follow the trim code
-xnu pu vnref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16  ; 2 x the cgm_bias core
+xnu pu vnref vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16  ; 2 x the cgm_bias core diode (W=4 L=2)
 xpu pu pu vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32  ; wide, so the 10 uA copies into vcm and vcn keep their Vdsat low
 xpc vbc pu vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32
 xnc vbc vbc vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16  ; 20 uA reference of the CMFB tails

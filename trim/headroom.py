@@ -6,6 +6,7 @@ from . import measure, spice
 
 CODES = (0, 31)
 OFF_AMPS = 0.1e-6  # devices carrying less are off: start-up, open switches
+SETTLE = "tran 10n 20u uic"  # from zero state; the values read are those of the last point
 
 # Devices that work as switches or logic sit in triode by design; every other device must keep its margin.
 SWITCHES = {
@@ -71,7 +72,9 @@ def devices(cells, top="gmc_bpf", path="xdut"):
 
 def op_deck(setup, code, found):
     body = spice.trim_params(code) + [f".include {setup.fragment(spice.AC_FRAGMENT)}"]
-    control = ["op"] + [f"print {vector}[vds] {vector}[vdsat] {vector}[id]" for vector, _, _ in found]
+    # The whole filter's DC solution does not converge at every code, and ngspice's quiet
+    # fallback could leave the bias in a false state, so the operating point is the end of a start-up.
+    control = [SETTLE] + [f"print {vector}[vds] {vector}[vdsat] {vector}[id]" for vector, _, _ in found]
     return spice.deck(setup, f"gmc_bpf operating point, code {code}", body, control)
 
 
@@ -96,8 +99,6 @@ def bench_headroom(setup):
     figures = []
     for code in CODES:
         log = spice.run(setup, f"op_code{code:02d}", op_deck(setup, code, found), setup.temp)
-        if spice.TRANSIENT_OP in log:
-            raise spice.SimulationError(f"code {code}: the operating point needed the transient fallback")
         name, least = margins(log, found)
         print(f"code {code}: least margin {least * 1e3:.1f} mV at {name}", file=sys.stderr)
         figures.append(("margin_mv", least * 1e3))

@@ -1,0 +1,55 @@
+* Bias start-up from a supply ramp at trim code 12
+.include circuit/bias.spice
+.include circuit/gyrator_l1.spice
+.include circuit/gmc_bpf.spice
+
+.param vdd=1.8 ramp=100u
+.csparam ramp_end={ramp}
+
+* SUPPLY
+* the trim pins and the input common mode follow the supply, so no pin is driven above it
+vsup vsrc 0 pwl(0 0 {ramp} {vdd})
+rsup vsrc vdd 1
+vgnd vss 0 0
+
+* CODE 12
+rt4 vss trim4 1k
+rt3 vsrc trim3 1k
+rt2 vsrc trim2 1k
+rt1 vss trim1 1k
+rt0 vss trim0 1k
+
+* SOURCE AND LOAD
+vip sp 0 pwl(0 0 {ramp} {vdd/2})
+vin sn 0 pwl(0 0 {ramp} {vdd/2})
+rip sp inp 100
+rin sn inn 100
+cop outp 0 2p
+con outn 0 2p
+
+* the whole filter is the bias block's load
+xdut inp inn outp outn trim4 trim3 trim2 trim1 trim0 vdd vss gmc_bpf
+
+* The run starts from zero supply with uic, so no operating point can hand it
+* the started state. Gear is used because the step-to-step ringing of trap
+* would read as an output that never settles.
+.option method=gear
+.tran 10n {ramp+40u} 0 20n uic
+
+.control
+set num_threads=1
+save i(vsup) xdut.vbn
+run
+
+* SETTLING OF THE SUPPLY CURRENT
+* Every bias current of the filter flows in vsup, so it settles last. The figure is
+* the last time outside 1% of the final value, counted from the end of the ramp.
+let last = length(time) - 1
+let final = i(vsup)[last]
+let outside = abs(i(vsup) - final) gt 0.01*abs(final)
+let late = vecmax(time*outside) - ramp_end
+* adding 0 turns the -0 of an early settle into 0
+let settle_us = 1e6*late*(late gt 0) + 0
+echo "settle_us = $&settle_us"
+.endc
+.end
