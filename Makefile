@@ -24,7 +24,7 @@ pending:
 
 # RECORDS OUTSIDE CI
 trim-curve:
-	python3 -m trim curve
+	for corner in tt ss_cold ff_hot; do signoff sim signoff/gmc_bpf.toml curve --corner $$corner || exit 1; done
 
 clean:
 	rm -rf build

@@ -13,8 +13,11 @@ xpbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=1 nf=8 ad=6.96 as=6.96 pd=52
 xcbp vbp vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * COMMON MODE
-* a replica of the PMOS input at its own density sets vcm, and xrm leaves the PMOS tail its Vdsat plus margin
-xrm vdd a1 vss sky130_fd_pr__res_high_po w=1 l=48  ; 0.2 V at code 0, grows with the tail's Vdsat
+* A replica of the PMOS input at its own density sets vcm, and xrm leaves the PMOS tail its Vdsat plus margin.
+* xum adds an untrimmed current to xrm, so the drop grows with the code more slowly than the trimmed current.
+* A drop in proportion to the trimmed current pulled vcm to 0.66 V at ss, 1.62 V, -40 C, code 31.
+xrm vdd a1 vss sky130_fd_pr__res_high_po w=1 l=12  ; 0.21 V at code 0 and 0.29 V at code 31
+xum a1 vbc vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32  ; 40 uA, 2 x the vbc diode
 xrep1 vcm vcm a1 a1 sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=4 ad=3.48 as=3.48 pd=26.32 ps=26.32  ; as the IFCS PMOS input
 xsk1 vcm vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=5 ad=1.45 as=1.45 pd=12.9 ps=12.9  ; 20 uA at code 12
 xcvcm vcm vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
@@ -23,15 +26,16 @@ xcvcm vcm vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * The cascode shift comes from an untrimmed current, because the input and cascode need about
 * the same share of Vsg at every code. xuvcm returns to vcm what xrcp takes out of it.
 xuvcm vcm pu vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16  ; 10 uA, half of xpu
-xrcp vcm vcp vss sky130_fd_pr__res_high_po w=1 l=70  ; vcp 0.23 V under vcm
+xrcp vcm vcp vss sky130_fd_pr__res_high_po w=1 l=80  ; vcp 0.26 V under vcm
 xuvcp vcp vbc vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; 10 uA, half of the vbc diode
 xcvcp vcp vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * NMOS CASCODE GATE
 * a second replica makes a copy of vcm at x3, and the untrimmed current lifts vcn above it
 xuvcn vcn pu vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16  ; 10 uA
-xrcn vcn x3 vss sky130_fd_pr__res_high_po w=1 l=70  ; vcn 0.23 V over vcm
-xrm3 vdd a3 vss sky130_fd_pr__res_high_po w=1 l=48
+xrcn vcn x3 vss sky130_fd_pr__res_high_po w=1 l=80  ; vcn 0.26 V over vcm
+xrm3 vdd a3 vss sky130_fd_pr__res_high_po w=1 l=12
+xum3 a3 vbc vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32  ; as xum
 xrep3 x3 x3 a3 a3 sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=4 ad=3.48 as=3.48 pd=26.32 ps=26.32
 xsk3 x3 vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=5 ad=1.45 as=1.45 pd=12.9 ps=12.9  ; the replica keeps exactly the vcm current
 xux3 x3 vbc vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; takes back the lifting current

@@ -60,8 +60,8 @@ xnratio1 vpref vnref degen vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 p
 xnratio2 vpref vnref degen vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnratio3 vpref vnref degen vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* 9.0 kohm for 10 uA at tt, in the 1.41 um standard width
-xres degen vss vss sky130_fd_pr__res_high_po w=1.41 l=38
+* 9.2 kohm in the 1.41 um standard width, which centres the trim range between ss and ff
+xres degen vss vss sky130_fd_pr__res_high_po w=1.41 l=39
 
 * START-UP
 * The pull-up is a high-Vt PMOS, two of the longest modelled length in series,

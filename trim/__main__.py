@@ -136,10 +136,27 @@ def bench_noise(setup):
     return [("noise_uvrms", total * 1e6)]
 
 
+# TRIM CURVE RECORD
+
+BASE_UNITS = 20  # DAC current is (BASE_UNITS + code) units
+
+
+def bench_curve(setup):
+    """f0 at every code at 27 C, the span, the largest step and the exponent of Gm in the DAC current."""
+    f0 = [ac_response(setup, code, spice.SEARCH_TEMP).f0_mhz for code in range(32)]
+    steps = [100 * (high / low - 1) for low, high in zip(f0, f0[1:])]
+    if min(steps) <= 0:
+        raise measure.MeasureError("curve: f0 does not rise with every code")
+    exponent = math.log(f0[31] / f0[0]) / math.log((BASE_UNITS + 31) / BASE_UNITS)
+    figures = [(f"f0_code{code:02d}", value) for code, value in enumerate(f0)]
+    return figures + [("span", f0[31] / f0[0]), ("step_max_pct", max(steps)),
+                      ("step_min_pct", min(steps)), ("gm_exponent", exponent)]
+
+
 # COMMAND LINE
 
 BENCHES = {"trim": bench_trim, "thd": bench_thd, "noise": bench_noise, "function": bench_function,
-           "headroom": headroom.bench_headroom}
+           "headroom": headroom.bench_headroom, "curve": bench_curve}
 
 
 def main(argv=None):
