@@ -26,14 +26,14 @@ xcvcm vcm vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * The cascode shift comes from an untrimmed current, because the input and cascode need about
 * the same share of Vsg at every code. xuvcm returns to vcm what xrcp takes out of it.
 xuvcm vcm pu vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16  ; 10 uA, half of xpu
-xrcp vcm vcp vss sky130_fd_pr__res_high_po w=1 l=80  ; vcp 0.26 V under vcm
+xrcp vcm vcp vss sky130_fd_pr__res_high_po w=1 l=80  ; vcp 0.25 V under vcm at tt
 xuvcp vcp vbc vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; 10 uA, half of the vbc diode
 xcvcp vcp vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * NMOS CASCODE GATE
 * a second replica makes a copy of vcm at x3, and the untrimmed current lifts vcn above it
 xuvcn vcn pu vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16  ; 10 uA
-xrcn vcn x3 vss sky130_fd_pr__res_high_po w=1 l=80  ; vcn 0.26 V over vcm
+xrcn vcn x3 vss sky130_fd_pr__res_high_po w=1 l=80  ; vcn 0.24 V over vcm at tt
 xrm3 vdd a3 vss sky130_fd_pr__res_high_po w=1 l=12
 xum3 a3 vbc vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32  ; as xum
 xrep3 x3 x3 a3 a3 sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=4 ad=3.48 as=3.48 pd=26.32 ps=26.32

@@ -29,7 +29,9 @@ risk, and a minor one costs margin or accuracy only.
        inputs in an isolated p-well with the body tied to the source.
      - Headroom bench, which prints the least Vds - Vdsat of every device at
        tt, ss_cold and ff_hot for codes 0 and 31 against the 50 mV limit
-     - bench exists
+     - bench exists; met at tt (55.9 mV),
+       missed at ss_cold (37.6 mV) and
+       ff_hot (-313 mV)
    * - R2
      - With the tail current set by (B + code) and Gm following I^a, a 3% step
        at code 0 caps f0(31)/f0(0) near 1.7, while the process spread needs
@@ -40,7 +42,9 @@ risk, and a minor one costs margin or accuracy only.
        reserve for the search and the measurement.
      - 32-code trim curve at 27 C for each corner (make target), and the trim
        rows at ss_cold and ff_hot
-     - trim bench exists, 32-code curve record not built yet
+     - trim rows met at all three corners;
+       32-code curve recorded by
+       make trim-curve
    * - R3
      - The 90 MHz harmonics that G5, G7 and G9 feed into nl2 are only 15 dB
        down, not 36 dB. With the cells at gm/Id near 17 and each seeing
@@ -52,7 +56,8 @@ risk, and a minor one costs margin or accuracy only.
        datasheet.
      - DC sweep of one IFCS per corner for HD3, and the thd bench at ss_cold
        and ff_hot
-     - thd bench exists, IFCS sweep to be confirmed
+     - thd bench exists (0.16% worst);
+       IFCS sweep not built yet
    * - R4
      - A CMFB in every cell put four high-gain common-mode loops on n1 and
        three on nl2. An offset of 3.4 mV between two of them steers a whole
@@ -63,7 +68,10 @@ risk, and a minor one costs margin or accuracy only.
        pair. Set the IFCS PMOS tails slightly below the NMOS tails.
      - Mismatch run printing every tail current, and a tt run with 5 mV added
        at the vcm input of one CMFB
-     - cmfb bench exists, mismatch run to be confirmed
+     - one CMFB per node and the cmfb
+       bench exist; the tail-current
+       mismatch run and the 5 mV run
+       are not built yet
    * - R5
      - At ss_cold an lvt source follower leaves its sink near 0.05 V. The sink
        goes into triode and both the gain and the 200 MHz pole collapse.
@@ -71,7 +79,9 @@ risk, and a minor one costs margin or accuracy only.
      - Use a native nfet_03v3_nvt follower biased from an untrimmed current,
        and add a line for the sink Vds to the headroom budget.
      - Headroom bench, and the buffer at ss_cold with its 30 MHz gain printed
-     - headroom bench exists, buffer run to be confirmed
+     - native follower built, headroom
+       bench covers its sink; the buffer
+       gain run is not built yet
    * - R6
      - The trim search returned the nearer of the last two codes it ran, which
        can be two codes above the last kept code. In one case this gives
@@ -81,7 +91,7 @@ risk, and a minor one costs margin or accuracy only.
        k = 31 and the case where no bit was kept.
      - Unit test of the search against an exhaustive search on tabulated
        f0(code) curves, with both ends of the code range included
-     - to be confirmed
+     - unit tests exist
    * - R7
      - When two peaks of nearly equal height swap order over a dip deeper than
        3 dB, band edges found around the highest peak move f0 from 26.4 to
@@ -91,7 +101,7 @@ risk, and a minor one costs margin or accuracy only.
        maximum, and refer the rejection to the gain at f0.
      - Unit tests on two-peak responses in both orders, one of them with a dip
        deeper than 3 dB
-     - not built yet
+     - unit tests exist
    * - R8
      - The res_high_po tc1 of 514 ppm/K moves f0 by -5.8% at 125 C and by
        +2.9% at -40 C, one-sided about the trimmed value. A part trimmed to
@@ -104,7 +114,9 @@ risk, and a minor one costs margin or accuracy only.
        be used because ngspice drops its TC.
      - f0 temperature rows at every corner, and a make target that sweeps f0
        from -40 to 125 C with the code held
-     - sweep target not built yet, temperature rows to be confirmed
+     - temperature rows met at every
+       corner (28.6 to 30.2 MHz); sweep
+       target not built yet
    * - R9
      - Output noise is set by the noise currents of the cells through their
        transimpedance to the output, not by kT/C. Current into nl1 and nc2
@@ -115,7 +127,9 @@ risk, and a minor one costs margin or accuracy only.
      - Build the noise budget around G3 and G8. Scaling is not claimed to
        lower the noise.
      - Noise bench at every corner, printing the share of each cell
-     - bench exists
+     - noise bench exists (133 uVrms
+       worst); cell shares not printed
+       yet
    * - R10
      - G1 received the full 400 mVpp input (+-200 mV, which is its whole tail
        current at the peak), and at ff_hot its PMOS inputs left saturation at
@@ -143,7 +157,7 @@ starting from a solved operating point cannot reach.
      - Severity
      - Fix
      - Covered by
-     - Status
+     - not built yet
    * - R11
      - The gyrators can latch in a common-mode state that the CMFBs cannot
        leave. With both sides of n1 near vss and both sides of nl1 near vdd,
@@ -158,4 +172,5 @@ starting from a solved operating point cannot reach.
        of one unit cell on nl1 and nc2. Start the function bench from both
        latched states as well.
      - The two latched-start runs of the function bench at every corner
-     - being built
+     - built; latched starts recover at
+       every corner (function bench)

@@ -1,0 +1,76 @@
+# gmc_bpf: 30 MHz fourth-order Gm-C band-pass filter
+
+gmc_bpf is a fully differential fourth-order Gm-C band-pass filter for the IF strip of an automotive tuner, on SKY130 with one supply of 1.62 to 1.98 V from -40 to 125 C. It is centred on 30 MHz with a 10 MHz bandwidth and emulates a doubly terminated Butterworth ladder, scaled to 2 kohm, with improved floating current sources (IFCS). A constant-gm bias sets Gm against one poly resistor, and a 5-bit current DAC on the trim pins centres the filter at test.
+
+```
+inp, inn ──► input_net ──► G1 ──► [n1] ◄── G2 (source termination)
+                                   │ ▲
+            gyrator_l1:      G3 ◄──┤ └── G4 ◄── [nl1] ◄── G3
+                                   │ ▲
+                             G5 ◄──┘ └── G6 ◄──┐
+                              │                │
+                              └──► [nl2] ──────┴──► sf_buffer x2 ──► outp, outn
+                                    │ ▲  ◄── G9 (load termination)
+                             G8 ◄───┘ └── G7 ◄── [nc2] ◄── G8
+
+trim[4:0] ──► bias: cgm_bias ─ trim_dac ─ bias_dist ──► tails, cascodes, CMFBs, vcm
+Every node [ ] has its MIM capacitor pair and one push-pull CMFB.
+```
+
+## Results
+
+From the whole `signoff run` of this revision, on the schematic (no block is drawn yet), at the configured corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 125 C, low R and C). Each corner is trimmed at 27 C with its own code.
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| f0 after trim at 27 C | 29.25 to 30.75 MHz | 29.9 (code 12) | 30.0 (code 29) | 29.5 (code 0) |
+| f0 at -40 and 125 C, 27 C code held | 26.4 to 33.6 MHz | 29.2 to 29.8 | 29.0 to 30.2 | 28.6 to 28.7 |
+| f0 after trim, 10 mismatch samples | 29.25 to 30.75 MHz | 29.8 to 30.3 | - | - |
+| -3 dB bandwidth | 8 to 12 MHz | 10.2 | 9.91 | 13.0 (missed) |
+| -3 dB bandwidth, 10 mismatch samples | 8 to 12 MHz | 10.1 to 10.3 | - | - |
+| rejection at 10 MHz | at least 27 dB | 35.1 | 34.7 | 22.0 (missed) |
+| rejection at 90 MHz | at least 27 dB | 35.8 | 36.7 | 26.5 (missed) |
+| THD, 400 mVpp at 30 MHz | at most 3 % | 0.147 | 0.0562 | 0.157 |
+| output noise, 20 to 40 MHz | at most 300 uVrms | 133 | 107 | 91.7 |
+| power at code 31 | at most 12 mW (tt) | 3.98 | - | - |
+| selectivity from power-up and latched starts | at least 20 dB | 35 | 34.5 | 21.9 |
+| CMFB phase margin | at least 45 deg | 73.9 to 83.4 | 77.2 to 90.1 | 70.7 to 80.4 |
+| bias settling, 1 and 100 us ramps | at most 10 us | 0 to 0.929 | 0 to 2.09 | 0 to 0.708 |
+| least Vds - Vdsat, codes 0 and 31 (own row) | at least 50 mV | 55.9 to 72.5 | 37.6 to 41.2 (missed) | -313 to -295 (missed) |
+
+The mismatch rows run at tt only. The centre gain is -13.8 dB at tt. Bandwidth, rejection and THD are taken at each corner's own temperature, so ff_hot is at 125 C, where the PMOS cascodes leave saturation. The Verilog-A model and its agreement row are not built yet.
+
+Rows still open, with their figures and reasons, are listed in `signoff/pending`, which `make test` prints. The design notes in `doc/design_notes.rst` hold the changes from the 0.18 um original, the measured trim curve and the design failures met so far, and `doc/design_review.rst` the review of the plan.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| inp, inn | input | differential signal, AC-coupled on chip, 400 mVpp differential full scale, any common mode inside the supply |
+| outp, outn | output | source-follower outputs, each for a load of 2 pF |
+| trim4 to trim0 | input | trim code, static CMOS levels, trim4 the MSB |
+| vdd, vss | supply | 1.62 to 1.98 V |
+
+## Trim
+
+The code is found at 27 C by a binary search from the MSB. A bit is kept while the centre frequency stays at or under 30 MHz, and the last kept code k is then compared with k + 1. The one nearer 30 MHz is used. The centre frequency is the geometric mean of the outermost -3 dB edges around the response's maximum. `make` runs this search at tt through the sign-off tool, and `make trim-curve` records f0 at every code at each corner.
+
+## Set-up and tests
+
+The tools come with the chip image of this machine: ngspice 45, the SKY130 PDK under `$PDK_ROOT`, GNU make, Python 3 with NumPy, and `signoff`, the sign-off command. `signoff` is required. Its last line is SIGNOFF PASS, OPEN, PARTIAL, FAIL or ERROR, and only SIGNOFF PASS means that the design is signed off.
+
+```
+python3 -m pip install pytest
+make test
+```
+
+`make test` runs the unit tests of the trim procedure and its measurements, then `signoff run` on every configuration in `signoff/`, and prints the pending list. `.ci/run` does the same on a clean clone.
+
+| Path | Contents |
+|---|---|
+| `circuit/` | one SPICE subcircuit per block, and estimated wire loads in `circuit/wire/` until a block is drawn |
+| `benches/` | ngspice decks, and the AC testbench fragment used by the trim procedure |
+| `trim/` | trim search, response, THD, noise, selectivity and headroom measurements (Python) |
+| `tests/` | unit tests, with their own inputs in `tests/cases/` |
+| `signoff/` | the sign-off configuration, its locked limits and the pending list |
+| `doc/` | design notes and the design review |
