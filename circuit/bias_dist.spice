@@ -10,7 +10,7 @@ xcbn vbn vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22  ; 1 pF
 * PMOS TAIL GATE
 xnbp vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=19.6 l=1 nf=10 ad=2.842 as=2.842 pd=25.4 ps=25.4  ; 0.98 of a unit NMOS tail, 0.95 once the tails lose some to their short Vds
 xpbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=1 nf=8 ad=6.96 as=6.96 pd=52.64 ps=52.64  ; same as the unit PMOS tail
-xcbp vbp vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcbp vbp vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22  ; 1 pF to vdd, so vbp follows supply steps
 
 * COMMON MODE
 * A replica of the PMOS input at its own density sets vcm, and xrm leaves the PMOS tail its Vdsat plus margin.
@@ -20,7 +20,7 @@ xrm vdd a1 vss sky130_fd_pr__res_high_po w=1 l=12  ; 0.21 V at code 0 and 0.29 V
 xum a1 vbc vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32  ; 40 uA, 2 x the vbc diode
 xrep1 vcm vcm a1 a1 sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=4 ad=3.48 as=3.48 pd=26.32 ps=26.32  ; as the IFCS PMOS input
 xsk1 vcm vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=5 ad=1.45 as=1.45 pd=12.9 ps=12.9  ; 20 uA at code 12
-xcvcm vcm vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcvcm vcm vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22  ; 1 pF, vcm feeds every CMFB and the input bias
 
 * PMOS CASCODE GATE
 * The cascode shift comes from an untrimmed current, because the input and cascode need about
@@ -49,7 +49,7 @@ xpc vbc pu vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ad=2.32 as=2.32 pd=18.3
 xnc vbc vbc vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16  ; 20 uA reference of the CMFB tails
 xps vbs pu vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32
 xns vbs vbs vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16  ; 20 uA reference of the buffer sinks
-xcvbc vbc vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcvbc vbc vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10  ; 0.2 pF
 xcvbs vbs vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 .include circuit/wire/bias_dist.spice

@@ -77,4 +77,5 @@ xdetect start vnref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2
 * then ride on vnref and leave it too weak to turn on at ss and -40 C.
 xinject vpref start vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+.include circuit/wire/cgm_bias.spice
 .ends cgm_bias

@@ -11,9 +11,9 @@ xm4 dp4 y2 sp sp sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=4 ad=3.48 as=3.48 pd
 * CASCODES
 * bodies share the wells of their pairs, which keeps one well per polarity
 xm5 n vcn dn1 sn sky130_fd_pr__nfet_01v8_lvt w=8 l=0.3 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16  ; same density as xm1, so vcn tracks vcm
-xm6 p vcn dn3 sn sky130_fd_pr__nfet_01v8_lvt w=8 l=0.3 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
+xm6 p vcn dn3 sn sky130_fd_pr__nfet_01v8_lvt w=8 l=0.3 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16  ; matched to xm5
 xm7 n vcp dp2 sp sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=4 ad=3.48 as=3.48 pd=26.32 ps=26.32  ; same density as xm2
-xm8 p vcp dp4 sp sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=4 ad=3.48 as=3.48 pd=26.32 ps=26.32
+xm8 p vcp dp4 sp sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=4 ad=3.48 as=3.48 pd=26.32 ps=26.32  ; matched to xm7
 
 * TAILS
 * 2 um fingers at L = 1 um, mirrored from bias_dist by finger count

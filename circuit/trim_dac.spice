@@ -92,4 +92,5 @@ xswitch4 itrim off4 unit4 vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=8 nf=16 ad=4.64
 xinvp4 off4 trim4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xinvn4 off4 trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+.include circuit/wire/trim_dac.spice
 .ends trim_dac
