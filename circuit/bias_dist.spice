@@ -16,7 +16,7 @@ xcbp vbp vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22  ; 1 pF to vdd, so vbp follows
 * A replica of the PMOS input at its own density sets vcm, and xrm leaves the PMOS tail its Vdsat plus margin.
 * xum adds an untrimmed current to xrm, so the drop grows with the code more slowly than the trimmed current.
 * A drop in proportion to the trimmed current pulled vcm to 0.66 V at ss, 1.62 V, -40 C, code 31.
-xrm vdd a1 vss sky130_fd_pr__res_high_po w=1 l=12  ; 0.21 V at code 0 and 0.29 V at code 31
+xrm vdd a1 vss sky130_fd_pr__res_high_po w=1 l=12  ; 0.23 V at code 0 and 0.30 V at code 31 (tt)
 xum a1 vbc vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32  ; 40 uA, 2 x the vbc diode
 xrep1 vcm vcm a1 a1 sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=4 ad=3.48 as=3.48 pd=26.32 ps=26.32  ; as the IFCS PMOS input
 xsk1 vcm vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=5 ad=1.45 as=1.45 pd=12.9 ps=12.9  ; 20 uA at code 12

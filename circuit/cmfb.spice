@@ -2,7 +2,7 @@
 .subckt cmfb p n vcm vbc vdd vss
 
 * SENSE
-xrsp p s vss sky130_fd_pr__res_high_po w=0.35 l=280  ; about 260 kohm, keeps the termination loading under 1%
+xrsp p s vss sky130_fd_pr__res_high_po w=0.35 l=280  ; about 280 kohm, keeps the termination loading under 1%
 xrsn n s vss sky130_fd_pr__res_high_po w=0.35 l=280
 * bypass caps put the sense pole far above the loop's unity gain
 xcsp p s sky130_fd_pr__cap_mim_m3_1 w=5 l=5  ; 50 fF
@@ -16,14 +16,14 @@ xmt tc vbc vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 as=0.58 pd=5.16 
 * SOURCING HALF
 * xma takes more current when the node falls below vcm, so its load drives the PMOS pair
 * low-Vt loads keep xma and xmb in saturation at 1.62 V
-xda da da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 nf=2 ad=0.87 as=0.87 pd=7.16 ps=7.16  ; Vov near 0.25 V
+xda da da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 nf=2 ad=0.87 as=0.87 pd=7.16 ps=7.16  ; Vdsat near 0.24 V
 xcpp p da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=4 ad=1.74 as=1.74 pd=14.32 ps=14.32  ; 2 x xda, 20 uA at balance
 xcpn n da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=4 ad=1.74 as=1.74 pd=14.32 ps=14.32
 
 * SINKING HALF
 xdb db db vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 nf=2 ad=0.87 as=0.87 pd=7.16 ps=7.16
 xdbm dn db vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 nf=2 ad=0.87 as=0.87 pd=7.16 ps=7.16  ; 1:1 into the NMOS diode
-xdn dn dn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  ; Vov near 0.3 V, low gm for low noise
+xdn dn dn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  ; Vdsat near 0.23 V, low gm for low noise
 * the sink range of 40 uA per side outdrives a unit cell's PMOS tail, so a node pinned near vdd is pulled back
 xcnp p dn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=2 ad=0.29 as=0.29 pd=3.16 ps=3.16  ; 2 x xdn
 xcnn n dn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=2 ad=0.29 as=0.29 pd=3.16 ps=3.16

@@ -3,9 +3,9 @@
 
 * INPUT PAIRS
 * NMOS pair sits in an isolated p-well tied to sn, so Vth has no body term at ss -40 C
-xm1 dn1 y1 sn sn sky130_fd_pr__nfet_01v8_lvt w=8 l=0.3 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16  ; 20 uA at gm/Id near 15
+xm1 dn1 y1 sn sn sky130_fd_pr__nfet_01v8_lvt w=8 l=0.3 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16  ; 19 uA at code 12, gm/Id 18.5
 xm3 dn3 y2 sn sn sky130_fd_pr__nfet_01v8_lvt w=8 l=0.3 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16  ; matched to xm1
-xm2 dp2 y1 sp sp sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=4 ad=3.48 as=3.48 pd=26.32 ps=26.32  ; 19 uA, three times xm1 for the mobility
+xm2 dp2 y1 sp sp sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=4 ad=3.48 as=3.48 pd=26.32 ps=26.32  ; 18 uA at code 12, gm/Id 12.5, three times the width of xm1 for the mobility
 xm4 dp4 y2 sp sp sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=4 ad=3.48 as=3.48 pd=26.32 ps=26.32  ; matched to xm2
 
 * CASCODES

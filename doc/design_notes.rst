@@ -127,7 +127,7 @@ current does. The cascode gates are vcm shifted by about 0.25 V up (vcn) and dow
 (vcp) by an untrimmed current in a resistor. The CMFB tails and the buffer
 sinks take untrimmed currents from the reference.
 
-Each CMFB senses its node through two 260 kohm resistors, bypassed by
+Each CMFB senses its node through two 280 kohm resistors, bypassed by
 50 fF, and compares the sense point with vcm in an NMOS pair. One half of
 the pair drives a PMOS correction pair into the node and the other, through
 a mirror, an NMOS correction pair out of it. Either direction can reach
