@@ -1,8 +1,8 @@
 Design review
 =============
 
-We reviewed the architecture plan before starting design work, by working
-concrete cases through it by hand. Nothing was simulated during the review.
+The architecture plan was reviewed before design work started, by working
+concrete cases through it by hand. Nothing was simulated in the review.
 Every finding below names the testbench or run that covers it. A blocking
 finding fails a specification row at some corner, a major one puts a row at
 risk, and a minor one costs margin or accuracy only.
