@@ -23,12 +23,21 @@ con outn 0 2p
 
 xdut inp inn outp outn trim4 trim3 trim2 trim1 trim0 vdd 0 gmc_bpf
 
+.csparam vdd_run={vdd}
 .option method=gear
 .tran 10n 20u
-.meas tran isup avg i(vsup) from=15u to=20u
-.meas tran power_mw param='-isup*vdd*1e3'
+
 .control
 set num_threads=1
 save i(vsup)
+run
+meas tran isup avg i(vsup) from=15u to=20u
+let power_mw = -isup*vdd_run*1e3
+
+* A bias that never started would draw almost nothing and meet the row, so that run is voided.
+if power_mw lt 1
+  echo "Error: supply power below 1 mW, the bias has not started"
+end
+echo "power_mw = $&power_mw"
 .endc
 .end

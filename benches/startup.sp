@@ -48,6 +48,11 @@ let last = length(time) - 1
 let final = i(vsup)[last]
 let outside = abs(i(vsup) - final) gt 0.01*abs(final)
 let late = vecmax(time*outside) - ramp_end
+
+* A bias that never started would show a flat current and meet the row, so that run is voided.
+if abs(final) lt 0.5m
+  echo "Error: supply current below 0.5 mA at the end, the bias has not started"
+end
 * adding 0 turns the -0 of an early settle into 0
 let settle_us = 1e6*late*(late gt 0) + 0
 echo "settle_us = $&settle_us"

@@ -17,7 +17,7 @@ xm8 p vcp dp4 sp sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=4 ad=3.48 as=3.48 pd
 
 * TAILS
 * 2 um fingers at L = 1 um, mirrored from bias_dist by finger count
-xtn sn vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=10 ad=2.9 as=2.9 pd=25.8 ps=25.8  ; 2.5 x itrim, 40 uA at code 12
+xtn sn vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=10 ad=2.9 as=2.9 pd=25.8 ps=25.8  ; 2.5 x itrim, 38 uA at code 12 (tt)
 xtp sp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=1 nf=8 ad=6.96 as=6.96 pd=52.64 ps=52.64  ; 0.95 of the NMOS tail
 
 .include circuit/wire/ifcs.spice

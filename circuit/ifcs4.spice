@@ -15,7 +15,7 @@ xm7 n vcp dp2 sp sky130_fd_pr__pfet_01v8_lvt w=96 l=0.35 nf=16 ad=13.92 as=13.92
 xm8 p vcp dp4 sp sky130_fd_pr__pfet_01v8_lvt w=96 l=0.35 nf=16 ad=13.92 as=13.92 pd=105.28 ps=105.28  ; matched to xm7
 
 * TAILS
-xtn sn vbn vss vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=40 ad=11.6 as=11.6 pd=103.2 ps=103.2  ; 4 x unit tail, 160 uA at code 12
+xtn sn vbn vss vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=40 ad=11.6 as=11.6 pd=103.2 ps=103.2  ; 4 x unit tail, 150 uA at code 12 (tt)
 xtp sp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=192 l=1 nf=32 ad=27.84 as=27.84 pd=210.56 ps=210.56  ; 4 x unit tail
 
 .include circuit/wire/ifcs4.spice

@@ -244,3 +244,9 @@ Design failures
 * **Start-up injector.** An injector that pushed current into vnref rode on
   its own source and took 7.7 us to start the reference at ss. It now pulls
   vpref down.
+* **Benches that a dead bias would pass.** The power and start-up decks
+  bound their figures from above only, and the THD and selectivity figures
+  are ratios, so a bias that never started could meet all four rows. Each
+  now voids its run when the supply current is too low for a started bias,
+  or when the output tone is more than 40 dB under the input. With vnref held
+  at vss, the power, start-up and function benches then fail at tt.

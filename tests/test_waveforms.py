@@ -166,3 +166,19 @@ def test_least_margin_ngspice_show():
 def test_least_margin_garbled(text):
     with pytest.raises(measure.MeasureError):
         measure.least_margin(text)
+
+
+# LIVENESS
+
+@pytest.mark.parametrize("output_peak, passes", [(13e-3, True), (0.7e-3, True), (0.6e-3, False), (0.0, False)])
+def test_require_signal(output_peak, passes):
+    if passes:
+        assert measure.require_signal(output_peak, 65e-3, "test") == pytest.approx(20 * math.log10(output_peak / 65e-3))
+    else:
+        with pytest.raises(measure.MeasureError, match="not working"):
+            measure.require_signal(output_peak, 65e-3, "test")
+
+
+def test_require_signal_bad_input():
+    with pytest.raises(measure.MeasureError, match="not positive"):
+        measure.require_signal(1e-3, 0.0, "test")

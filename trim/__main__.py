@@ -89,6 +89,8 @@ def bench_thd(setup):
     stop = THD_SETTLE_S + THD_PERIODS / frequency
     body = spice.tran_body(code, [THD_TONE])
     time, vout = transient(setup, "thd", body, stop, THD_SETTLE_S - 2 * THD_STEP_S, THD_STEP_S)
+    grid, samples = measure.resample(time, vout, THD_SETTLE_S, stop, 200 * THD_PERIODS)
+    measure.require_signal(measure.tone_amplitude(grid, samples, frequency), 2 * THD_TONE[1], "thd")
     return [("thd_pct", measure.thd_percent(time, vout, frequency, THD_SETTLE_S, THD_PERIODS))]
 
 
@@ -100,6 +102,7 @@ def selectivity(time, vout):
     if min(low, centre, high) <= 0:
         raise measure.MeasureError("selectivity: a tone amplitude is zero")
     note(f"tones at the output: {low * 1e3:.3f}, {centre * 1e3:.3f}, {high * 1e3:.3f} mV peak")
+    measure.require_signal(centre, 2 * FUNCTION_TONES[1][1], "function")
     return 20 * math.log10(centre / max(low, high))
 
 

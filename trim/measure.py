@@ -110,6 +110,20 @@ def tone_amplitude(grid_s, samples, frequency_hz):
     return float(2 * abs(np.dot(samples, phasor)) / len(samples))
 
 
+def require_signal(output_peak, input_peak, what, floor_db=-40.0):
+    """Fail when a tone at the output is more than floor_db under the tone at the input.
+
+    A dead filter leaves only numerical residue at its output, whose ratios mean nothing.
+    """
+    if input_peak <= 0:
+        raise MeasureError(f"{what}: input amplitude {input_peak:g} is not positive")
+    level = 20 * math.log10(output_peak / input_peak) if output_peak > 0 else -math.inf
+    if level < floor_db:
+        raise MeasureError(f"{what}: output is {level:.1f} dB under the input, "
+                           f"below {floor_db:g} dB, so the filter is not working")
+    return level
+
+
 def thd_percent(time_s, values, fundamental_hz, start_s, periods,
                 points_per_period=200, harmonics=5):
     stop_s = start_s + periods / fundamental_hz
