@@ -2,51 +2,62 @@
 .subckt bias_dist itrim vnref vbn vbp vcn vcp vbc vbs vcm vdd vss
 
 * NMOS TAIL GATE
-xnref itrim itrim vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32  ; 2 um fingers, the unit of every tail
+xnref itrim itrim vss vss sky130_fd_pr__nfet_01v8 w=32 l=2 nf=8 ad=4.64 as=4.64 pd=36.64 ps=36.64  ; 4 um fingers, the unit of every NMOS tail
 * RC filter keeps the DAC switches' glitches and the diode's noise off the tails
 xrbn itrim vbn vss sky130_fd_pr__res_high_po w=1 l=60  ; about 20 kohm
 xcbn vbn vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22  ; 1 pF
 
 * PMOS TAIL GATE
-xnbp vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=19.6 l=1 nf=10 ad=2.842 as=2.842 pd=25.4 ps=25.4  ; 0.98 of a unit NMOS tail, 0.95 once the tails lose some to their short Vds
-xpbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=1 nf=8 ad=6.96 as=6.96 pd=52.64 ps=52.64  ; same as the unit PMOS tail
+* xcsbp holds the drain of xnbp near the tails' own Vds, so the ratio of the tails holds at every corner
+* and supply. Its gate takes an untrimmed copy of vcm. With vcm itself there, a bias that starts with vcm
+* low keeps vbp high and the copies of the PMOS tail off, and stays there.
+xnbp vbpt vbn vss vss sky130_fd_pr__nfet_01v8 w=78.4 l=2 nf=20 ad=11.368 as=11.368 pd=90 ps=90  ; 0.98 of a unit NMOS tail, 0.95 at ss -40 C where the PMOS tails run at a short Vsd
+xcsbp vbp vcmx vbpt vbpt sky130_fd_pr__nfet_01v8_lvt w=96 l=0.3 nf=24 ad=13.92 as=13.92 pd=109.92 ps=109.92  ; three NMOS inputs wide, for a low Vgs at code 31, in its own p-well
+xpbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=192 l=2 nf=24 ad=27.84 as=27.84 pd=205.92 ps=205.92  ; same as the unit PMOS tail
 xcbp vbp vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22  ; 1 pF to vdd, so vbp follows supply steps
+xux vcmx pu vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16  ; 10 uA
+xnx vcmx vcmx vtx vtx sky130_fd_pr__nfet_01v8_lvt w=16 l=0.3 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32  ; near the NMOS input's density
+xrx vtx vss vss sky130_fd_pr__res_high_po w=1 l=70  ; 0.22 V at tt
 
 * COMMON MODE
-* A replica of the PMOS input at its own density sets vcm, and xrm leaves the PMOS tail its Vdsat plus margin.
-* xum adds an untrimmed current to xrm, so the drop grows with the code more slowly than the trimmed current.
-* A drop in proportion to the trimmed current pulled vcm to 0.66 V at ss, 1.62 V, -40 C, code 31.
-xrm vdd a1 vss sky130_fd_pr__res_high_po w=1 l=12  ; 0.23 V at code 0 and 0.30 V at code 31 (tt)
-xum a1 vbc vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32  ; 40 uA, 2 x the vbc diode
-xrep1 vcm vcm a1 a1 sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=4 ad=3.48 as=3.48 pd=26.32 ps=26.32  ; as the IFCS PMOS input
-xsk1 vcm vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=5 ad=1.45 as=1.45 pd=12.9 ps=12.9  ; 20 uA at code 12
+* vcm is the gate of a replica of the NMOS input at its own density, standing on the
+* voltage that the NMOS tail needs, so the cells' tails sit at vt and vcm does not move with vdd.
+* xsnv takes most of the replica's trimmed current back, so xrt carries the untrimmed
+* current and a tenth of the trimmed one. vcm then hardly rises with the code, which
+* keeps the PMOS wells' reverse bias at ff 125 C.
+xpv vcm vbp vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=2 nf=12 ad=13.92 as=13.92 pd=102.96 ps=102.96  ; half a PMOS tail
+xnv vcm vcm vt vt sky130_fd_pr__nfet_01v8_lvt w=32 l=0.3 nf=8 ad=4.64 as=4.64 pd=36.64 ps=36.64  ; as the IFCS NMOS input, in its own p-well
+xsnv vt vbn vss vss sky130_fd_pr__nfet_01v8 w=36 l=2 nf=9 ad=5.22 as=5.22 pd=41.22 ps=41.22  ; 0.9 of the replica's current
+xuv vt pu vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32  ; 20 uA, untrimmed
+xrt vt vss vss sky130_fd_pr__res_high_po w=1 l=29.5  ; 0.2 V at code 12 (tt)
 xcvcm vcm vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22  ; 1 pF, vcm feeds every CMFB and the input bias
 
-* PMOS CASCODE GATE
-* The cascode shift comes from an untrimmed current, because the input and cascode need about
-* the same share of Vsg at every code. xuvcm returns to vcm what xrcp takes out of it.
-xuvcm vcm pu vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16  ; 10 uA, half of xpu
-xrcp vcm vcp vss sky130_fd_pr__res_high_po w=1 l=80  ; vcp 0.25 V under vcm at tt
-xuvcp vcp vbc vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; 10 uA, half of the vbc diode
-xcvcp vcp vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-
 * NMOS CASCODE GATE
-* a second replica makes a copy of vcm at x3, and the untrimmed current lifts vcn above it
-xuvcn vcn pu vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16  ; 10 uA
-xrcn vcn x3 vss sky130_fd_pr__res_high_po w=1 l=80  ; vcn 0.24 V over vcm at tt
-xrm3 vdd a3 vss sky130_fd_pr__res_high_po w=1 l=12
-xum3 a3 vbc vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32  ; as xum
-xrep3 x3 x3 a3 a3 sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=4 ad=3.48 as=3.48 pd=26.32 ps=26.32
-xsk3 x3 vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=5 ad=1.45 as=1.45 pd=12.9 ps=12.9  ; the replica keeps exactly the vcm current
-xux3 x3 vbc vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; takes back the lifting current
+* The NMOS half has Vgs to spare at every corner, so a fixed shift is enough.
+* xsvcm takes the shifting currents of vcn and vy1 back out of vcm, so the replica under vcm keeps its density.
+xuvcn vcn pu vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16  ; 10 uA, half of xpu
+xrcn vcn vcm vss sky130_fd_pr__res_high_po w=1 l=80  ; vcn 0.25 V over vcm at tt
 xcvcn vcn vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xsvcm vcm vbc vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32  ; 20 uA, as the vbc diode
+
+* PMOS CASCODE GATE
+* xcr copies the cell cascode at its density, so vcp sits one cascode Vsg under vy1 and the
+* cell cascodes' sources land at vy1, whatever their Vth does over process, temperature and
+* well bias. vy1 stands an untrimmed drop over vcm, because the cascode's Vdsat at 125 C
+* hardly grows with the code while the input's does.
+xuy vy1 pu vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16  ; 10 uA, as xuvcn
+xpy vy1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=2 nf=3 ad=3.48 as=3.48 pd=25.74 ps=25.74  ; feeds xcr, an eighth of a PMOS tail
+xry vy1 vcm vss sky130_fd_pr__res_high_po w=1 l=35  ; vy1 0.12 V over vcm at tt
+xcr vcp vcp vy1 vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=0.35 nf=3 ad=2.61 as=2.61 pd=19.74 ps=19.74  ; the cell cascode's density, its well at vdd too
+xscp vcp vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16  ; 0.1 of a unit NMOS tail
+xcvcp vcp vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * UNTRIMMED BIASES
 * the CMFB tails and the buffer sinks do not follow the trim code
 xnu pu vnref vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16  ; 2 x the cgm_bias core diode (W=4 L=2)
 xpu pu pu vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32  ; wide, so the 10 uA copies into vcm and vcn keep their Vdsat low
 xpc vbc pu vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32
-xnc vbc vbc vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16  ; 20 uA reference of the CMFB tails
+xnc vbc vbc vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32  ; 20 uA reference of the CMFB tails, wide for their low Vds at ss -40 C
 xps vbs pu vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32
 xns vbs vbs vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16  ; 20 uA reference of the buffer sinks
 xcvbc vbc vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10  ; 0.2 pF

@@ -2,23 +2,25 @@
 .subckt ifcs y1 y2 p n vbn vbp vcn vcp vdd vss
 
 * INPUT PAIRS
-* NMOS pair sits in an isolated p-well tied to sn, so Vth has no body term at ss -40 C
-xm1 dn1 y1 sn sn sky130_fd_pr__nfet_01v8_lvt w=8 l=0.3 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16  ; 19 uA at code 12, gm/Id 18.5
-xm3 dn3 y2 sn sn sky130_fd_pr__nfet_01v8_lvt w=8 l=0.3 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16  ; matched to xm1
-xm2 dp2 y1 sp sp sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=4 ad=3.48 as=3.48 pd=26.32 ps=26.32  ; 18 uA at code 12, gm/Id 12.5, three times the width of xm1 for the mobility
-xm4 dp4 y2 sp sp sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=4 ad=3.48 as=3.48 pd=26.32 ps=26.32  ; matched to xm2
+* The NMOS pair and its cascodes sit in an isolated p-well tied to sn, so Vth has no body term at ss -40 C.
+* The PMOS pair, its cascodes and its tail share one n-well at vdd. The reverse bias that the
+* hot, fast corner leaves across the PMOS tail raises their Vth just where their Vsg is short.
+xm1 dn1 y1 sn sn sky130_fd_pr__nfet_01v8_lvt w=32 l=0.3 nf=8 ad=4.64 as=4.64 pd=36.64 ps=36.64  ; wide for a low Vgs at ss -40 C
+xm3 dn3 y2 sn sn sky130_fd_pr__nfet_01v8_lvt w=32 l=0.3 nf=8 ad=4.64 as=4.64 pd=36.64 ps=36.64  ; matched to xm1
+xm2 dp2 y1 sp vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=0.55 nf=6 ad=5.22 as=5.22 pd=39.48 ps=39.48  ; L=0.55 holds Vsg at ff 125 C, W keeps it near 0.75 V at ss -40 C
+xm4 dp4 y2 sp vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=0.55 nf=6 ad=5.22 as=5.22 pd=39.48 ps=39.48  ; matched to xm2
 
 * CASCODES
-* bodies share the wells of their pairs, which keeps one well per polarity
-xm5 n vcn dn1 sn sky130_fd_pr__nfet_01v8_lvt w=8 l=0.3 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16  ; same density as xm1, so vcn tracks vcm
-xm6 p vcn dn3 sn sky130_fd_pr__nfet_01v8_lvt w=8 l=0.3 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16  ; matched to xm5
-xm7 n vcp dp2 sp sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=4 ad=3.48 as=3.48 pd=26.32 ps=26.32  ; same density as xm2
-xm8 p vcp dp4 sp sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=4 ad=3.48 as=3.48 pd=26.32 ps=26.32  ; matched to xm7
+xm5 n vcn dn1 sn sky130_fd_pr__nfet_01v8_lvt w=16 l=0.3 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32  ; same density as xm1
+xm6 p vcn dn3 sn sky130_fd_pr__nfet_01v8_lvt w=16 l=0.3 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32  ; matched to xm5
+xm7 n vcp dp2 vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=0.35 nf=16 ad=13.92 as=13.92 pd=105.28 ps=105.28  ; wide for a small Vdsat at 125 C, short for a low Vth under its well bias at ss -40 C
+xm8 p vcp dp4 vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=0.35 nf=16 ad=13.92 as=13.92 pd=105.28 ps=105.28  ; matched to xm7
 
 * TAILS
-* 2 um fingers at L = 1 um, mirrored from bias_dist by finger count
-xtn sn vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=10 ad=2.9 as=2.9 pd=25.8 ps=25.8  ; 2.5 x itrim, 38 uA at code 12 (tt)
-xtp sp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=1 nf=8 ad=6.96 as=6.96 pd=52.64 ps=52.64  ; 0.95 of the NMOS tail
+* 4 um NMOS and 8 um PMOS fingers at L = 2 um, mirrored from bias_dist by finger count.
+* The length keeps each tail's current within 2% over the Vds that the node common modes give it at ss -40 C.
+xtn sn vbn vss vss sky130_fd_pr__nfet_01v8 w=80 l=2 nf=20 ad=11.6 as=11.6 pd=91.6 ps=91.6  ; 2.5 x itrim, wide for a small Vdsat at ss -40 C
+xtp sp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=192 l=2 nf=24 ad=27.84 as=27.84 pd=205.92 ps=205.92  ; 0.95 of the NMOS tail
 
 .include circuit/wire/ifcs.spice
 .ends ifcs

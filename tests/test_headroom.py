@@ -87,3 +87,13 @@ def test_garbled_value_fails():
            "@m.xdut.xp1.xm1.msky130_fd_pr__nfet_01v8[id] = 1e-5\n"
     with pytest.raises(Exception):
         headroom.margins(text, found)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_every_device_under_the_limit_is_listed_least_first(order):
+    table = dict(list({"a": 0.120, "b": 0.030, "c": -0.200, "d": 0.049, "e": 0.050}.items())[::order])
+    assert headroom.below(table, 0.05) == [("c", -0.200), ("b", 0.030), ("d", 0.049)]
+
+
+def test_nothing_listed_when_every_device_holds():
+    assert headroom.below({"a": 0.051, "b": 0.3}, 0.05) == []

@@ -6,6 +6,7 @@ from . import measure, spice
 
 CODES = (0, 31)
 OFF_AMPS = 0.1e-6  # devices carrying less are off: start-up, open switches
+LIMIT_V = 0.05  # the own headroom row
 SETTLE = "tran 10n 20u uic"  # from zero state; the values read are those of the last point
 
 # Devices that work as switches or logic sit in triode by design; every other device must keep its margin.
@@ -78,7 +79,7 @@ def op_deck(setup, code, found):
     return spice.deck(setup, f"gmc_bpf operating point, code {code}", body, control)
 
 
-def margins(log, found):
+def margin_table(log, found):
     """{vector prefix: |vds| - |vdsat|} of the devices that carry current and are no switch."""
     table = []
     for vector, cell, instance in found:
@@ -88,7 +89,19 @@ def margins(log, found):
         if cell in SWITCHES and SWITCHES[cell].match(instance):
             continue
         table.append(f"{vector} {values[0]:.6g} {values[1]:.6g}")
-    return measure.least_margin("\n".join(table))
+    return measure.margin_table("\n".join(table))
+
+
+def margins(log, found):
+    """(vector prefix, margin) of the device with the least margin."""
+    table = margin_table(log, found)
+    name = min(table, key=table.get)
+    return name, table[name]
+
+
+def below(table, limit=LIMIT_V):
+    """(device, margin) of every device under limit, least first."""
+    return sorted(((name, value) for name, value in table.items() if value < limit), key=lambda item: item[1])
 
 
 def bench_headroom(setup):
@@ -99,7 +112,11 @@ def bench_headroom(setup):
     figures = []
     for code in CODES:
         log = spice.run(setup, f"op_code{code:02d}", op_deck(setup, code, found), setup.temp)
-        name, least = margins(log, found)
-        print(f"code {code}: least margin {least * 1e3:.1f} mV at {name}", file=sys.stderr)
-        figures.append(("margin_mv", least * 1e3))
+        table = margin_table(log, found)
+        name = min(table, key=table.get)
+        print(f"code {code}: least margin {table[name] * 1e3:.1f} mV at {name}", file=sys.stderr)
+        # every device under the limit, so that one miss cannot hide another
+        for device, margin in below(table):
+            print(f"code {code}: {margin * 1e3:.1f} mV at {device}", file=sys.stderr)
+        figures.append(("margin_mv", table[name] * 1e3))
     return figures

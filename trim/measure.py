@@ -177,11 +177,17 @@ def least_margin(text):
     or the column blocks printed by ngspice 'show ... : vds vdsat'. Absolute
     values are used because PMOS values may be printed negative.
     """
+    margins = margin_table(text)
+    name = min(margins, key=margins.get)
+    return name, margins[name]
+
+
+def margin_table(text):
+    """{device: |vds| - |vdsat|} from the same inputs as least_margin."""
     margins = _show_blocks(text) if _is_show_output(text) else _plain_table(text)
     if not margins:
         raise MeasureError("margins: no devices found")
-    name = min(margins, key=margins.get)
-    return name, margins[name]
+    return margins
 
 
 def _number(token, where):
