@@ -47,14 +47,14 @@ xsvcm vcm vbc vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.16 pd=10
 * hardly grows with the code while the input's does.
 xuy vy1 pu vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16  ; 10 uA, as xuvcn
 xpy vy1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=2 nf=3 ad=3.48 as=3.48 pd=25.74 ps=25.74  ; feeds xcr, an eighth of a PMOS tail
-xry vy1 vcm vss sky130_fd_pr__res_high_po w=1 l=35  ; vy1 0.12 V over vcm at tt
+xry vy1 vcm vss sky130_fd_pr__res_high_po w=1 l=42  ; vy1 0.13 V over vcm at tt
 xcr vcp vcp vy1 vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=0.35 nf=3 ad=2.61 as=2.61 pd=19.74 ps=19.74  ; the cell cascode's density, its well at vdd too
 xscp vcp vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16  ; 0.1 of a unit NMOS tail
 xcvcp vcp vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * UNTRIMMED BIASES
 * the CMFB tails and the buffer sinks do not follow the trim code
-xnu pu vnref vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16  ; 2 x the cgm_bias core diode (W=4 L=2)
+xnu pu vnref vss vss sky130_fd_pr__nfet_01v8 w=192 l=4 nf=16 ad=27.84 as=27.84 pd=201.28 ps=201.28  ; 2 x the cgm_bias core diode
 xpu pu pu vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32  ; wide, so the 10 uA copies into vcm and vcn keep their Vdsat low
 xpc vbc pu vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32
 xnc vbc vbc vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32  ; 20 uA reference of the CMFB tails, wide for their low Vds at ss -40 C

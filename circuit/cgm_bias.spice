@@ -51,17 +51,19 @@ xpdiode17 vpref vpref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.5
 xpdiode18 vpref vpref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpdiode19 vpref vpref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* NMOS diode, W/L of 2 for Vgs near 0.75 V at 10 uA
-xndiode vnref vnref vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* NMOS diode, W/L of 2 for Vgs near 0.75 V at 10 uA. L=8 keeps the offset of the
+* 4:1 pair, which moves every Gm of the filter at once, near 0.5 mV, and the
+* ratio devices' current nearly free of their drain voltage.
+xndiode vnref vnref vss vss sky130_fd_pr__nfet_01v8 w=96 l=4 nf=8 ad=13.92 as=13.92 pd=100.64 ps=100.64
 
 * four copies of xndiode for a ratio of 4
-xnratio0 vpref vnref degen vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnratio1 vpref vnref degen vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnratio2 vpref vnref degen vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnratio3 vpref vnref degen vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnratio0 vpref vnref degen vss sky130_fd_pr__nfet_01v8 w=96 l=4 nf=8 ad=13.92 as=13.92 pd=100.64 ps=100.64
+xnratio1 vpref vnref degen vss sky130_fd_pr__nfet_01v8 w=96 l=4 nf=8 ad=13.92 as=13.92 pd=100.64 ps=100.64
+xnratio2 vpref vnref degen vss sky130_fd_pr__nfet_01v8 w=96 l=4 nf=8 ad=13.92 as=13.92 pd=100.64 ps=100.64
+xnratio3 vpref vnref degen vss sky130_fd_pr__nfet_01v8 w=96 l=4 nf=8 ad=13.92 as=13.92 pd=100.64 ps=100.64
 
 * 9.2 kohm in the 1.41 um standard width, which centres the trim range between ss and ff
-xres degen vss vss sky130_fd_pr__res_high_po w=1.41 l=39
+xres degen vss vss sky130_fd_pr__res_high_po w=1.41 l=26
 
 * START-UP
 * The pull-up is a high-Vt PMOS, two of the longest modelled length in series,

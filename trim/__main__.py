@@ -40,19 +40,19 @@ def note(text):
 
 # TRIM SEARCH
 
-def ac_response(setup, code, temp=None):
-    """One AC run; temp=None keeps the header's temperature."""
-    name = f"ac_code{code:02d}_{'t27' if temp is not None else 'run'}"
+def ac_response(setup, code, temp=None, vdd=None):
+    """One AC run; temp=None and vdd=None keep the header's temperature and supply."""
+    name = f"ac_code{code:02d}_{'t27' if temp is not None else 'run'}" + (f"_v{vdd:g}" if vdd is not None else "")
     table = setup.run_dir / f"{name}.txt"
     table.unlink(missing_ok=True)
-    spice.run(setup, name, spice.ac_deck(setup, code, table, temp),
+    spice.run(setup, name, spice.ac_deck(setup, code, table, temp, vdd),
               setup.temp if temp is None else temp)
     data = spice.read_table(table, 2, rows=spice.AC_SWEEP[0])
     return measure.response(data[:, 0], data[:, 1])
 
 
-def find_code(setup):
-    found = search_code(lambda code: ac_response(setup, code, spice.SEARCH_TEMP),
+def find_code(setup, vdd=None):
+    found = search_code(lambda code: ac_response(setup, code, spice.SEARCH_TEMP, vdd),
                         key=lambda result: result.f0_mhz)
     note(f"trim code {found.code}, f0 {found.f0_mhz:.4f} MHz at {spice.SEARCH_TEMP:g} C "
          f"after {len(found.results)} AC runs")
@@ -70,6 +70,32 @@ def bench_trim(setup):
     return [("code", found.code), ("f0_mhz", result.f0_mhz), ("bw_mhz", result.bw_mhz),
             ("rej10_db", result.rej10_db), ("rej90_db", result.rej90_db),
             ("gain_db", result.gain_db)]
+
+
+# TRIM RANGE AND SUPPLY
+
+RANGE_CODES = (0, 1, 31)
+SUPPLY_SEARCH_V = 1.8  # the supply at production test
+SUPPLY_LIMITS_V = (1.62, 1.98)
+
+
+def bench_range(setup):
+    f0 = {code: ac_response(setup, code, spice.SEARCH_TEMP).f0_mhz for code in RANGE_CODES}
+    return [("f0_code0_mhz", f0[0]), ("f0_code31_mhz", f0[31]),
+            ("step_pct", 100 * (f0[1] / f0[0] - 1))]
+
+
+def bench_supply(setup):
+    """f0 at both supply limits at 27 C, with the code found at the test supply held."""
+    found = find_code(setup, SUPPLY_SEARCH_V)
+    centre = found.f0_mhz
+    drifts = []
+    for vdd in SUPPLY_LIMITS_V:
+        f0 = ac_response(setup, found.code, spice.SEARCH_TEMP, vdd).f0_mhz
+        note(f"f0 {f0:.4f} MHz at {vdd:g} V, {centre:.4f} MHz at {SUPPLY_SEARCH_V:g} V, code {found.code}")
+        drifts.append(100 * (f0 / centre - 1))
+    return [("code", found.code), ("drift_low_pct", drifts[0]), ("drift_high_pct", drifts[1]),
+            ("drift_pct", max(abs(value) for value in drifts))]
 
 
 # TRANSIENT BENCHES
@@ -159,7 +185,8 @@ def bench_curve(setup):
 # COMMAND LINE
 
 BENCHES = {"trim": bench_trim, "thd": bench_thd, "noise": bench_noise, "function": bench_function,
-           "headroom": headroom.bench_headroom, "curve": bench_curve}
+           "headroom": headroom.bench_headroom, "curve": bench_curve, "range": bench_range,
+           "supply": bench_supply}
 
 
 def main(argv=None):

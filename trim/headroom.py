@@ -12,6 +12,8 @@ SETTLE = "tran 10n 20u uic"  # from zero state; the values read are those of the
 # Devices that work as switches or logic sit in triode by design; every other device must keep its margin.
 SWITCHES = {
     "trim_dac": re.compile(r"^x(sw|inv)", re.I),
+    # The start-up pull-up bleeds up to 0.14 uA at 125 C and the detector holds start near vss against it.
+    "cgm_bias": re.compile(r"^x(pullup|detect)\d*$", re.I),
 }
 
 KIT_MOS = re.compile(r"^sky130_fd_pr__[np]fet_\w+$", re.I)

@@ -87,27 +87,30 @@ def trim_params(code):
     return lines
 
 
-def deck(setup, title, body, control, temp=None):
-    """Assemble a deck. temp overrides the header's .temp when given."""
+def deck(setup, title, body, control, temp=None, vdd=None):
+    """Assemble a deck. temp and vdd override the header's .temp and vdd when given."""
     lines = [f"* {title}",
              f".include {setup.header}",
              f".include {setup.netlist}"]
     if temp is not None:
         lines.append(f".temp {temp:g}")
+    if vdd is not None:
+        lines.append(f".param vdd={vdd:g}")
     lines += [f".include {path}" for path in setup.hierarchy()]
     lines += body
     lines += [".control", "set num_threads=1", *control, ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def ac_deck(setup, code, table, temp=None):
+def ac_deck(setup, code, table, temp=None, vdd=None):
     points, start, stop = AC_SWEEP
     body = trim_params(code) + [f".include {setup.fragment(AC_FRAGMENT)}"]
     control = [f"ac lin {points} {start:g} {stop:g}",
                "let gain = db(v(outp)-v(outn))",
                f"wrdata {table} gain"]
     label = "search" if temp is not None else "run"
-    return deck(setup, f"gmc_bpf AC response, code {code}, {label} temperature", body, control, temp)
+    supply = f", {vdd:g} V" if vdd is not None else ""
+    return deck(setup, f"gmc_bpf AC response, code {code}, {label} temperature{supply}", body, control, temp, vdd)
 
 
 # RUNNING
