@@ -119,7 +119,10 @@ foreach c 0 31
     meas ac dc_gain_{$k}_{$c} find loop_mag at=1e3
     meas ac unity_{$k}_{$c} when loop_mag=1 fall=last
     meas ac phase_{$k}_{$c} find loop_deg at=unity_{$k}_{$c}
-    let pm_deg = 180 + phase_{$k}_{$c}
+    * The nl1 and nc2 loops have their first pole under 1 kHz, so cph can start a whole
+    * turn away. Fold the phase at unity into (-360, 0] before taking the margin.
+    let lag = phase_{$k}_{$c} - 360*ceil(phase_{$k}_{$c}/360)
+    let pm_deg = 180 + lag
     print pm_deg
     destroy all
   end

@@ -1,69 +1,76 @@
 .subckt cgm_bias vpref vnref vdd vss
 
 * CORE
-* The gm of xndiode is about 0.9/R of xres. Only xres and the 4:1 ratio of
-* xnratio0-3 to xndiode set it, and the mirrors below only carry it over.
+* In weak inversion the gm of xndiode is ln(4)/R of xres, and the cells' input pairs,
+* also in weak inversion, follow it. Only xres and the 4:1 ratio of xnratio0-3 to
+* xndiode set it, and the mirrors below only carry it over.
 
 * PMOS mirror, 20 units per branch
-* These are the trim_dac unit (lvt, W=2 L=4), so vpref gives 0.5 uA per unit
-* at 10 uA. The lvt type leaves 0.8 V of vdd - vpref at ss and -40 C. With
-* L=4 the core current changes by 5% from 1.62 V to 1.98 V.
-xmirror0 vnref vpref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmirror1 vnref vpref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmirror2 vnref vpref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmirror3 vnref vpref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmirror4 vnref vpref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmirror5 vnref vpref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmirror6 vnref vpref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmirror7 vnref vpref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmirror8 vnref vpref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmirror9 vnref vpref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmirror10 vnref vpref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmirror11 vnref vpref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmirror12 vnref vpref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmirror13 vnref vpref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmirror14 vnref vpref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmirror15 vnref vpref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmirror16 vnref vpref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmirror17 vnref vpref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmirror18 vnref vpref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmirror19 vnref vpref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* These are the trim_dac unit (lvt, W=4 L=8), so vpref gives 0.5 uA per unit
+* at 10 uA. The lvt type leaves 0.8 V of vdd - vpref at ss and -40 C. L=8 keeps
+* the copies, whose Vsd follows vdd while the diode's does not, within 0.5%.
+xmirror0 vnref vpref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmirror1 vnref vpref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmirror2 vnref vpref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmirror3 vnref vpref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmirror4 vnref vpref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmirror5 vnref vpref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmirror6 vnref vpref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmirror7 vnref vpref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmirror8 vnref vpref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmirror9 vnref vpref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmirror10 vnref vpref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmirror11 vnref vpref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmirror12 vnref vpref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmirror13 vnref vpref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmirror14 vnref vpref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmirror15 vnref vpref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmirror16 vnref vpref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmirror17 vnref vpref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmirror18 vnref vpref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmirror19 vnref vpref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * diode side
-xpdiode0 vpref vpref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpdiode1 vpref vpref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpdiode2 vpref vpref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpdiode3 vpref vpref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpdiode4 vpref vpref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpdiode5 vpref vpref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpdiode6 vpref vpref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpdiode7 vpref vpref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpdiode8 vpref vpref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpdiode9 vpref vpref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpdiode10 vpref vpref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpdiode11 vpref vpref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpdiode12 vpref vpref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpdiode13 vpref vpref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpdiode14 vpref vpref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpdiode15 vpref vpref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpdiode16 vpref vpref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpdiode17 vpref vpref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpdiode18 vpref vpref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpdiode19 vpref vpref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpdiode0 vpref vpref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpdiode1 vpref vpref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpdiode2 vpref vpref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpdiode3 vpref vpref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpdiode4 vpref vpref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpdiode5 vpref vpref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpdiode6 vpref vpref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpdiode7 vpref vpref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpdiode8 vpref vpref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpdiode9 vpref vpref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpdiode10 vpref vpref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpdiode11 vpref vpref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpdiode12 vpref vpref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpdiode13 vpref vpref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpdiode14 vpref vpref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpdiode15 vpref vpref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpdiode16 vpref vpref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpdiode17 vpref vpref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpdiode18 vpref vpref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpdiode19 vpref vpref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* NMOS diode, W/L of 2 for Vgs near 0.75 V at 10 uA. L=8 keeps the offset of the
-* 4:1 pair, which moves every Gm of the filter at once, near 0.5 mV, and the
-* ratio devices' current nearly free of their drain voltage.
+* The 4:1 ratio enters the current as its logarithm in weak inversion, so the ratio
+* devices' drains are held by xcasr at vnc - Vgs instead of following vpref, which
+* moves with vdd.
+xcasr vpref vnc ar vss sky130_fd_pr__nfet_01v8 w=96 l=1 nf=8 ad=13.92 as=13.92 pd=100.64 ps=100.64  ; wide, its Vgs near that of the core diode
+xpnc vnc vpref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; one unit
+xnnc vnc vnc vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58  ; about 0.95 V at 0.5 uA (tt)
+
+* NMOS diode, W/L of 24 for weak inversion at 10 uA. Its area keeps the offset of
+* the 4:1 pair small, because that offset moves every Gm of the filter at once.
 xndiode vnref vnref vss vss sky130_fd_pr__nfet_01v8 w=96 l=4 nf=8 ad=13.92 as=13.92 pd=100.64 ps=100.64
 
 * four copies of xndiode for a ratio of 4
-xnratio0 vpref vnref degen vss sky130_fd_pr__nfet_01v8 w=96 l=4 nf=8 ad=13.92 as=13.92 pd=100.64 ps=100.64
-xnratio1 vpref vnref degen vss sky130_fd_pr__nfet_01v8 w=96 l=4 nf=8 ad=13.92 as=13.92 pd=100.64 ps=100.64
-xnratio2 vpref vnref degen vss sky130_fd_pr__nfet_01v8 w=96 l=4 nf=8 ad=13.92 as=13.92 pd=100.64 ps=100.64
-xnratio3 vpref vnref degen vss sky130_fd_pr__nfet_01v8 w=96 l=4 nf=8 ad=13.92 as=13.92 pd=100.64 ps=100.64
+xnratio0 ar vnref degen vss sky130_fd_pr__nfet_01v8 w=96 l=4 nf=8 ad=13.92 as=13.92 pd=100.64 ps=100.64
+xnratio1 ar vnref degen vss sky130_fd_pr__nfet_01v8 w=96 l=4 nf=8 ad=13.92 as=13.92 pd=100.64 ps=100.64
+xnratio2 ar vnref degen vss sky130_fd_pr__nfet_01v8 w=96 l=4 nf=8 ad=13.92 as=13.92 pd=100.64 ps=100.64
+xnratio3 ar vnref degen vss sky130_fd_pr__nfet_01v8 w=96 l=4 nf=8 ad=13.92 as=13.92 pd=100.64 ps=100.64
 
-* 9.2 kohm in the 1.41 um standard width, which centres the trim range between ss and ff
-xres degen vss vss sky130_fd_pr__res_high_po w=1.41 l=26
+* about 5.5 kohm in the 1.41 um standard width, which centres the trim range between ss and ff
+xres degen vss vss sky130_fd_pr__res_high_po w=1.41 l=23.7
 
 * START-UP
 * The pull-up is a high-Vt PMOS, two of the longest modelled length in series,
