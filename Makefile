@@ -1,7 +1,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all trim test unit signoff pending trim-curve clean
+.PHONY: all trim test unit signoff pending trim-curve schematics schematic-compare schematic-op schematic-png clean
 
 all: trim
 
@@ -22,9 +22,34 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
+# SCHEMATICS
+# xschem takes only its last --tcl option. Parallel runs would share undo files on disk, so undo stays in memory.
+SCHEMATIC_CELLS := ifcs ifcs4 cmfb
+XSCHEM := xschem -q -x --rcfile $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+
+schematics: $(SCHEMATIC_CELLS:%=build/xschem/%.spice)
+
+# xschem exits with 0 even when it writes nothing, so the .subckt line is checked.
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(HOME)/.xschem build/xschem
+	$(XSCHEM) -n -s --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
+	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+schematic-compare: schematics
+	tclsh xschem/compare.tcl $(SCHEMATIC_CELLS)
+
 # RECORDS OUTSIDE CI
 trim-curve:
 	for corner in tt ss_cold ff_hot; do signoff sim signoff/gmc_bpf.toml curve --corner $$corner || exit 1; done
+
+schematic-op: schematics
+	python3 xschem/op_compare.py $(SCHEMATIC_CELLS)
+
+schematic-png:
+	@mkdir -p $(HOME)/.xschem build/xschem
+	$(XSCHEM) --tcl 'set dark_colorscheme 0; set undo_type memory' \
+	  --command 'xschem print svg build/xschem/ifcs.svg 1600 840 -800 -400 1300 700' xschem/ifcs.sch
+	convert -font DejaVu-Sans -background white build/xschem/ifcs.svg -colors 16 PNG8:doc/ifcs.png
 
 clean:
 	rm -rf build

@@ -1,0 +1,136 @@
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+WORK = Path("build/xschem/compare")
+LIMIT_V = 1e-6
+CODE = 15
+BIAS_CELLS = ("cgm_bias", "trim_dac", "bias_dist", "bias")
+
+# PORTS AND BIAS
+# Outputs are held by sources from the common mode, so each version's port currents can be read.
+# The inputs and the CMFB nodes sit off the common mode to unbalance both halves.
+HOOKUP = {
+    "ifcs": ("y1 y2 {p} {n} vbn vbp vcn vcp vdd 0", "0", "0"),
+    "ifcs4": ("y1 y2 {p} {n} vbn vbp vcn vcp vdd 0", "0", "0"),
+    "cmfb": ("{p} {n} vcm vbc vdd 0", "20m", "-30m"),
+}
+VERSIONS = ("circuit", "drawn")
+
+
+def cards(path):
+    """Lines of a netlist with continuations joined and end-of-line comments dropped."""
+    joined = []
+    for line in Path(path).read_text().splitlines():
+        line = line.split(";")[0].rstrip()
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    return joined
+
+
+def inner_nets(path):
+    ports, nets = [], []
+    for line in cards(path):
+        words = line.lower().split()
+        if not words:
+            continue
+        if words[0] == ".subckt":
+            ports = words[2:]
+        elif words[0].startswith("x"):
+            for node in [word for word in words[1:] if "=" not in word][:-1]:
+                if node not in ports and node not in nets:
+                    nets.append(node)
+    return nets
+
+
+def renamed_copy(cell):
+    """The xschem netlist under the name CELL_drawn, so that both versions fit in one deck."""
+    text = Path(f"build/xschem/{cell}.spice").read_text()
+    text, count = re.subn(rf"^\.subckt {cell} ", f".subckt {cell}_drawn ", text, flags=re.M | re.I)
+    if count != 1:
+        sys.exit(f"build/xschem/{cell}.spice holds no subcircuit {cell}")
+    path = WORK / f"{cell}.drawn.spice"
+    path.write_text(text)
+    return path
+
+
+def deck(cells):
+    pdk = os.environ["PDK_ROOT"]
+    lines = ["* Operating point of the drawn cells and their SPICE subcircuits",
+             f".lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice tt"]
+    lines += [f".include circuit/{name}.spice" for name in BIAS_CELLS]
+    for cell in cells:
+        lines += [f".include circuit/{cell}.spice", f".include {renamed_copy(cell).name}"]
+
+    lines += ["", "vsup vdd 0 1.8"]
+    lines += [f"vt{bit} trim{bit} 0 {1.8 if CODE >> bit & 1 else 0}" for bit in range(5)]
+    lines += ["xbias trim4 trim3 trim2 trim1 trim0 vbn vbp vcn vcp vbc vbs vcm vdd 0 bias",
+              "ecm cm 0 vcm 0 1",
+              "vy1 y1 cm 10m",
+              "vy2 y2 cm -10m"]
+
+    probes = []
+    for cell in cells:
+        ports, offset_p, offset_n = HOOKUP[cell]
+        for version in VERSIONS:
+            tag = f"{version}_{cell}"
+            model = cell if version == "circuit" else f"{cell}_drawn"
+            lines += [f"x{tag} {ports.format(p=tag + '_p', n=tag + '_n')} {model}",
+                      f"v{tag}_p {tag}_p cm {offset_p}",
+                      f"v{tag}_n {tag}_n cm {offset_n}"]
+        for net in inner_nets(f"circuit/{cell}.spice"):
+            probes.append((cell, net, "V", [f"v(x{version}_{cell}.{net})" for version in VERSIONS]))
+        for port in ("p", "n"):
+            probes.append((cell, f"i({port})", "A", [f"i(v{version}_{cell}_{port})" for version in VERSIONS]))
+
+    control = ["set num_threads=1", "op"] + [f"print {vector}" for _, _, _, pair in probes for vector in pair]
+    lines += [".control", *control, ".endc", ".end"]
+    return "\n".join(lines) + "\n", probes
+
+
+def run(text):
+    WORK.mkdir(parents=True, exist_ok=True)
+    # the start-up file that the sign-off tool writes for the sky130 models
+    (WORK / ".spiceinit").write_text("set ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10\n"
+                                     f"setcs sourcepath = ( $sourcepath '{Path.cwd()}' )\n")
+    deck_path, log_path = WORK / "op.sp", WORK / "op.log"
+    deck_path.write_text(text)
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(WORK.resolve()))
+    # ngspice leaves bsim4v5.out in its working folder, so it runs in the build folder and finds
+    # the project's includes through sourcepath.
+    result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=WORK, capture_output=True, text=True,
+                            env=environment)
+    log = result.stdout + result.stderr
+    log_path.write_text(log)
+    if result.returncode or re.search(r"^(Error|Fatal)|aborted", log, re.M):
+        sys.exit(f"ngspice failed, see {log_path}")
+    return log
+
+
+def main(cells):
+    unknown = [cell for cell in cells if cell not in HOOKUP]
+    if unknown:
+        sys.exit(f"no hook-up for {' '.join(unknown)}")
+    text, probes = deck(cells)
+    log = run(text)
+    values = {name.lower(): float(value)
+              for name, value in re.findall(r"^(\S+) = (\S+)$", log, re.M)}
+
+    worst = {"V": 0.0, "A": 0.0}
+    print(f"{'cell':6} {'net':8} {'SPICE':>16} {'schematic':>16} {'difference':>11}")
+    for cell, net, unit, (circuit, drawn) in probes:
+        reference, schematic = values[circuit.lower()], values[drawn.lower()]
+        difference = abs(reference - schematic)
+        worst[unit] = max(worst[unit], difference)
+        print(f"{cell:6} {net:8} {reference:>14.9g} {unit} {schematic:>14.9g} {unit} {difference:>9.2g} {unit}")
+    print(f"largest difference: {worst['V']:.2g} V in node voltages, {worst['A']:.2g} A in port currents")
+    if worst["V"] > LIMIT_V:
+        sys.exit(f"node voltages differ by more than {LIMIT_V:g} V")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

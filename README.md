@@ -66,11 +66,14 @@ make test
 
 `make test` runs the unit tests of the trim procedure and its measurements, then `signoff run` on every configuration in `signoff/`, and prints the pending list. `.ci/run` does the same on a clean clone.
 
+The unit IFCS, the quad IFCS and the CMFB are also drawn in xschem. `make schematics` netlists them into `build/xschem/` with the kit's xschemrc, and `make schematic-compare` checks each netlist against its SPICE subcircuit with netgen. `make schematic-op` compares their operating points once, outside CI. The results are recorded in the schematic notes ("Schematics of the leaf cells").
+
 | Path | Contents |
 |---|---|
 | `circuit/` | one SPICE subcircuit per block, and estimated wire loads in `circuit/wire/` until a block is drawn |
+| `xschem/` | schematics of ifcs, ifcs4 and cmfb, and their comparison scripts |
 | `benches/` | ngspice decks, and the AC testbench fragment used by the trim procedure |
 | `trim/` | trim search, response, THD, noise, selectivity and headroom measurements (Python) |
 | `tests/` | unit tests, with their own inputs in `tests/cases/` |
 | `signoff/` | the sign-off configuration, its locked limits and the pending list |
-| `doc/` | design notes and the design review |
+| `doc/` | design notes, the design review and the schematic notes |
