@@ -10,12 +10,12 @@ trim:
 	signoff sim signoff/gmc_bpf.toml trim --corner $(CORNER)
 
 # CI
-test: unit signoff pending
+test: unit schematic-compare signoff pending
 
 unit:
 	python3 -m pytest -q tests
 
-signoff:
+signoff: schematics
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:

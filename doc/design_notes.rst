@@ -49,7 +49,7 @@ down by four, which leaves the transfer function unchanged.
 The inputs are AC-coupled through an on-chip MIM divider of two (2 pF in
 series, 2 pF to vss) with 200 kohm res_high_po resistors to vcm. At the
 400 mVpp full scale every node then swings about 100 mVpp differential, and
-the centre gain is about -13.8 dB including the output followers.
+the centre gain is about -12.3 dB including the output followers.
 
 Changes from the 0.18 um original
 ---------------------------------
@@ -65,8 +65,8 @@ Changes from the 0.18 um original
      - +-0.9 V
      - one supply, 1.62 to 1.98 V
      - the tuner's supply. The NMOS and PMOS halves of each cell are
-       budgeted against their own rail, so vcm comes from a replica of the
-       PMOS half instead of mid-supply.
+       budgeted against their own rail, and vcm stands on a replica of the
+       NMOS half, so it does not move with vdd.
    * - Impedance level
      - 100 ohm terminations
      - 2 kohm
@@ -79,22 +79,23 @@ Changes from the 0.18 um original
        unit cells like the rest.
    * - Bias points
      - IB1 = IB2 = 300 uA, VB1 = VB2 = 0.3 V
-     - NMOS tail 2.5 x itrim (about 38 uA at tt, code 12), PMOS tail 0.98 of
-       it by width, about 0.95 in operation
-     - Gm is set by a constant-gm reference and trimmed by a 5-bit DAC. The
-       PMOS tail sits a little under the NMOS tail so that every cell sinks
-       a small, known common-mode current.
+     - NMOS tail 2.5 x itrim (about 33 uA at tt, code 12), PMOS tail 0.98 of
+       it by width, 0.95 to 0.99 in operation
+     - Gm is set by a constant-gm reference and trimmed by a 5-bit DAC
    * - Device sizes
      - M1, M2 18/0.18; M3, M4 72/0.18; M5, M6 27/0.18; M7, M8 90/0.18 (um)
-     - NMOS inputs and cascodes nfet_01v8_lvt 8/0.3, PMOS inputs and
-       cascodes pfet_01v8_lvt 24/0.35, tails 20/1 (NMOS) and 48/1 (PMOS)
-     - low-Vt inputs for the 1.62 V stack. Input and cascode have the same
-       density, so the cascode gates can be taken from vcm by a fixed shift.
+     - NMOS inputs nfet_01v8_lvt 32/0.3, NMOS cascodes 16/0.3, PMOS inputs
+       pfet_01v8_lvt 36/0.55, PMOS cascodes 96/0.35, tails 80/2 (NMOS) and
+       192/2 (PMOS)
+     - low-Vt devices for the 1.62 V stack, and lengths chosen for the
+       PMOS half at 125 C (see below)
    * - Wells
      - not stated
      - NMOS pair and cascodes in an isolated p-well at the pair's common
-       source, PMOS pair and cascodes in an n-well at theirs
-     - no body effect on the inputs at ss and -40 C, one well per polarity
+       source. PMOS pair, cascodes and tail in one n-well at vdd.
+     - no body effect on the NMOS inputs at ss and -40 C. The reverse bias
+       of the PMOS wells raises the PMOS Vth where the hot, fast corner
+       leaves it too low.
    * - Dynamic range
      - all nodes scaled alike
      - nl1 and nc2 scaled down by 4, read by quad cells
@@ -110,102 +111,194 @@ Changes from the 0.18 um original
      - the fully differential nodes need one. It sources and sinks, so a
        node pinned at a rail is pulled back.
 
-Bias and common mode
---------------------
+The IFCS stack over the corners
+-------------------------------
 
-The constant-gm reference (cgm_bias) sets Gm against one res_high_po
-resistor. Its PMOS gate feeds the trim DAC, whose output current is
+In every cell the inputs and the outputs sit at the same common mode, so
+the input's and the cascode's Vds add up to the input's Vgs, whatever the
+cascode gate is. Each half therefore has two inequalities, one at each end
+of the operating range, each with 50 mV of margin per device.
+
+- NMOS half, cold end: node CM - Vgs(M1) >= Vdsat(NMOS tail) + 50 mV.
+- PMOS half, cold end: vdd - node CM - Vsg(M2) >= Vdsat(PMOS tail) + 50 mV.
+- Each half, hot end: Vgs of the input >= Vdsat of the input + Vdsat of
+  the cascode + 100 mV.
+
+The figures below are those of G3 from a 20 us start-up of the whole
+filter on the schematic, with the sign-off tool's corner models
+(ss_cold is ss, 1.62 V, -40 C with high R and C, and ff_hot is ff, 1.98 V,
+125 C with low R and C).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Inequality
+     - Corner, code
+     - Left side
+     - Right side
+     - Margin per device
+   * - NMOS half, cold
+     - ss_cold, 31
+     - 0.728 - 0.601 = 0.127 V
+     - 0.073 + 0.050 V
+     - 53.8 mV (tail)
+   * - PMOS half, cold
+     - ss_cold, 31
+     - 1.62 - 0.728 - 0.731 = 0.161 V
+     - 0.090 + 0.050 V
+     - 69.8 mV (tail)
+   * - PMOS half, hot
+     - ff_hot, 0
+     - Vsg 0.401 V
+     - 0.136 + 0.089 + 0.100 V
+     - 95.2 mV (input), 79.9 mV (cascode)
+   * - PMOS half, hot
+     - ff_hot, 31
+     - Vsg 0.462 V
+     - 0.193 + 0.116 + 0.100 V
+     - 78.3 mV (input), 67.1 mV (cascode)
+   * - NMOS half, hot
+     - ff_hot, 0
+     - Vgs 0.427 V
+     - 0.071 + 0.084 + 0.100 V
+     - 157.7 mV (input), 114.6 mV (cascode)
+
+The first landing used pfet_01v8_lvt at L = 0.35 um, whose Vsg at 125 C
+and 18 uA is only 0.15 to 0.18 V. The cascodes then ran at 30 mV of Vsd.
+A longer input alone could not close both ends. A diode-connected
+pfet_01v8_lvt at 20 uA keeps Vsg - Vdsat near 0.2 V at ff 125 C for any
+length from 0.35 to 2 um, while its Vsg at ss -40 C grows from 0.6 to
+0.9 V. What closes it is the well. With the PMOS wells at vdd and vcm
+referred to vss, the hot corner's 1.98 V leaves about 0.9 V across the PMOS
+tail, and that reverse bias adds about 0.1 V to the inputs' Vth. At
+ss_cold the same wells see only the PMOS tail's 0.16 V.
+
+Note that this makes the PMOS half depend on the supply. At ff, 125 C and
+1.62 V the PMOS inputs keep 46 mV at code 0 and 21 mV at code 31 (a 20 us
+start-up of this revision). That crossing is listed in the crossings
+record.
+
+Bias, common mode and cascode gates
+-----------------------------------
+
+The constant-gm reference (cgm_bias) runs its core in weak inversion
+(W/L of 24 at about 10 uA), where the gm of its diode is ln(4)/R. The
+cells' NMOS inputs are in weak inversion too, so their Gm follows 1/R
+closely. Its PMOS gate feeds the trim DAC, whose output current is
 (20 + code) units of 0.5 uA at tt. That current flows into the unit NMOS
-diode of bias_dist, from which every NMOS tail is mirrored by finger count,
-and the PMOS tails through a second diode.
+diode of bias_dist, from which every NMOS tail is mirrored by finger count.
 
-vcm is the gate of a diode-connected replica of the PMOS input, at the
-input's current density, under a res_high_po resistor that leaves the PMOS
-tail its Vdsat plus margin. The resistor carries the trimmed current plus a
-fixed 40 uA, so its drop grows with the code more slowly than the trimmed
-current does. The cascode gates are vcm shifted by about 0.25 V up (vcn) and down
-(vcp) by an untrimmed current in a resistor. The CMFB tails and the buffer
-sinks take untrimmed currents from the reference.
+- **PMOS tails.** xnbp copies a unit NMOS tail into the PMOS diode. Its
+  drain is held by a cascode whose gate is an untrimmed copy of vcm, so
+  it sees the tails' own Vds at every corner. The ratio of the tails is
+  0.95 at ss_cold and 0.99 at ff_hot.
+- **vcm.** vcm is the gate of a replica of the NMOS input at its own
+  density, standing on vt. vt is the drop of an untrimmed current in a
+  res_high_po resistor, and the untrimmed current goes as 1/R of the core,
+  so vt does not depend on R, vdd or the code. vt sets the NMOS tails' Vds.
+- **vcp.** A second replica stands vy1 a fixed drop above vcm. A
+  diode-connected copy of the PMOS cascode, at its density and with its
+  well at vdd, hangs from vy1, so the cell cascodes' sources land at vy1
+  whatever their Vth does over process, temperature and well bias.
+- **vcn.** The NMOS half has Vgs to spare at every corner, so vcn is vcm
+  shifted up by an untrimmed current in a resistor.
 
 Each CMFB senses its node through two 280 kohm resistors, bypassed by
 50 fF, and compares the sense point with vcm in an NMOS pair. One half of
 the pair drives a PMOS correction pair into the node and the other, through
-a mirror, an NMOS correction pair out of it. Either direction can reach
-40 uA a side, more than the PMOS tail current of a unit cell.
+a mirror, an NMOS correction pair out of it. The correction mirrors are
+four times the pair's loads, so the node common modes stay within 13 mV of
+vcm at codes 0 and 31 at ss_cold and ff_hot.
 
-Measured data for the corner work
----------------------------------
+Trim range
+----------
 
-These figures were made outside CI, from the schematic, with the sign-off
-tool's corners. Trim curve: ``make trim-curve`` (the ``curve`` bench, every
-code at 27 C). Headroom: ``signoff sim signoff/gmc_bpf.toml headroom
---corner CORNER``, which prints the least Vds - Vdsat over every device
-that carries current, switches and inverters of the DAC aside.
+The range must reach 28.5 MHz at code 0 and 31.5 MHz at code 31 at every
+corner, so that a part with 5% more or less Gm than its corner can still be
+trimmed, and its first step must stay under 4.5%. With Gm going as I^a and
+I as (B + code), the first step is about a/B and the span is
+((B + 31)/B)^a.
 
-.. list-table:: Untrimmed centre frequency at 27 C (schematic)
+The untrimmed spread from ss to ff was 1.93 at the first landing. At
+typical R and C the ss and ff transistors move f0 by under 1%, so the
+spread came from the passives and from the core. res_high_po (277 to
+370 ohm/sq) and the MIM (1.78 to 2.23 fF/um2) give 1.67. The core device,
+then in strong inversion, made its current go as R^-1.7 while the cells'
+Gm goes as I^0.85, so the cells' Gm went as R^-1.45 and added 15%. With the
+core in weak inversion its current goes as 1/R and the spread fell to
+1.66. A base of B = 20 then leaves room at both ends.
+
+.. list-table:: Trim range at 27 C (schematic, signoff sim ... range)
    :header-rows: 1
 
    * - Corner
      - f0, code 0
-     - f0, code 16
      - f0, code 31
-     - f0(31)/f0(0)
-     - Largest step
-     - Exponent a
-   * - tt, 1.8 V
-     - 20.87 MHz
-     - 32.59 MHz
-     - 41.39 MHz
-     - 1.98
-     - 3.94%
-     - 0.73
-   * - ss, 1.62 V, high R and C
-     - 15.25 MHz
-     - 24.12 MHz
-     - 30.77 MHz
-     - 2.02
-     - 4.05%
-     - 0.75
-   * - ff, 1.98 V, low R and C
-     - 29.50 MHz
-     - 45.05 MHz
-     - 56.44 MHz
-     - 1.91
-     - 3.76%
-     - 0.69
-
-The exponent a is that of Gm in the DAC current, ln(f0(31)/f0(0)) over
-ln(51/20). The largest step is the one from code 0 to 1. The untrimmed
-spread at code 0 is 1.93 from ss to ff, against a trim span of 1.91 to
-2.02, so ss trims to code 29 and ff to code 0 with no code to spare. The
-spread is larger than the plan's 0.75 to 1.35, which the next round must
-answer with more span or less spread.
-
-.. list-table:: Least Vds - Vdsat of the filter (schematic, own row at least 50 mV)
-   :header-rows: 1
-
-   * - Corner
-     - Code 0
-     - Code 31
+     - Step from code 0 to 1
    * - tt
-     - 72.5 mV, PMOS cascode of G3
-     - 55.9 mV, PMOS input of G3
+     - 19.59 MHz
+     - 43.88 MHz
+     - 4.45%
    * - ss_cold
-     - 41.2 mV, PMOS tail of G1
-     - 37.6 mV, NMOS tail of G2
+     - 15.40 MHz
+     - 34.76 MHz
+     - 4.48%
    * - ff_hot
-     - -313 mV, PMOS cascode of G3
-     - -295 mV, PMOS cascode of G3
+     - 25.68 MHz
+     - 56.74 MHz
+     - 4.39%
 
-At ss_cold both halves of the stack are short of the 50 mV margin by about
-10 mV at the end codes, which the next round can recover with wider inputs
-and tails. At ff_hot the PMOS inputs need only about 0.3 V of Vsg, which
-cannot hold the Vdsat of both the input and its cascode. The cascodes of
-every cell fall into triode, the node resistance drops, and the bandwidth
-(13.0 MHz) and the rejection (22.0 and 26.5 dB) miss at 125 C. This is the
-cascode compliance case of the review, and it needs a higher PMOS overdrive
-or a cascode shift that follows the PMOS Vsg instead of the reference current.
-These headroom figures come from the whole ``signoff run`` of this revision.
+The first step is within 0.02 points of its limit at ss_cold. A base of 19
+gives 4.55 to 4.71% and is not an option with this Gm exponent.
+
+Every device of the reference moves every Gm of the filter at once, so
+the core's NMOS devices are W=96 L=4 and the mirror units W=4 L=8. Over
+10 mismatch samples at 27 C, f0 after trim has a sigma of 0.24 MHz at tt,
+0.19 MHz at ss_cold and 0.30 MHz at ff_hot (``signoff sim
+signoff/gmc_bpf.toml trim --corner CORNER`` on the schematic).
+
+Supply
+------
+
+A part is trimmed once, at 1.8 V, so f0 must hold over 1.62 to 1.98 V with
+that code. The first landing moved 7.8%, because the reference current, vcm
+and the NMOS tails' Vds all followed vdd. vcm and vt are now referred to vss.
+
+We split the remaining drift at tt, code 13, by feeding the reference and
+the DAC from a separate supply in a copy of the netlist. With the
+reference held at 1.8 V, the filter's own supply moves f0 by -1.1% and
++1.0%. Most of that is the PMOS wells, whose reverse bias follows vdd. With
+the wells held at a fixed 1.8 V it falls to -0.3% and +0.2%. The reference
+added -1.9% and +1.85%.
+
+- In weak inversion the 4:1 ratio enters the core current as its
+  logarithm, so a few percent of drain-induced change in the ratio
+  devices moves the current by several percent. xcasr now holds their
+  drains at vnc - Vgs.
+- Every PMOS copy of vpref sees a Vsd that follows vdd while the diode's
+  does not. Units of L=8 keep that within 0.5%.
+
+The reference's share is now -0.5% and +0.5%, and the whole drift is at
+most 1.72% (ss_cold). See the attempts below for the cascoded mirror that
+was tried first.
+
+Attempts on the own rows
+------------------------
+
+- **Supply, attempt 1.** Every PMOS copy of vpref was given a cascode with
+  its gate at vpc, the DAC switches doubling as those cascodes, and vpc
+  stood a unit and a cascode at a sixteenth of their density under vdd.
+  The drift fell to 1.25%. At 125 C the branch cascodes are in strong
+  inversion and their Vsg exceeds that of their low-density copy by
+  0.23 V, so the units fell into triode and f0 dropped to 19.7 MHz (tt) and
+  14.6 MHz (ff_hot). A lvt unit at ff 125 C has Vsg 0.43 V against a Vdsat
+  of 0.24 V, which leaves no room for a cascoded diode. We kept the NMOS
+  cascode of that attempt and lengthened the units instead (attempt 2, met
+  at 1.72%).
+- **PMOS half at the hot end.** Lengths of 0.35 to 2 um with the wells at
+  the sources gave Vsg - Vdsat near 0.2 V at ff 125 C and missed the
+  cascode's Vdsat by 0.1 to 0.3 V. The wells at vdd close it (met at
+  67 mV).
 
 Design failures
 ---------------
