@@ -1,0 +1,617 @@
+# SIZES
+# Every device as in its schematic: total width, length and fingers.
+array set xg3 {
+    in_n   {32 0.3 8}
+    in_p   {36 0.55 6}
+    cas_n  {16 0.3 4}
+    cas_p  {96 0.35 16}
+    tail_n {80 2 20}
+    tail_p {192 2 24}
+}
+array set xg4 {
+    in_n   {128 0.3 32}
+    in_p   {144 0.55 24}
+    cas_n  {64 0.3 16}
+    cas_p  {384 0.35 64}
+    tail_n {320 2 80}
+    tail_p {768 2 96}
+}
+array set cm {
+    pair   {24 0.5 6}
+    tail   {8 1 4}
+    load_p {6 1 2}
+    out_p  {24 1 8}
+    load_n {1 1 1}
+    out_n  {4 1 4}
+    res    {0.35 280}
+    cap    {5 5}
+}
+set nl1_cap {17.6 17.6}
+
+# FOLDING
+# rows of the tails and of the PMOS cascode pair, fingers per unit of a cascode pair,
+# and segments of each sense resistor
+array set xg3 {rows_tail 2 rows_cas 1 unit_cas_n 2 unit_cas_p 4}
+array set xg4 {rows_tail 4 rows_cas 2 unit_cas_n 4 unit_cas_p 8}
+set segments 8
+
+# Internal units of 5 nm throughout
+proc u {microns} {expr {round($microns * 200)}}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+proc crect {layer x y half_w half_h} {
+    rect $layer [expr {$x - $half_w}] [expr {$y - $half_h}] [expr {$x + $half_w}] [expr {$y + $half_h}]
+}
+
+# VIAS
+array set landing {
+    1 {m1 36 36 m2 36 36}
+    2 {m2 28 38 m3 38 38}
+    3 {m3 42 42 m4 40 40}
+    4 {m4 118 118 m5 160 160}
+}
+array set cut {1 {via1 26} 2 {via2 28} 3 {via3 32} 4 {via4 118}}
+
+# The m1 landing of via1 is long along its wire: "v" on a contact's stripe, "h" on a bar or tap.
+proc stack {x y from to {along h}} {
+    global landing cut
+    for {set level $from} {$level <= $to} {incr level} {
+        foreach {layer w h} $landing($level) {
+            if {$layer eq "m1"} {lassign [expr {$along eq "h" ? {36 26} : {26 36}}] w h}
+            crect $layer $x $y $w $h
+        }
+    }
+    for {set level $from} {$level <= $to} {incr level} {
+        lassign $cut($level) layer half
+        crect $layer $x $y $half $half
+    }
+}
+
+# FINGERS
+# One kit device of one finger for each model, size and side of its gate contact.
+# Returns the cell and the height of its gate's lower edge over the cell origin.
+array set gate_type {nfet_01v8 nfet nfet_01v8_lvt nfetlvt pfet_01v8 pfet pfet_01v8_lvt pfetlvt}
+
+proc finger {model w l side} {
+    global fingers gate_type top
+    set name [string map {. p} "f_${model}_${w}_${l}_$side"]
+    if {![info exists fingers($name)]} {
+        cellname create $name
+        load $name
+        sky130::sky130_fd_pr__${model}_draw [dict merge [sky130::sky130_fd_pr__${model}_defaults] \
+            [list w $w l $l nf 1 guard 0 topc [expr {$side eq "t"}] botc [expr {$side eq "b"}]]]
+        box values -100000 -100000 100000 100000
+        select clear
+        select area $gate_type($model)
+        set fingers($name) [lindex [select bbox] 1]
+        select clear
+        load $top
+    }
+    return [list $name $fingers($name)]
+}
+
+# STRIPS
+# Tokens alternate the net of a contact and a finger. A finger is {gate side}, {= side} for a
+# dummy tied to its contacts, or / for a break in the diffusion. Every contact takes a via to the
+# m2 bus of its net, and each gate net gets an m1 bar over its gate contacts. Buses lie over the
+# diffusion, or under the strip where it is too narrow. Returns the top edge of the gates.
+proc strip {key model w l x0 yb tokens buses xr {below 0}} {
+    global spans
+    set wi [u $w]
+    set li [u $l]
+    # contact to contact over one gate, and gate edge to gate contact, as the kit draws them
+    set pitch [expr {$li + 58}]
+    set to_pad [expr {[string match p* $model] ? 64 : 55}]
+    set pad_w [expr {max(29, ($li - 8) / 2)}]
+    set yc [expr {$yb + $wi / 2}]
+    set top_pad [expr {$yb + $wi + $to_pad}]
+    set bottom_pad [expr {$yb - $to_pad}]
+    set x $x0
+    set contacts {}
+    set bars [dict create]
+    set index 0
+    foreach token $tokens {
+        if {$index % 2 == 0} {
+            lappend contacts [list $x $token]
+        } elseif {$token eq "/"} {
+            # 0.6 um from contact to contact keeps the two diffusions apart
+            incr x 120
+        } else {
+            lassign $token gate side
+            set xf [expr {$x + $pitch / 2}]
+            lassign [finger $model $w $l $side] cell gate_y
+            getcell $cell child 0 0 parent $xf [expr {$yb - $gate_y}]
+            set pad [expr {$side eq "t" ? $top_pad : $bottom_pad}]
+            if {$gate eq "="} {
+                # tie the dummy's gate to its outer contact
+                set outer [expr {$index == 1 ? $x : $x + $pitch}]
+                rect m1 [expr {min($xf, $outer) - 23}] [expr {$pad - 23}] [expr {max($xf, $outer) + 23}] [expr {$pad + 23}]
+                rect m1 [expr {$outer - 23}] [expr {min($pad, $yb) - 23}] [expr {$outer + 23}] [expr {max($pad, $yb + $wi) + 23}]
+            } else {
+                dict lappend bars "$gate $side" $xf
+            }
+            incr x $pitch
+        }
+        incr index
+    }
+    set xl [expr {$x0 - 40}]
+    set xr [expr {max($xr, $x + 40)}]
+    foreach {net offset} $buses {
+        set y [expr {$yc + $offset}]
+        rect m2 $xl [expr {$y - 40}] $xr [expr {$y + 40}]
+        lappend spans [list $key:$net m2 $y $xl $xr]
+    }
+    set lowest [expr {min($yb, $yc + [tcl::mathfunc::min 0 {*}[dict values $buses]] - 40)}]
+    foreach contact $contacts {
+        lassign $contact xc net
+        if {![dict exists $buses $net]} {error "$key: no bus for $net"}
+        if {$below} {rect m1 [expr {$xc - 23}] $lowest [expr {$xc + 23}] $yb}
+        stack $xc [expr {$yc + [dict get $buses $net]}] 1 1 v
+    }
+    dict for {gate xs} $bars {
+        lassign $gate net side
+        set y [expr {$side eq "t" ? $top_pad : $bottom_pad}]
+        set x1 [expr {[tcl::mathfunc::min {*}$xs] - $pad_w}]
+        set x2 [expr {[tcl::mathfunc::max {*}$xs] + $pad_w}]
+        rect m1 $x1 [expr {$y - 23}] $x2 [expr {$y + 23}]
+        lappend spans [list $key:$net m1 $y $x1 $x2]
+    }
+    return [expr {$yb + $wi}]
+}
+
+# PATTERNS
+# A pair with a common source: the drains alternate in pairs of fingers (A BB AA .. A),
+# so both devices of an even finger count share one centroid.
+proc shared {n source drain_a drain_b gate_a gate_b} {
+    set tokens {}
+    for {set i 0} {$i < 2 * $n} {incr i} {
+        if {$i % 2} {
+            lappend tokens $source
+        } else {
+            lappend tokens [expr {($i / 2) % 2 ? $drain_b : $drain_a}]
+        }
+        lappend tokens [expr {(($i + 1) / 2) % 2 ? $gate_b : $gate_a}]
+    }
+    lappend tokens [expr {$n % 2 ? $drain_b : $drain_a}]
+}
+
+# a unit of fingers with the source outside
+proc unit {fingers source drain gate} {
+    set tokens [list $source]
+    for {set i 0} {$i < $fingers} {incr i} { lappend tokens $gate [expr {$i % 2 ? $source : $drain}] }
+    return $tokens
+}
+
+# two units share their outer contact where the nets agree, else a break parts them
+proc chain {args} {
+    set tokens {}
+    foreach part $args {
+        if {![llength $tokens]} {
+            set tokens $part
+        } elseif {[lindex $tokens end] eq [lindex $part 0]} {
+            lappend tokens {*}[lrange $part 1 end]
+        } else {
+            lappend tokens / {*}$part
+        }
+    }
+    return $tokens
+}
+
+# a pair with no common net, as units in the order A B B A (B A A B when swapped)
+proc apart {n size source_a drain_a source_b drain_b gate {swap 0}} {
+    set parts {}
+    for {set k 0} {$k < 2 * $n / $size} {incr k} {
+        if {(($k + 1) / 2 + $swap) % 2} {
+            lappend parts [unit $size $source_b $drain_b $gate]
+        } else {
+            lappend parts [unit $size $source_a $drain_a $gate]
+        }
+    }
+    chain {*}$parts
+}
+
+proc dummy {net} { list $net {= t} $net }
+
+proc width_of {tokens l} {
+    set x 0
+    set index 0
+    foreach token $tokens {
+        if {$index % 2} { incr x [expr {$token eq "/" ? 120 : [u $l] + 58}] }
+        incr index
+    }
+    return $x
+}
+
+# TAPS
+proc tap {key kind net x1 x2 y} {
+    global spans
+    lassign [expr {$kind eq "p" ? {psc psd} : {nsc nsd}}] contact diffusion
+    rect $diffusion [expr {$x1 - 24}] [expr {$y - 17}] [expr {$x2 + 24}] [expr {$y + 17}]
+    rect li [expr {$x1 - 16}] [expr {$y - 17}] [expr {$x2 + 16}] [expr {$y + 17}]
+    rect m1 [expr {$x1 - 12}] [expr {$y - 23}] [expr {$x2 + 12}] [expr {$y + 23}]
+    rect $contact $x1 [expr {$y - 17}] $x2 [expr {$y + 17}]
+    rect mcon $x1 [expr {$y - 17}] $x2 [expr {$y + 17}]
+    lappend spans [list $key:$net m1 $y $x1 $x2]
+}
+
+# TRUNKS
+# A vertical m3 line takes every span of its net that it crosses, and may go on to a line of
+# the channel.
+proc trunk {key x {line ""}} {
+    global spans lines
+    set ys {}
+    foreach span $spans {
+        lassign $span name layer y x1 x2
+        if {$name ne $key || $x < $x1 || $x > $x2} continue
+        switch $layer {
+            m1 { stack $x $y 1 2 }
+            m2 { stack $x $y 2 2 }
+            m4 { stack $x $y 3 3 }
+        }
+        lappend ys $y
+    }
+    if {$line ne ""} {
+        stack $x $lines($line) 3 3
+        lappend ys $lines($line)
+    }
+    if {[llength $ys] < 2} {error "trunk $key at $x meets [llength $ys] spans"}
+    set ys [lsort -integer $ys]
+    rect m3 [expr {$x - 40}] [expr {[lindex $ys 0] - 42}] [expr {$x + 40}] [expr {[lindex $ys end] + 42}]
+}
+
+# KIT CELLS
+# A device of the kit drawn once into a cell of its own, for placing.
+# In the kit's MIM arrays each bottom-plate contact lies right of its unit, so a top plate's
+# centre is 0.73 um left of the unit's pitch.
+set plate_shift 146
+
+proc kit_cell {name device params} {
+    global top made
+    if {![info exists made($name)]} {
+        set made($name) 1
+        load $name
+        sky130::sky130_fd_pr__${device}_draw [dict merge [sky130::sky130_fd_pr__${device}_defaults] $params]
+        load $top
+    }
+    return $name
+}
+
+# IFCS
+# From the bottom: the NMOS tail on the substrate, the NMOS pair and cascodes in an isolated
+# p-well on sn, then the PMOS cascodes, pair and tail in one n-well at vdd.
+proc ifcs {cell x0 y0} {
+    upvar #0 $cell size
+    foreach device {tail_n tail_p in_n in_p cas_n cas_p} {
+        lassign $size($device) width length fingers
+        set w($device) [expr {round(200.0 * $width / $fingers) / 200.0}]
+        set l($device) $length
+        set n($device) $fingers
+    }
+    set rows $size(rows_tail)
+    set tail_n [unit [expr {$n(tail_n) / $rows}] vss sn {vbn t}]
+    set tail_p [unit [expr {$n(tail_p) / $rows}] vdd sp {vbp t}]
+    set in_n [chain [dummy sn] [shared $n(in_n) sn dn1 dn3 {y1 t} {y2 b}] [dummy sn]]
+    set in_p [chain [dummy vdd] [shared $n(in_p) sp dp2 dp4 {y1 t} {y2 b}] [dummy vdd]]
+    set cas_n [chain [dummy sn] [apart $n(cas_n) $size(unit_cas_n) dn1 n dn3 p {vcn t}] [dummy sn]]
+    set cas_p {}
+    for {set r 0} {$r < $size(rows_cas)} {incr r} {
+        set part [apart [expr {$n(cas_p) / $size(rows_cas)}] $size(unit_cas_p) dp2 n dp4 p {vcp t} [expr {$r % 2}]]
+        lappend cas_p [chain [dummy vdd] $part [dummy vdd]]
+    }
+
+    set xs [expr {$x0 + 400}]
+    set xr $xs
+    foreach {tokens device} [list $tail_n tail_n $tail_p tail_p [lindex $cas_p 0] cas_p $in_n in_n $in_p in_p $cas_n cas_n] {
+        set xr [expr {max($xr, $xs + [width_of $tokens $l($device)])}]
+    }
+    set xe [expr {$xr + 400}]
+
+    # NMOS TAIL
+    set y [expr {$y0 + 100}]
+    tap $cell p vss $xs $xr $y
+    incr y 200
+    for {set r 0} {$r < $rows} {incr r} {
+        set y [strip $cell nfet_01v8 $w(tail_n) $l(tail_n) $xs $y $tail_n {vss -160 sn 160} $xr]
+        incr y 320
+    }
+    incr y -120
+    tap $cell p vss $xs $xr $y
+
+    # ISOLATED P-WELL
+    set well_bottom [expr {$y + 200}]
+    set y [expr {$well_bottom + 320}]
+    tap $cell p sn $xs $xr $y
+    incr y 200
+    set y [strip $cell nfet_01v8_lvt $w(in_n) $l(in_n) $xs $y $in_n {dn1 -240 sn 0 dn3 240} $xr]
+    incr y 320
+    set y [strip $cell nfet_01v8_lvt $w(cas_n) $l(cas_n) $xs $y $cas_n {dn1 -320 n -160 sn 0 p 160 dn3 320} $xr]
+    incr y 200
+    tap $cell p sn $xs $xr $y
+    set well_top [expr {$y + 320}]
+    box values $x0 $well_bottom $xe $well_top
+    sky130::deep_nwell_draw
+
+    # PMOS
+    # An n-tap lies between every two rows, for latch-up.
+    set rows_p {}
+    foreach tokens $cas_p {
+        lappend rows_p cas_p $tokens {dp2 -400 n -200 vdd 0 p 200 dp4 400} pfet_01v8_lvt
+    }
+    lappend rows_p in_p $in_p {vdd -300 dp2 -100 sp 100 dp4 300} pfet_01v8_lvt
+    for {set r 0} {$r < $rows} {incr r} {
+        lappend rows_p tail_p $tail_p {vdd -200 sp 200} pfet_01v8
+    }
+    set y [expr {$well_top + 200}]
+    tap $cell n vdd $xs $xr $y
+    foreach {device tokens buses model} $rows_p {
+        set y [strip $cell $model $w($device) $l($device) $xs [expr {$y + 200}] $tokens $buses $xr]
+        incr y 200
+        tap $cell n vdd $xs $xr $y
+    }
+    rect nwell [expr {$x0 - 80}] [expr {$well_top - 100}] [expr {$xe + 80}] [expr {$y + 120}]
+    return [list $xs $xe [expr {$y + 120}]]
+}
+
+# CMFB
+# From the bottom: the PMOS loads in an n-well at vdd, the error pair in an isolated p-well on tc,
+# the NMOS tail and mirrors on the substrate, then the sense resistors and bypass capacitors.
+proc cmfb {cell x0 y0 ports} {
+    global cm segments spans plate_shift
+    foreach device {pair tail load_p out_p load_n out_n} {
+        lassign $cm($device) width length fingers
+        set w($device) [expr {round(200.0 * $width / $fingers) / 200.0}]
+        set l($device) $length
+        set n($device) $fingers
+    }
+    set out_p [chain [dummy vdd] [shared $n(out_p) vdd p n {da t} {da t}] [dummy vdd]]
+    set load_p [chain [dummy vdd] [shared $n(load_p) vdd da db {da t} {db b}] [unit $n(load_p) vdd dn {db b}] [dummy vdd]]
+    set pair [chain [dummy tc] [shared $n(pair) tc da db {vcm t} {s b}] [dummy tc]]
+    set tail [unit $n(tail) vss tc {vbc t}]
+    set out_n [chain [dummy vss] [shared $n(out_n) vss p n {dn t} {dn t}] [list dn {dn t} vss] [dummy vss]]
+
+    set xs [expr {$x0 + 400}]
+    set xr $xs
+    foreach {tokens device} [list $out_p out_p $load_p load_p $pair pair $tail tail $out_n out_n] {
+        set xr [expr {max($xr, $xs + [width_of $tokens $l($device)])}]
+    }
+    lassign $cm(res) w_res l_res
+    lassign $cm(cap) w_cap l_cap
+    set count [expr {2 * $segments}]
+    set pitch_res [expr {[u $w_res] + 96}]
+    set pitch_cap [expr {[u $w_cap] + 612}]
+    set xcap [expr {$xs + $count * $pitch_res + 2000}]
+    set xe [expr {max($xr, $xcap + $pitch_cap + 200) + 400}]
+
+    # PMOS LOADS
+    set y [expr {$y0 + 120}]
+    tap $cell n vdd $xs $xr $y
+    incr y 200
+    set y [strip $cell pfet_01v8_lvt $w(out_p) $l(out_p) $xs $y $out_p {p -180 vdd 0 n 180} $xr]
+    incr y 200
+    tap $cell n vdd $xs $xr $y
+    incr y 200
+    set y [strip $cell pfet_01v8_lvt $w(load_p) $l(load_p) $xs $y $load_p {da -210 vdd -70 dn 70 db 210} $xr]
+    incr y 200
+    tap $cell n vdd $xs $xr $y
+
+    # ISOLATED P-WELL
+    set well_bottom [expr {$y + 400}]
+    rect nwell [expr {$x0 - 80}] $y0 [expr {$xe + 80}] [expr {$well_bottom + 100}]
+    set y [expr {$well_bottom + 320}]
+    tap $cell p tc $xs $xr $y
+    incr y 200
+    set y [strip $cell nfet_01v8_lvt $w(pair) $l(pair) $xs $y $pair {da -240 tc 0 db 240} $xr]
+    incr y 200
+    tap $cell p tc $xs $xr $y
+    set well_top [expr {$y + 320}]
+    box values $x0 $well_bottom $xe $well_top
+    sky130::deep_nwell_draw
+
+    # NMOS TAIL AND MIRRORS
+    set y [expr {$well_top + 200}]
+    tap $cell p vss $xs $xr $y
+    incr y 200
+    set y [strip $cell nfet_01v8 $w(tail) $l(tail) $xs $y $tail {vss -90 tc 90} $xr]
+    incr y 840
+    set y [strip $cell nfet_01v8 $w(out_n) $l(out_n) $xs $y $out_n {p -200 n -340 vss -480 dn -620} $xr 1]
+    incr y 200
+    tap $cell p vss $xs $xr $y
+
+    # SENSE RESISTORS
+    # Segments in the order A B B A. Neighbours are linked in m1, the others in m2 over them.
+    set body [expr {[u [expr {$l_res / $segments - 0.16}]] / 2}]
+    set bus_y [expr {$y + 200}]
+    set yr [expr {$bus_y + 400 + $body + 432}]
+    set name [kit_cell res_sense res_high_po_[string map {. p} [format %.2f $w_res]] \
+        [list w $w_res l [expr {$l_res / $segments}] nx $count guard 0]]
+    getcell $name child 0 0 parent [expr {$xs + ($count - 1) * $pitch_res / 2}] $yr
+    set order {a {} b {}}
+    for {set i 0} {$i < $count} {incr i} { dict lappend order [expr {(($i + 1) / 2) % 2 ? "b" : "a"}] $i }
+    dict for {resistor segment} $order {
+        for {set k 0} {$k < [llength $segment] - 1} {incr k} {
+            set i [lindex $segment $k]
+            set j [lindex $segment [expr {$k + 1}]]
+            set side [expr {$k % 2 ? -1 : 1}]
+            set xi [expr {$xs + $i * $pitch_res}]
+            set xj [expr {$xs + $j * $pitch_res}]
+            if {$j - $i == 1} {
+                set y [expr {$yr + $side * ($body + 350)}]
+                rect m1 [expr {$xi - 25}] [expr {$y - 40}] [expr {$xj + 25}] [expr {$y + 40}]
+            } else {
+                set y [expr {$yr + $side * ($body + 120)}]
+                stack $xi $y 1 1 v
+                stack $xj $y 1 1 v
+                rect m2 [expr {$xi - 36}] [expr {$y - 36}] [expr {$xj + 36}] [expr {$y + 36}]
+            }
+        }
+    }
+    set last [expr {$count - 1}]
+    set y [expr {$yr - $body - 350}]
+    rect m1 [expr {$xs + ($last - 1) * $pitch_res - 25}] [expr {$y - 40}] [expr {$xs + $last * $pitch_res + 25}] [expr {$y + 40}]
+    set pad_bottom [expr {$yr - $body - 426}]
+    foreach {net i y} [list p 0 $bus_y n 1 [expr {$bus_y + 140}] s $last [expr {$bus_y + 280}]] {
+        set x [expr {$xs + $i * $pitch_res}]
+        rect m1 [expr {$x - 26}] [expr {$y - 36}] [expr {$x + 26}] $pad_bottom
+        stack $x $y 1 1 v
+        rect m2 [expr {$xs - 40}] [expr {$y - 40}] $xe [expr {$y + 40}]
+        lappend spans [list $cell:$net m2 $y [expr {$xs - 40}] $xe]
+    }
+
+    # BYPASS CAPACITORS
+    # The top plates reach their trunks through m4 tabs that clear the bottom plate. A tab ends at
+    # the edge of the plate's contact, since m4 painted over that contact would take its place.
+    set half_bottom [expr {[u $l_cap] / 2 + 40}]
+    set ycap [expr {$bus_y + 1200 + $half_bottom}]
+    set name [kit_cell cap_bypass cap_mim_m3_1 [list w $w_cap l $l_cap nx 2 ny 1 tconnect 0]]
+    getcell $name child 0 0 parent $xcap $ycap
+    rect m3 [expr {$xcap - 120}] [expr {$ycap - $half_bottom}] [expr {$xcap + 120}] [expr {$ycap + $half_bottom}]
+    lappend spans [list $cell:s m3 $ycap [expr {$xcap - 120}] [expr {$xcap + 120}]]
+    foreach {net offset} [list p [expr {-$pitch_cap / 2 - $plate_shift}] n [expr {$pitch_cap / 2 - $plate_shift}]] {
+        set x [expr {$xcap + $offset}]
+        set y [expr {$ycap - $half_bottom - 300}]
+        rect m4 [expr {$x - 40}] [expr {$y - 40}] [expr {$x + 40}] [expr {$ycap - $half_bottom + 80}]
+        lappend spans [list $cell:$net m4 $y [expr {$x - 40}] [expr {$x + 40}]]
+        trunk $cell:$net $x
+    }
+    trunk $cell:s $xcap
+
+    # TRUNKS
+    # The gate nets come first, where every bar of theirs spans.
+    set x [expr {$xs + 600}]
+    foreach net {da vbc db vcm s dn tc p n vdd vss} {
+        trunk $cell:$net $x [expr {[dict exists $ports $net] ? [dict get $ports $net] : ""}]
+        incr x 200
+    }
+    return $xe
+}
+
+# BLOCK
+drc off
+snap internal
+set top gyrator_l1_work
+load $top
+set spans {}
+
+# NL1 CAPACITORS
+# One array of the kit in rows P N N P over N P P N. Its bottom plates are joined into one m3
+# plane at vss. The top plates leave through m4 tabs from the edge of their contacts: nl1p to m4
+# lines, nl1n to m5 lines nearer the array, which the nl1p tabs cross.
+lassign $nl1_cap w_nl1 l_nl1
+set pitch_x [expr {[u $w_nl1] + 612}]
+set pitch_y [expr {[u $l_nl1] + 320}]
+set half_bottom [expr {[u $l_nl1] / 2 + 40}]
+set xa [expr {2 * $pitch_x + 1200}]
+set ya [expr {$pitch_y + 1400}]
+set name [kit_cell cap_nl1 cap_mim_m3_1 [list w $w_nl1 l $l_nl1 nx 4 ny 2 bconnect 1 tconnect 0]]
+getcell $name child 0 0 parent $xa $ya
+set plane_left [expr {$xa - 2 * $pitch_x}]
+set plane_right [expr {$xa + 2 * $pitch_x}]
+for {set column 0} {$column < 3} {incr column} {
+    set x [expr {$plane_left + ($column + 1) * $pitch_x}]
+    rect m3 [expr {$x - 120}] [expr {$ya - $pitch_y + 120}] [expr {$x + 120}] [expr {$ya + $pitch_y - 120}]
+}
+rect m3 [expr {$plane_left + 120}] [expr {$ya - 120}] [expr {$plane_right - 120}] [expr {$ya + 120}]
+set line_n [expr {$pitch_y - 120 + 400}]
+set line_p [expr {$line_n + 800}]
+set left_p [expr {$plane_left - 600}]
+set right_n [expr {$plane_right + 1000}]
+proc plate_x {column} {
+    global xa pitch_x plate_shift
+    expr {round($xa + ($column - 1.5) * $pitch_x) - $plate_shift}
+}
+
+foreach {side order} {1 {p n n p} -1 {n p p n}} {
+    set y_row [expr {$ya + $side * $pitch_y / 2}]
+    set ends {p {} n {}}
+    foreach net $order column {0 1 2 3} {
+        set x [plate_x $column]
+        set reach [expr {$ya + $side * ($net eq "p" ? $line_p : $line_n)}]
+        set half [expr {$net eq "p" ? 100 : 120}]
+        set edge [expr {$y_row + $side * ([u $l_nl1] / 2 - 40)}]
+        rect m4 [expr {$x - $half}] [expr {min($edge, $reach)}] [expr {$x + $half}] [expr {max($edge, $reach)}]
+        if {$net eq "n"} {stack $x $reach 4 4}
+        dict lappend ends $net $x
+    }
+    set y [expr {$ya + $side * $line_p}]
+    rect m4 [expr {$left_p - 100}] [expr {$y - 100}] [expr {[tcl::mathfunc::max {*}[dict get $ends p]] + 100}] [expr {$y + 100}]
+    set y [expr {$ya + $side * $line_n}]
+    rect m5 [expr {[tcl::mathfunc::min {*}[dict get $ends n]] - 160}] [expr {$y - 160}] [expr {$right_n + 160}] [expr {$y + 160}]
+}
+rect m4 [expr {$left_p - 100}] [expr {$ya - $line_p - 100}] [expr {$left_p + 100}] [expr {$ya + $line_p + 100}]
+rect m5 [expr {$right_n - 160}] [expr {$ya - $line_n - 160}] [expr {$right_n + 160}] [expr {$ya + $line_n + 160}]
+set caps_top [expr {$ya + $line_p + 100}]
+
+# GYRATOR CELLS
+set y_cells [expr {$caps_top + 800}]
+lassign [ifcs xg3 0 $y_cells] xs3 xe3 top3
+set gap [expr {$xe3 + 800}]
+lassign [ifcs xg4 [expr {$xe3 + 1600}] $y_cells] xs4 xe4 top4
+
+# CHANNEL
+# The cells below reach the lower group of m4 lines and the CMFBs above reach the upper group,
+# so no two trunks meet in the channel. Straps at the left join the nets of both groups.
+set y [expr {max($top3, $top4) + 600}]
+foreach net {vss vdd vbn vbp vcn vcp n1p n1n nl1p nl1n cm:n1p cm:n1n cm:nl1p cm:nl1n cm:vdd cm:vss vbc vcm} {
+    set lines($net) $y
+    incr y 320
+}
+set channel_top $y
+set right [expr {max($xe4, $right_n + 400)}]
+set x -400
+foreach net {n1p n1n nl1p nl1n vdd vss} {
+    stack $x $lines($net) 3 3
+    stack $x $lines(cm:$net) 3 3
+    rect m3 [expr {$x - 40}] $lines($net) [expr {$x + 40}] $lines(cm:$net)
+    incr x -200
+}
+
+set ports3 {y1 n1p y2 n1n p nl1p n nl1n vbn vbn vbp vbp vcn vcn vcp vcp vdd vdd vss vss}
+set ports4 {y1 nl1p y2 nl1n p n1n n n1p vbn vbn vbp vbp vcn vcn vcp vcp vdd vdd vss vss}
+foreach {cell xs ports} [list xg3 $xs3 $ports3 xg4 $xs4 $ports4] {
+    set x [expr {$xs + 500}]
+    foreach net {y1 y2 vcn vcp vbn vbp sn sp dn1 dn3 dp2 dp4 n p vdd vss} {
+        trunk $cell:$net $x [expr {[dict exists $ports $net] ? [dict get $ports $net] : ""}]
+        incr x 200
+    }
+}
+
+# nl1 and the capacitors' vss reach the channel past the cells
+set x [plate_x 0]
+stack $x [expr {$ya + $line_p}] 4 4
+stack $x $lines(nl1p) 4 4
+rect m5 [expr {$x - 160}] [expr {$ya + $line_p}] [expr {$x + 160}] $lines(nl1p)
+set x [plate_x 2]
+stack $x $lines(nl1n) 4 4
+rect m5 [expr {$x - 160}] [expr {$ya + $line_n}] [expr {$x + 160}] $lines(nl1n)
+stack $gap $lines(vss) 3 3
+rect m3 [expr {$gap - 60}] [expr {$ya + $pitch_y - 200}] [expr {$gap + 60}] $lines(vss)
+
+# COMMON MODE
+set x_cm [cmfb xcm1 0 [expr {$channel_top + 600}] {p cm:n1p n cm:n1n vcm vcm vbc vbc vdd cm:vdd vss cm:vss}]
+set x_cm [cmfb xcml1 [expr {$x_cm + 1600}] [expr {$channel_top + 600}] {p cm:nl1p n cm:nl1n vcm vcm vbc vbc vdd cm:vdd vss cm:vss}]
+set right [expr {max($right, $x_cm)}]
+
+foreach net [array names lines] {
+    set y $lines($net)
+    rect m4 -2000 [expr {$y - 80}] $right [expr {$y + 80}]
+}
+
+# FLAT CELL AND PORTS
+flatten gyrator_l1
+load gyrator_l1
+set index 1
+foreach net {n1p n1n vbn vbp vcn vcp vbc vcm vdd vss} {
+    box values -2000 [expr {$lines($net) - 80}] -1800 [expr {$lines($net) + 80}]
+    label $net c metal4
+    port make $index
+    incr index
+}
+file mkdir build/layout
+cd build/layout
+save gyrator_l1
+gds write gyrator_l1.gds
+quit -noprompt
