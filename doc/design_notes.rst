@@ -207,6 +207,81 @@ cascode compliance case of the review, and it needs a higher PMOS overdrive
 or a cascode shift that follows the PMOS Vsg instead of the reference current.
 These headroom figures come from the whole ``signoff run`` of this revision.
 
+Layout of gyrator_l1
+--------------------
+
+gyrator_l1 is drawn by one Magic script in batch (``make layout``). Every
+transistor is built finger by finger from the kit's generators, the
+resistors and capacitors are the generators' arrays, and every wire is
+painted by the script. The sizes of all devices stand in variables
+at the top of the script, together with the folding of the long devices.
+
+The capacitor array of nl1 lies at the bottom, xg3 and xg4 above it, then a
+channel of m4 lines, and the two CMFBs at the top. Within a cell, each row of
+fingers has an m2 bus for each of its source and drain nets and an m1 bar
+over the gate contacts of each gate net. Vertical m3 trunks join the buses
+and bars of one net and reach down or up to its line in the channel. The
+cells below reach the lower group of lines and the CMFBs the upper group, so
+no two trunks meet. The nl1 top plates reach the channel on m5.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Arrangement
+   * - xm1/xm3, xm2/xm4, xma/xmb, xda/xdb, xcpp/xcpn, xcnp/xcnn
+     - one diffusion with the common source, fingers A BB AA .. BB A
+   * - xm5/xm6, xm7/xm8
+     - units in the order A B B A; xm7/xm8 of xg4 in two rows, the second
+       B A A B
+   * - xrsp/xrsn
+     - eight segments each in the order A B B A, linked in series
+   * - nl1 capacitors
+     - 4 x 2 array, P N N P over N P P N
+
+Each matched row ends in a dummy finger whose gate and diffusions are tied
+to the body net, so it carries no current. In each IFCS the PMOS devices
+share one n-well at vdd. The NMOS pair and cascodes sit in a p-well on sn
+inside a deep n-well, whose n-well ring merges with the PMOS n-well, so the
+deep n-well is at vdd too. The CMFB's error pair has its own p-well on tc in
+the same way. The tails and the NMOS mirrors are on the substrate. An n-tap
+row lies between every two PMOS rows, for the kit's latch-up distance.
+
+The configuration of the drawn block bounds the differential inductance seen
+into n1 at 30 MHz, each corner at its own 27 C trim code. The ideal value is
+C / (2 g3 g4) = 5 uH differential (2.5 uH a half), with 2.5 pF a side and
+250 uS and 1 mS at each terminal of xg3 and xg4.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - tt
+     - ss_cold
+     - ff_hot
+   * - schematic, L1 (uH)
+     - 4.01
+     - 3.48
+     - 5.11
+   * - extracted, L1 (uH)
+     - 4.61
+     - 4.06
+     - 5.87
+   * - schematic, Q
+     - -27.8
+     - -29.0
+     - -36.2
+   * - extracted, Q
+     - -15.9
+     - -16.7
+     - -17.6
+
+The real part of the impedance is negative at every corner, so the emulated
+inductor has negative loss at 30 MHz and Q reads negative. The row therefore
+bounds the inductance (3 to 7 uH), and Q is printed only. The wiring adds
+about 340 fF to each side of nl1, most of it to vss, which raises L1 by
+about 15%.
+
 Design failures
 ---------------
 

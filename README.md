@@ -19,7 +19,7 @@ Every node [ ] has its MIM capacitor pair and one push-pull CMFB.
 
 ## Results
 
-From the whole `signoff run` of this revision, on the schematic (no block is drawn yet), at the configured corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 125 C, low R and C). Each corner is trimmed at 27 C with its own code.
+From the whole `signoff run` of `signoff/gmc_bpf.toml`, on the schematics (the filter does not simulate the drawn gyrator_l1 yet), at the configured corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 125 C, low R and C). Each corner is trimmed at 27 C with its own code.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -42,6 +42,16 @@ The mismatch rows run at tt only. The centre gain is -13.8 dB at tt. Bandwidth, 
 
 Rows still open, with their figures and reasons, are listed in `signoff/pending`, which `make test` prints. The design notes in `doc/design_notes.rst` hold the changes from the 0.18 um original, the measured trim curve and the design failures met so far, and `doc/design_review.rst` the review of the plan.
 
+### Drawn gyrator_l1
+
+The gyrator of L1 is drawn in Magic and signed off alone by `signoff/gyrator_l1.toml`, at the same three corners with each corner's 27 C trim code. The layout is clean in the kit's KLayout deck and in Magic's full rules, and its 58 devices and 10 ports match the schematic.
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| L1 at 30 MHz, differential, extracted | 3 to 7 uH | 4.61 | 4.06 | 5.87 |
+
+![gyrator_l1 layout](doc/gyrator_l1_layout.png)
+
 ## Pins
 
 | Pin | Direction | Description |
@@ -57,14 +67,14 @@ The code is found at 27 C by a binary search from the MSB. A bit is kept while t
 
 ## Set-up and tests
 
-The tools come with the chip image of this machine: ngspice 45, the SKY130 PDK under `$PDK_ROOT`, GNU make, Python 3 with NumPy, and `signoff`, the sign-off command. `signoff` is required. Its last line is SIGNOFF PASS, OPEN, PARTIAL, FAIL or ERROR, and only SIGNOFF PASS means that the design is signed off.
+The tools come with the chip image of this machine: ngspice 45, Magic 8.3, the SKY130 PDK under `$PDK_ROOT`, GNU make, Python 3 with NumPy, and `signoff`, the sign-off command. `signoff` is required. Its last line is SIGNOFF PASS, OPEN, PARTIAL, FAIL or ERROR, and only SIGNOFF PASS means that the design is signed off.
 
 ```
 python3 -m pip install pytest
 make test
 ```
 
-`make test` runs the unit tests of the trim procedure and its measurements, then `signoff run` on every configuration in `signoff/`, and prints the pending list. `.ci/run` does the same on a clean clone.
+`make test` runs the unit tests of the trim procedure and its measurements, draws gyrator_l1 (`make layout`), then runs `signoff run` on every configuration in `signoff/`, and prints the pending list. `.ci/run` does the same on a clean clone.
 
 | Path | Contents |
 |---|---|
@@ -72,5 +82,6 @@ make test
 | `benches/` | ngspice decks, and the AC testbench fragment used by the trim procedure |
 | `trim/` | trim search, response, THD, noise, selectivity and headroom measurements (Python) |
 | `tests/` | unit tests, with their own inputs in `tests/cases/` |
-| `signoff/` | the sign-off configuration, its locked limits and the pending list |
+| `layout/` | the Magic script of gyrator_l1 and the script that renders its picture |
+| `signoff/` | the sign-off configurations, the filter's locked limits and the pending list |
 | `doc/` | design notes and the design review |
