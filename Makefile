@@ -1,7 +1,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all trim test unit signoff pending trim-curve schematics schematic-compare schematic-op schematic-png clean
+.PHONY: all trim test unit signoff pending trim-curve schematics schematic-compare schematic-op schematic-png layout clean
 
 all: trim
 
@@ -15,7 +15,7 @@ test: unit schematic-compare signoff pending
 unit:
 	python3 -m pytest -q tests
 
-signoff: schematics
+signoff: schematics layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:
@@ -37,6 +37,26 @@ build/xschem/%.spice: xschem/%.sch
 
 schematic-compare: schematics
 	tclsh xschem/compare.tcl $(SCHEMATIC_CELLS)
+
+# LAYOUT
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/gyrator_l1.mag build/lvs/gyrator_l1.spice
+
+build/layout/gyrator_l1.mag: layout/gyrator_l1.tcl
+	mkdir -p build
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout.log 2>&1
+	@test -f $@ || { tail build/layout.log; exit 1; }
+
+# Generated: the hierarchy of gyrator_l1 for LVS, without the estimated wire loads that the
+# cells include, since a drawn block has its own.
+build/lvs/gyrator_l1.spice: circuit/gyrator_l1.spice circuit/ifcs.spice circuit/ifcs4.spice circuit/cmfb.spice
+	mkdir -p build/lvs
+	sed '/^\.include/d' $^ > $@
+
+doc/gyrator_l1_layout.png: build/layout/gyrator_l1.mag layout/gyrator_l1_png.py
+	klayout -zz -r layout/gyrator_l1_png.py
 
 # RECORDS OUTSIDE CI
 trim-curve:
