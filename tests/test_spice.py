@@ -64,6 +64,16 @@ def test_ramped_supply(setup):
     assert "rinn tone1n inn 100" in body
 
 
+def test_noise_deck_lists_devices(setup):
+    lines = spice.noise_deck(setup, 9, setup.run_dir / "n.txt", 201, 20e6, 40e6,
+                             contributions=setup.run_dir / "d.txt").splitlines()
+    assert "noise v(outp,outn) vinp lin 201 2e+07 4e+07 1" in lines
+    assert lines.index("setplot noise2") < lines.index(f"print all > {setup.run_dir / 'd.txt'}")
+    plain = spice.noise_deck(setup, 9, setup.run_dir / "n.txt", 201, 20e6, 40e6)
+    assert "noise v(outp,outn) vinp lin 201 2e+07 4e+07\n" in plain
+    assert "print all" not in plain
+
+
 def test_missing_hierarchy(setup):
     (setup.root / "circuit/gmc_bpf.spice").unlink()
     with pytest.raises(spice.SimulationError, match="gmc_bpf.spice"):

@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from . import headroom, measure, spice
+from . import headroom, measure, noise, spice
 from .search import TARGET_MHZ, search_code
 
 # THD BENCH
@@ -32,6 +32,10 @@ LATCHED_STATES = {
 # NOISE BENCH
 NOISE_SWEEP = (201, 20e6, 40e6)  # points, start, stop
 NOISE_AGREEMENT = 0.02  # ngspice total against our own integral
+# A live filter keeps its centre gain within 1 dB of the 27 C search from -40 to 125 C, while a dead
+# bias or a latched node costs tens of dB. Its f0 must also lie inside the band that the noise covers.
+LIVE_GAIN_DB = 3.0
+SHARE_TOLERANCE_PCT = 0.5  # devices against onoise_total; ngspice prints ten digits
 
 
 def note(text):
@@ -123,11 +127,20 @@ def bench_function(setup):
 # NOISE BENCH
 
 def bench_noise(setup):
-    code = find_code(setup).code
+    found = find_code(setup)
     points, start, stop = NOISE_SWEEP
+    live = ac_response(setup, found.code)
+    step = measure.require_live(found.results[found.code], live, LIVE_GAIN_DB,
+                                (start / 1e6, stop / 1e6), "noise")
+    note(f"AC at {setup.temp:g} C: f0 {live.f0_mhz:.3f} MHz, centre gain {live.gain_db:.2f} dB, "
+         f"{step:+.2f} dB from the search")
+
     table = setup.run_dir / "noise.txt"
-    table.unlink(missing_ok=True)
-    log = spice.run(setup, "noise", spice.noise_deck(setup, code, table, points, start, stop), setup.temp)
+    listing = setup.run_dir / "noise_devices.txt"
+    for path in (table, listing):
+        path.unlink(missing_ok=True)
+    text = spice.noise_deck(setup, found.code, table, points, start, stop, contributions=listing)
+    log = spice.run(setup, "noise", text, setup.temp)
 
     total = spice.read_value(log, "noise2.onoise_total")
     data = spice.read_table(table, 2, rows=points)
@@ -136,7 +149,18 @@ def bench_noise(setup):
     note(f"output noise {total * 1e6:.4f} uV rms from ngspice, {ours * 1e6:.4f} uV rms integrated here")
     if not math.isclose(total, ours, rel_tol=NOISE_AGREEMENT):
         raise spice.TableError(f"noise: onoise_total {total:.4g} V against integrated spectrum {ours:.4g} V")
-    return [("noise_uvrms", total * 1e6)]
+
+    # SHARES
+    if not listing.is_file():
+        raise spice.TableError(f"noise: device listing missing: {listing}")
+    listed, devices = noise.contributions(listing.read_text(errors="replace"))
+    if not math.isclose(listed, total, rel_tol=1e-6):
+        raise spice.TableError(f"noise: listing total {listed:.6g} V against onoise_total {total:.6g} V")
+    positions = noise.groups(headroom.read_subcircuits([setup.netlist, *setup.hierarchy()]))
+    percent = noise.shares(total, devices, positions, SHARE_TOLERANCE_PCT)
+    for device, value in noise.largest(devices):
+        note(f"{100 * (value / total) ** 2:.2f} % from {device}")
+    return [("noise_uvrms", total * 1e6)] + [(f"share_{name}_pct", value) for name, value in percent.items()]
 
 
 # TRIM CURVE RECORD

@@ -124,6 +124,19 @@ def require_signal(output_peak, input_peak, what, floor_db=-40.0):
     return level
 
 
+def require_live(reference, live, gain_db, band_mhz, what):
+    """Fail when a response is off the reference's centre gain by more than gain_db, or f0 is off the band."""
+    step = live.gain_db - reference.gain_db
+    if not math.isfinite(step) or abs(step) > gain_db:
+        raise MeasureError(f"{what}: centre gain {live.gain_db:.2f} dB against {reference.gain_db:.2f} dB "
+                           f"from the search, more than {gain_db:g} dB apart, "
+                           f"so the filter is dead or mistuned")
+    low, high = band_mhz
+    if not low <= live.f0_mhz <= high:
+        raise MeasureError(f"{what}: f0 {live.f0_mhz:.3f} MHz lies outside {low:g} to {high:g} MHz")
+    return step
+
+
 def thd_percent(time_s, values, fundamental_hz, start_s, periods,
                 points_per_period=200, harmonics=5):
     stop_s = start_s + periods / fundamental_hz

@@ -233,16 +233,21 @@ def tran_deck(setup, title, body, table, stop_s, start_s, step_s):
 
 # NOISE DECK
 
-def noise_deck(setup, code, table, points, start_hz, stop_hz):
+def noise_deck(setup, code, table, points, start_hz, stop_hz, contributions=None):
     """Output noise of v(outp,outn), referred to the inp source.
 
     The input reference only matters for input noise, which is not used.
-    The inn source stays in place with its 100 ohm resistor.
+    The inn source stays in place with its 100 ohm resistor. With
+    contributions set, the integrated noise of every device is written there.
     """
     body = trim_params(code) + [f".include {setup.fragment(AC_FRAGMENT)}"]
-    control = [f"noise v(outp,outn) vinp lin {points} {start_hz:g} {stop_hz:g}",
+    # a summary every point makes ngspice keep each device's integrated noise in noise2
+    summary = " 1" if contributions else ""
+    control = [f"noise v(outp,outn) vinp lin {points} {start_hz:g} {stop_hz:g}{summary}",
                "print noise2.onoise_total",
                f"wrdata {table} noise1.onoise_spectrum"]
+    if contributions:
+        control += ["setplot noise2", f"print all > {contributions}"]
     return deck(setup, f"gmc_bpf output noise, code {code}", body, control)
 
 
