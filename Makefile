@@ -1,7 +1,10 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
+RECORD := python3 -m trim.record
+CONFIG := signoff/gmc_bpf.toml
+REVIEWS := review-r3 review-r4 review-r5 review-r9 review-r10
 
-.PHONY: all trim test unit signoff pending trim-curve clean
+.PHONY: all trim test unit signoff pending trim-curve review-runs $(REVIEWS) clean
 
 all: trim
 
@@ -25,6 +28,29 @@ pending:
 # RECORDS OUTSIDE CI
 trim-curve:
 	for corner in tt ss_cold ff_hot; do signoff sim signoff/gmc_bpf.toml curve --corner $$corner || exit 1; done
+
+# REVIEW RUNS OUTSIDE CI
+# Each writes its record under doc/records, failures included, and fails if a run failed.
+review-runs:
+	@status=0; for target in $(REVIEWS); do $(MAKE) --no-print-directory $$target || status=1; done; exit $$status
+
+review-r3:
+	$(RECORD) doc/records/r3_ifcs_hd3.csv $(CONFIG) ifcs_hd3 --corners tt,ss_cold,ff_hot --target $@
+
+review-r4:
+	@status=0; \
+	$(RECORD) doc/records/r4_tails.csv $(CONFIG) tails --corners tt --samples 10 --target $@ || status=1; \
+	$(RECORD) doc/records/r4_vcm_offset.csv $(CONFIG) vcm_offset --corners tt --target $@ || status=1; \
+	exit $$status
+
+review-r5:
+	$(RECORD) doc/records/r5_buffer_gain.csv $(CONFIG) buffer_gain --corners ss_cold --target $@
+
+review-r9:
+	$(RECORD) doc/records/r9_noise_shares.csv $(CONFIG) noise --corners tt,ss_cold,ff_hot --target $@
+
+review-r10:
+	$(RECORD) doc/records/r10_g1_sweep.csv $(CONFIG) g1_sweep --corners ss_cold,ff_hot --target $@
 
 clean:
 	rm -rf build

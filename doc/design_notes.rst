@@ -250,3 +250,134 @@ Design failures
   now voids its run when the supply current is too low for a started bias,
   or when the output tone is more than 40 dB under the input. With vnref held
   at vss, the power, start-up and function benches then fail at tt.
+
+Review runs
+-----------
+
+The runs that answer the design review are benches of the ``trim`` package
+that no row uses. ``make review-runs`` (or ``make review-r3`` and so on)
+runs each one through ``signoff sim`` and writes its figures to
+``doc/records``, with the command of every run, its time and its errors.
+Every bench searches its own trim code at 27 C and then runs at the
+corner's temperature.
+
+* R3 (``ifcs_hd3``): one unit IFCS on the real bias block. Its gates sit at
+  vcm plus and minus half the differential input, and its outputs are held
+  at a copy of vcm by sources that measure the output currents. The DC sweep
+  covers +-150 mV in 0.5 mV steps. HD3 comes from a Chebyshev fit (degree 9)
+  of the output current difference over +-50 mV, because the k-th
+  coefficient of that fit is the k-th harmonic for a 50 mV cosine. Gm is the
+  slope of the fit at zero, counted as the P output current less the N
+  output current over the differential input.
+* R4 (``tails``, ``vcm_offset``): every NMOS and PMOS tail current and the
+  common mode of each node against vcm, taken at the end of a 20 us start-up
+  from zero state. ``vcm_offset`` repeats this and the AC response with
+  5 mV in series with the vcm input of the n1 CMFB, in a copy of
+  ``gyrator_l1`` made in the run folder.
+* R5 (``buffer_gain``): the gain from nl2 to the outputs in the whole
+  filter, into the 2 pF loads at the real bias, at 30 MHz, and the
+  frequency where it falls 3 dB under its 1 MHz value.
+* R9 (``noise``): each position's share of the output noise power, from the
+  per-device integrated noise of ``.noise``. The run is voided when the
+  shares do not add up to 100 % within 0.5 %.
+* R10 (``g1_sweep``): the R3 fixture with G1's cell, over +-100 mV, which is
+  400 mVpp at the pins after the divider. The figure is the least
+  Vds - Vdsat of each device over the sweep, for currents above 0.1 uA. The
+  outputs sit at vcm, while in the filter n1 sits a few mV under it and
+  swings by +-25 mV a side.
+
+.. list-table:: Review runs (schematic)
+   :header-rows: 1
+
+   * - Finding
+     - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - R3
+     - HD3 of one IFCS at +-50 mV
+     - 1.60 % (-35.9 dB)
+     - 2.16 % (-33.3 dB)
+     - 1.02 % (-39.8 dB)
+   * - R3
+     - Gm at zero input
+     - 578 uS
+     - 608 uS
+     - 535 uS
+   * - R4
+     - tail currents, 10 samples: unit NMOS, unit PMOS, quad NMOS, quad PMOS
+     - 31.5 to 32.8, 30.6 to 31.8, 126.6 to 131.1, 122.9 to 126.6 uA
+     - -
+     - -
+   * - R4
+     - PMOS over NMOS tail of each position, 10 samples
+     - 0.951 to 0.993
+     - -
+     - -
+   * - R4
+     - node common mode against vcm, 10 samples
+     - -9.4 to +6.5 mV
+     - -
+     - -
+   * - R4
+     - 5 mV at the n1 CMFB's vcm input: n1 common mode, largest tail change, f0 change
+     - -2.8 to +2.2 mV, +0.12 %, -0.001 %
+     - -
+     - -
+   * - R5
+     - buffer gain at 30 MHz, and its -3 dB frequency
+     - -
+     - -1.24 dB (0.867), -5.2 deg, 323 MHz
+     - -
+   * - R10
+     - least Vds - Vdsat of G1 over +-100 mV
+     - -
+     - 39.6 mV (NMOS input at +100 mV)
+     - 21.6 mV (NMOS cascode at -100 mV)
+
+One CMFB per node answers R4. A 5 mV offset moves its own node by 4.9 mV and
+leaves the tails and f0 where they were. R10 misses the 50 mV of the
+headroom row at both corners, with the outputs held at vcm.
+
+.. list-table:: Share of the output noise power (R9, schematic)
+   :header-rows: 1
+
+   * - Position
+     - tt
+     - ss_cold
+     - ff_hot
+   * - CMFB of nc2 (xcm3)
+     - 32.5 %
+     - 31.3 %
+     - 34.8 %
+   * - G8
+     - 20.4 %
+     - 21.1 %
+     - 19.5 %
+   * - CMFB of nl1 (xl1.xcml1)
+     - 17.8 %
+     - 17.1 %
+     - 18.0 %
+   * - G3
+     - 11.2 %
+     - 11.6 %
+     - 10.1 %
+   * - G7
+     - 5.0 %
+     - 5.4 %
+     - 4.8 %
+   * - every other position
+     - 13.1 %
+     - 13.5 %
+     - 12.7 %
+   * - output noise
+     - 155.5 uVrms
+     - 123.1 uVrms
+     - 189.7 uVrms
+
+G3 and G8 give about a third of the noise, not the three quarters of the
+review, because the CMFBs of nl1 and nc2 give half. Their NMOS and PMOS
+correction pairs add noise current to each side of the node on its own, so
+it does not cancel in the difference, and it sees the same 8.5 kohm to the
+output as the current of G3 and G8. The bias block gives nothing, since it
+moves both sides alike.

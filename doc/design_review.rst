@@ -57,7 +57,8 @@ risk, and a minor one costs margin or accuracy only.
      - DC sweep of one IFCS per corner for HD3, and the thd bench at ss_cold
        and ff_hot
      - thd bench exists (0.16% worst);
-       IFCS sweep not built yet
+       IFCS sweep recorded, HD3 1.0
+       to 2.2% at +-50 mV
    * - R4
      - A CMFB in every cell put four high-gain common-mode loops on n1 and
        three on nl2. An offset of 3.4 mV between two of them steers a whole
@@ -69,9 +70,10 @@ risk, and a minor one costs margin or accuracy only.
      - Mismatch run printing every tail current, and a tt run with 5 mV added
        at the vcm input of one CMFB
      - one CMFB per node and the cmfb
-       bench exist; the tail-current
-       mismatch run and the 5 mV run
-       are not built yet
+       bench exist; tail currents over
+       10 samples and the 5 mV run
+       recorded (tails +0.12%, f0
+       -0.001%)
    * - R5
      - At ss_cold an lvt source follower leaves its sink near 0.05 V. The sink
        goes into triode and both the gain and the 200 MHz pole collapse.
@@ -80,8 +82,9 @@ risk, and a minor one costs margin or accuracy only.
        and add a line for the sink Vds to the headroom budget.
      - Headroom bench, and the buffer at ss_cold with its 30 MHz gain printed
      - native follower built, headroom
-       bench covers its sink; the buffer
-       gain run is not built yet
+       bench covers its sink; buffer
+       gain recorded (-1.24 dB at
+       30 MHz, ss_cold)
    * - R6
      - The trim search returned the nearer of the last two codes it ran, which
        can be two codes above the last kept code. In one case this gives
@@ -127,9 +130,10 @@ risk, and a minor one costs margin or accuracy only.
      - Build the noise budget around G3 and G8. Scaling is not claimed to
        lower the noise.
      - Noise bench at every corner, printing the share of each cell
-     - noise bench exists (133 uVrms
-       worst); cell shares not printed
-       yet
+     - noise bench prints each
+       position's share; the CMFBs of
+       nl1 and nc2 give half, G3 and
+       G8 a third
    * - R10
      - G1 received the full 400 mVpp input (+-200 mV, which is its whole tail
        current at the peak), and at ff_hot its PMOS inputs left saturation at
@@ -140,7 +144,9 @@ risk, and a minor one costs margin or accuracy only.
        gates at the internal vcm for any pin common mode.
      - DC sweep of G1 over its full-scale input at ss_cold and ff_hot,
        printing its saturation margins
-     - to be confirmed
+     - G1 sweep recorded; 39.6 mV at
+       ss_cold and 21.6 mV at ff_hot,
+       under 50 mV
 
 Second review
 -------------

@@ -4,8 +4,8 @@ import sys
 
 import numpy as np
 
-from . import headroom, measure, noise, spice
-from .search import TARGET_MHZ, search_code
+from . import headroom, measure, noise, review, spice
+from .runs import ac_response, find_code, note, require_live
 
 # THD BENCH
 THD_TONE = (30e6, 0.1)  # Hz, peak volts per side (400 mVpp differential)
@@ -32,37 +32,7 @@ LATCHED_STATES = {
 # NOISE BENCH
 NOISE_SWEEP = (201, 20e6, 40e6)  # points, start, stop
 NOISE_AGREEMENT = 0.02  # ngspice total against our own integral
-# A live filter keeps its centre gain within 1 dB of the 27 C search from -40 to 125 C, while a dead
-# bias or a latched node costs tens of dB. Its f0 must also lie inside the band that the noise covers.
-LIVE_GAIN_DB = 3.0
 SHARE_TOLERANCE_PCT = 0.5  # devices against onoise_total; ngspice prints ten digits
-
-
-def note(text):
-    print(text, file=sys.stderr)
-
-
-# TRIM SEARCH
-
-def ac_response(setup, code, temp=None):
-    """One AC run; temp=None keeps the header's temperature."""
-    name = f"ac_code{code:02d}_{'t27' if temp is not None else 'run'}"
-    table = setup.run_dir / f"{name}.txt"
-    table.unlink(missing_ok=True)
-    spice.run(setup, name, spice.ac_deck(setup, code, table, temp),
-              setup.temp if temp is None else temp)
-    data = spice.read_table(table, 2, rows=spice.AC_SWEEP[0])
-    return measure.response(data[:, 0], data[:, 1])
-
-
-def find_code(setup):
-    found = search_code(lambda code: ac_response(setup, code, spice.SEARCH_TEMP),
-                        key=lambda result: result.f0_mhz)
-    note(f"trim code {found.code}, f0 {found.f0_mhz:.4f} MHz at {spice.SEARCH_TEMP:g} C "
-         f"after {len(found.results)} AC runs")
-    if not found.crossed:
-        note(f"warning: search ended at code {found.code} without crossing {TARGET_MHZ:g} MHz")
-    return found
 
 
 def bench_trim(setup):
@@ -128,12 +98,8 @@ def bench_function(setup):
 
 def bench_noise(setup):
     found = find_code(setup)
+    require_live(setup, found, "noise")
     points, start, stop = NOISE_SWEEP
-    live = ac_response(setup, found.code)
-    step = measure.require_live(found.results[found.code], live, LIVE_GAIN_DB,
-                                (start / 1e6, stop / 1e6), "noise")
-    note(f"AC at {setup.temp:g} C: f0 {live.f0_mhz:.3f} MHz, centre gain {live.gain_db:.2f} dB, "
-         f"{step:+.2f} dB from the search")
 
     table = setup.run_dir / "noise.txt"
     listing = setup.run_dir / "noise_devices.txt"
@@ -183,7 +149,7 @@ def bench_curve(setup):
 # COMMAND LINE
 
 BENCHES = {"trim": bench_trim, "thd": bench_thd, "noise": bench_noise, "function": bench_function,
-           "headroom": headroom.bench_headroom, "curve": bench_curve}
+           "headroom": headroom.bench_headroom, "curve": bench_curve, **review.BENCHES}
 
 
 def main(argv=None):

@@ -149,6 +149,75 @@ def thd_percent(time_s, values, fundamental_hz, start_s, periods,
     return 100 * math.sqrt(sum(a * a for a in distortion)) / fundamental
 
 
+# DC TRANSFER
+
+def transfer_series(input_v, output, amplitude_v, degree=9):
+    """Chebyshev series of a swept transfer curve over +-amplitude_v.
+
+    Term k of the series is the k-th harmonic of the output for a cosine input
+    of that amplitude, so the static curve gives its harmonics directly.
+    """
+    x, y = _check_axis(input_v, output, "transfer")
+    inside = np.abs(x) <= amplitude_v * (1 + 1e-9)
+    if x[0] > -amplitude_v * (1 - 1e-9) or x[-1] < amplitude_v * (1 - 1e-9):
+        raise MeasureError(f"transfer: sweep {x[0]:g} to {x[-1]:g} does not cover +-{amplitude_v:g}")
+    if np.count_nonzero(inside) < 4 * (degree + 1):
+        raise MeasureError(f"transfer: {np.count_nonzero(inside)} points inside +-{amplitude_v:g}, "
+                           f"too few for degree {degree}")
+    series, (residual, *_) = np.polynomial.Chebyshev.fit(
+        x[inside], y[inside].astype(float), degree, domain=[-amplitude_v, amplitude_v], full=True)
+    rms = math.sqrt(float(residual[0]) / np.count_nonzero(inside)) if len(residual) else 0.0
+    return series, rms
+
+
+def hd3_percent(input_v, output, amplitude_v, degree=9):
+    """Third harmonic over the fundamental for a sine of amplitude_v, from the Chebyshev series."""
+    series, rms = transfer_series(input_v, output, amplitude_v, degree)
+    first, third = abs(series.coef[1]), abs(series.coef[3])
+    if first == 0:
+        raise MeasureError("transfer: no fundamental")
+    # the fit must resolve the third harmonic it reports
+    if rms > 0.1 * third:
+        raise MeasureError(f"transfer: fit residual {rms:.3g} is not small "
+                           f"against the third harmonic {third:.3g}")
+    return 100 * third / first
+
+
+def slope_at_zero(input_v, output, amplitude_v, degree=9):
+    series, _ = transfer_series(input_v, output, amplitude_v, degree)
+    return float(series.deriv()(0.0))
+
+
+def sweep_margins(vds, vdsat, current, off_amps):
+    """Least |vds| - |vdsat| over the points where the device carries at least off_amps, and its index.
+
+    Returns (None, None) for a device that is off over the whole sweep.
+    """
+    vds, vdsat, current = (np.asarray(values, dtype=float) for values in (vds, vdsat, current))
+    if not vds.shape == vdsat.shape == current.shape or vds.ndim != 1 or len(vds) == 0:
+        raise MeasureError("margins: sweep columns differ in length or are empty")
+    if not (np.all(np.isfinite(vds)) and np.all(np.isfinite(vdsat)) and np.all(np.isfinite(current))):
+        raise MeasureError("margins: non-finite values in the sweep")
+    margin = np.where(np.abs(current) >= off_amps, np.abs(vds) - np.abs(vdsat), np.inf)
+    index = int(np.argmin(margin))
+    if not math.isfinite(margin[index]):
+        return None, None
+    return float(margin[index]), index
+
+
+def corner_frequency(freq_hz, gain_db, drop_db=3.0):
+    """First frequency where the gain falls drop_db under its value at the first point."""
+    freq, gain = _check_axis(freq_hz, gain_db, "corner")
+    gain = gain.astype(float)
+    level = gain[0] - drop_db
+    below = np.nonzero(gain < level)[0]
+    if len(below) == 0:
+        raise MeasureError(f"corner: gain stays within {drop_db:g} dB up to {freq[-1]:g} Hz")
+    right = int(below[0])
+    weight = (gain[right - 1] - level) / (gain[right - 1] - gain[right])
+    return float(math.exp(math.log(freq[right - 1]) + weight * math.log(freq[right] / freq[right - 1])))
+
+
 # LOOP STABILITY
 
 def phase_margin(freq_hz, loop_gain):

@@ -87,27 +87,27 @@ def trim_params(code):
     return lines
 
 
-def deck(setup, title, body, control, temp=None):
-    """Assemble a deck. temp overrides the header's .temp when given."""
+def deck(setup, title, body, control, temp=None, hierarchy=None):
+    """Assemble a deck. temp overrides the header's .temp and hierarchy the level files when given."""
     lines = [f"* {title}",
              f".include {setup.header}",
              f".include {setup.netlist}"]
     if temp is not None:
         lines.append(f".temp {temp:g}")
-    lines += [f".include {path}" for path in setup.hierarchy()]
+    lines += [f".include {path}" for path in hierarchy or setup.hierarchy()]
     lines += body
     lines += [".control", "set num_threads=1", *control, ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def ac_deck(setup, code, table, temp=None):
+def ac_deck(setup, code, table, temp=None, hierarchy=None):
     points, start, stop = AC_SWEEP
     body = trim_params(code) + [f".include {setup.fragment(AC_FRAGMENT)}"]
     control = [f"ac lin {points} {start:g} {stop:g}",
                "let gain = db(v(outp)-v(outn))",
                f"wrdata {table} gain"]
     label = "search" if temp is not None else "run"
-    return deck(setup, f"gmc_bpf AC response, code {code}, {label} temperature", body, control, temp)
+    return deck(setup, f"gmc_bpf AC response, code {code}, {label} temperature", body, control, temp, hierarchy)
 
 
 # RUNNING

@@ -66,6 +66,8 @@ make test
 
 `make test` runs the unit tests of the trim procedure and its measurements, then `signoff run` on every configuration in `signoff/`, and prints the pending list. `.ci/run` does the same on a clean clone.
 
+`make review-runs` stays outside CI. It runs the benches that answer the design review through `signoff sim`, and writes the figures to `doc/records/` with the command of each run, failed runs included.
+
 | Path | Contents |
 |---|---|
 | `circuit/` | one SPICE subcircuit per block, and estimated wire loads in `circuit/wire/` until a block is drawn |
@@ -74,3 +76,4 @@ make test
 | `tests/` | unit tests, with their own inputs in `tests/cases/` |
 | `signoff/` | the sign-off configuration, its locked limits and the pending list |
 | `doc/` | design notes and the design review |
+| `doc/records/` | figures of the review runs, one CSV file each |
