@@ -3,8 +3,10 @@ CORNER ?= tt
 RECORD := python3 -m trim.record
 CONFIG := signoff/gmc_bpf.toml
 REVIEWS := review-r3 review-r4 review-r5 review-r9 review-r10
+CROSSINGS := crossings/gmc_bpf_crossings.toml
+CROSSING_CORNERS := ss_cold_low_rc,ss_low_rc,ff_hot_low_vdd,ff_hot_high_rc
 
-.PHONY: all trim test unit signoff pending trim-curve review-runs $(REVIEWS) clean
+.PHONY: all trim test unit signoff pending trim-curve review-runs $(REVIEWS) crossings clean
 
 all: trim
 
@@ -51,6 +53,11 @@ review-r9:
 
 review-r10:
 	$(RECORD) doc/records/r10_g1_sweep.csv $(CONFIG) g1_sweep --corners ss_cold,ff_hot --target $@
+
+# CROSSINGS OUTSIDE CI
+crossings:
+	$(RECORD) doc/records/crossings.csv $(CROSSINGS) headroom startup@code=0,31@ramp=1u,100u trim trim@temp=27 \
+		--corners $(CROSSING_CORNERS) --target $@
 
 clean:
 	rm -rf build

@@ -1,9 +1,9 @@
-* Bias start-up from a supply ramp at trim code 12
+* Bias start-up from a supply ramp at one trim code, 12 unless set
 .include circuit/bias.spice
 .include circuit/gyrator_l1.spice
 .include circuit/gmc_bpf.spice
 
-.param vdd=1.8 ramp=100u
+.param vdd=1.8 ramp=100u code=12
 .csparam ramp_end={ramp}
 
 * SUPPLY
@@ -12,12 +12,18 @@ vsup vsrc 0 pwl(0 0 {ramp} {vdd})
 rsup vsrc vdd 1
 vgnd vss 0 0
 
-* CODE 12
-rt4 vss trim4 1k
-rt3 vsrc trim3 1k
-rt2 vsrc trim2 1k
-rt1 vss trim1 1k
-rt0 vss trim0 1k
+* TRIM CODE
+* a set bit follows the ramping supply, a clear one stays at vss
+et4 tv4 0 vsrc 0 {floor(code/16)%2}
+et3 tv3 0 vsrc 0 {floor(code/8)%2}
+et2 tv2 0 vsrc 0 {floor(code/4)%2}
+et1 tv1 0 vsrc 0 {floor(code/2)%2}
+et0 tv0 0 vsrc 0 {code%2}
+rt4 tv4 trim4 1k
+rt3 tv3 trim3 1k
+rt2 tv2 trim2 1k
+rt1 tv1 trim1 1k
+rt0 tv0 trim0 1k
 
 * SOURCE AND LOAD
 vip sp 0 pwl(0 0 {ramp} {vdd/2})

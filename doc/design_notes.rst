@@ -381,3 +381,48 @@ correction pairs add noise current to each side of the node on its own, so
 it does not cancel in the difference, and it sees the same 8.5 kohm to the
 output as the current of G3 and G8. The bias block gives nothing, since it
 moves both sides alike.
+
+Crossings
+---------
+
+``crossings/gmc_bpf_crossings.toml`` pairs the process with passives, supply
+and temperature outside the locked corners. It includes no limits and has no
+row, so ``signoff run`` judges nothing in it. ``make crossings`` runs the
+headroom bench, the start-up deck at codes 0 and 31 with both ramps, and the
+trim bench at the corner's temperature and at 27 C, and writes
+``doc/records/crossings.csv``.
+
+.. list-table:: Crossings (schematic)
+   :header-rows: 1
+
+   * - Corner
+     - Code, f0 at 27 C
+     - f0 at the corner
+     - Least Vds - Vdsat, codes 0 and 31
+     - Settling, 1 us ramp, codes 0 and 31
+   * - ss, 1.62 V, -40 C, low R and C
+     - 0, 30.09 MHz (no crossing)
+     - 28.22 MHz
+     - 67.2 and -18.8 mV (PMOS tail of G1)
+     - 4.51 and 3.79 us
+   * - ss, 1.62 V, 27 C, low R and C
+     - 0, 30.09 MHz (no crossing)
+     - 30.09 MHz
+     - 74.6 and 4.5 mV (PMOS tail of G1)
+     - 3.67 and 3.12 us
+   * - ff, 1.62 V, 125 C, low R and C
+     - 0, 29.48 MHz
+     - 29.25 MHz
+     - 45.6 and 20.6 mV (PMOS input of G3)
+     - 2.70 and 2.25 us
+   * - ff, 1.98 V, 125 C, high R and C
+     - 18, 29.85 MHz
+     - 29.39 MHz
+     - 65.0 and 54.6 mV (PMOS cascode of G3)
+     - 3.33 and 2.80 us
+
+With low R and C the ss process lands at code 0 with f0 at 30.09 MHz, so
+the trim has no code left below it and only 0.66 MHz to the upper limit of
+the trimmed row. Code 31 costs the G1 PMOS tail its headroom at ss with 1.62 V.
+Every corner starts within 4.6 us, and the 100 us ramps settle before the
+ramp ends.

@@ -119,4 +119,6 @@ def bench_headroom(setup):
         for device, margin in below(table):
             print(f"code {code}: {margin * 1e3:.1f} mV at {device}", file=sys.stderr)
         figures.append(("margin_mv", table[name] * 1e3))
+    # the row takes margin_mv at both codes; these name the code for the records
+    figures += [(f"margin_code{code:02d}_mv", value) for code, (_, value) in zip(CODES, figures)]
     return figures

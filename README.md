@@ -66,7 +66,7 @@ make test
 
 `make test` runs the unit tests of the trim procedure and its measurements, then `signoff run` on every configuration in `signoff/`, and prints the pending list. `.ci/run` does the same on a clean clone.
 
-`make review-runs` stays outside CI. It runs the benches that answer the design review through `signoff sim`, and writes the figures to `doc/records/` with the command of each run, failed runs included.
+`make review-runs` and `make crossings` stay outside CI. They run the benches that answer the design review and the crossed corners through `signoff sim`, and write the figures to `doc/records/` with the command of each run, failed runs included.
 
 | Path | Contents |
 |---|---|
@@ -75,5 +75,6 @@ make test
 | `trim/` | trim search, response, THD, noise, selectivity and headroom measurements (Python) |
 | `tests/` | unit tests, with their own inputs in `tests/cases/` |
 | `signoff/` | the sign-off configuration, its locked limits and the pending list |
+| `crossings/` | a configuration with the crossed corners, judged by no row |
 | `doc/` | design notes and the design review |
-| `doc/records/` | figures of the review runs, one CSV file each |
+| `doc/records/` | figures of the review runs and the crossings, one CSV file each |
