@@ -1,7 +1,12 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
+RECORD := python3 -m trim.record
+CONFIG := signoff/gmc_bpf.toml
+REVIEWS := review-r3 review-r4 review-r5 review-r9 review-r10
+CROSSINGS := crossings/gmc_bpf_crossings.toml
+CROSSING_CORNERS := ss_cold_low_rc,ss_low_rc,ff_hot_low_vdd,ff_hot_high_rc
 
-.PHONY: all trim test unit signoff pending trim-curve schematics schematic-compare schematic-op schematic-png layout clean
+.PHONY: all trim test unit signoff pending trim-curve schematics schematic-compare schematic-op schematic-png layout review-runs $(REVIEWS) crossings clean
 
 all: trim
 
@@ -70,6 +75,34 @@ schematic-png:
 	$(XSCHEM) --tcl 'set dark_colorscheme 0; set undo_type memory' \
 	  --command 'xschem print svg build/xschem/ifcs.svg 1600 840 -800 -400 1300 700' xschem/ifcs.sch
 	convert -font DejaVu-Sans -background white build/xschem/ifcs.svg -colors 16 PNG8:doc/ifcs.png
+
+# REVIEW RUNS OUTSIDE CI
+# Each writes its record under doc/records, failures included, and fails if a run failed.
+review-runs:
+	@status=0; for target in $(REVIEWS); do $(MAKE) --no-print-directory $$target || status=1; done; exit $$status
+
+review-r3:
+	$(RECORD) doc/records/r3_ifcs_hd3.csv $(CONFIG) ifcs_hd3 --corners tt,ss_cold,ff_hot --target $@
+
+review-r4:
+	@status=0; \
+	$(RECORD) doc/records/r4_tails.csv $(CONFIG) tails --corners tt --samples 10 --target $@ || status=1; \
+	$(RECORD) doc/records/r4_vcm_offset.csv $(CONFIG) vcm_offset --corners tt --target $@ || status=1; \
+	exit $$status
+
+review-r5:
+	$(RECORD) doc/records/r5_buffer_gain.csv $(CONFIG) buffer_gain --corners ss_cold --target $@
+
+review-r9:
+	$(RECORD) doc/records/r9_noise_shares.csv $(CONFIG) noise --corners tt,ss_cold,ff_hot --target $@
+
+review-r10:
+	$(RECORD) doc/records/r10_g1_sweep.csv $(CONFIG) g1_sweep --corners ss_cold,ff_hot --target $@
+
+# CROSSINGS OUTSIDE CI
+crossings:
+	$(RECORD) doc/records/crossings.csv $(CROSSINGS) headroom startup@code=0,31@ramp=1u,100u trim trim@temp=27 \
+		--corners $(CROSSING_CORNERS) --target $@
 
 clean:
 	rm -rf build

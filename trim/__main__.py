@@ -4,8 +4,8 @@ import sys
 
 import numpy as np
 
-from . import headroom, measure, spice
-from .search import TARGET_MHZ, search_code
+from . import headroom, measure, noise, review, spice
+from .runs import ac_response, find_code, note, require_live
 
 # THD BENCH
 THD_TONE = (30e6, 0.1)  # Hz, peak volts per side (400 mVpp differential)
@@ -32,33 +32,7 @@ LATCHED_STATES = {
 # NOISE BENCH
 NOISE_SWEEP = (201, 20e6, 40e6)  # points, start, stop
 NOISE_AGREEMENT = 0.02  # ngspice total against our own integral
-
-
-def note(text):
-    print(text, file=sys.stderr)
-
-
-# TRIM SEARCH
-
-def ac_response(setup, code, temp=None, vdd=None):
-    """One AC run; temp=None and vdd=None keep the header's temperature and supply."""
-    name = f"ac_code{code:02d}_{'t27' if temp is not None else 'run'}" + (f"_v{vdd:g}" if vdd is not None else "")
-    table = setup.run_dir / f"{name}.txt"
-    table.unlink(missing_ok=True)
-    spice.run(setup, name, spice.ac_deck(setup, code, table, temp, vdd),
-              setup.temp if temp is None else temp)
-    data = spice.read_table(table, 2, rows=spice.AC_SWEEP[0])
-    return measure.response(data[:, 0], data[:, 1])
-
-
-def find_code(setup, vdd=None):
-    found = search_code(lambda code: ac_response(setup, code, spice.SEARCH_TEMP, vdd),
-                        key=lambda result: result.f0_mhz)
-    note(f"trim code {found.code}, f0 {found.f0_mhz:.4f} MHz at {spice.SEARCH_TEMP:g} C "
-         f"after {len(found.results)} AC runs")
-    if not found.crossed:
-        note(f"warning: search ended at code {found.code} without crossing {TARGET_MHZ:g} MHz")
-    return found
+SHARE_TOLERANCE_PCT = 0.5  # devices against onoise_total; ngspice prints ten digits
 
 
 def bench_trim(setup):
@@ -91,7 +65,7 @@ def bench_supply(setup):
     centre = found.f0_mhz
     drifts = []
     for vdd in SUPPLY_LIMITS_V:
-        f0 = ac_response(setup, found.code, spice.SEARCH_TEMP, vdd).f0_mhz
+        f0 = ac_response(setup, found.code, spice.SEARCH_TEMP, vdd=vdd).f0_mhz
         note(f"f0 {f0:.4f} MHz at {vdd:g} V, {centre:.4f} MHz at {SUPPLY_SEARCH_V:g} V, code {found.code}")
         drifts.append(100 * (f0 / centre - 1))
     return [("code", found.code), ("drift_low_pct", drifts[0]), ("drift_high_pct", drifts[1]),
@@ -149,11 +123,16 @@ def bench_function(setup):
 # NOISE BENCH
 
 def bench_noise(setup):
-    code = find_code(setup).code
+    found = find_code(setup)
+    require_live(setup, found, "noise")
     points, start, stop = NOISE_SWEEP
+
     table = setup.run_dir / "noise.txt"
-    table.unlink(missing_ok=True)
-    log = spice.run(setup, "noise", spice.noise_deck(setup, code, table, points, start, stop), setup.temp)
+    listing = setup.run_dir / "noise_devices.txt"
+    for path in (table, listing):
+        path.unlink(missing_ok=True)
+    text = spice.noise_deck(setup, found.code, table, points, start, stop, contributions=listing)
+    log = spice.run(setup, "noise", text, setup.temp)
 
     total = spice.read_value(log, "noise2.onoise_total")
     data = spice.read_table(table, 2, rows=points)
@@ -162,7 +141,18 @@ def bench_noise(setup):
     note(f"output noise {total * 1e6:.4f} uV rms from ngspice, {ours * 1e6:.4f} uV rms integrated here")
     if not math.isclose(total, ours, rel_tol=NOISE_AGREEMENT):
         raise spice.TableError(f"noise: onoise_total {total:.4g} V against integrated spectrum {ours:.4g} V")
-    return [("noise_uvrms", total * 1e6)]
+
+    # SHARES
+    if not listing.is_file():
+        raise spice.TableError(f"noise: device listing missing: {listing}")
+    listed, devices = noise.contributions(listing.read_text(errors="replace"))
+    if not math.isclose(listed, total, rel_tol=1e-6):
+        raise spice.TableError(f"noise: listing total {listed:.6g} V against onoise_total {total:.6g} V")
+    positions = noise.groups(headroom.read_subcircuits([setup.netlist, *setup.hierarchy()]))
+    percent = noise.shares(total, devices, positions, SHARE_TOLERANCE_PCT)
+    for device, value in noise.largest(devices):
+        note(f"{100 * (value / total) ** 2:.2f} % from {device}")
+    return [("noise_uvrms", total * 1e6)] + [(f"share_{name}_pct", value) for name, value in percent.items()]
 
 
 # TRIM CURVE RECORD
@@ -186,7 +176,7 @@ def bench_curve(setup):
 
 BENCHES = {"trim": bench_trim, "thd": bench_thd, "noise": bench_noise, "function": bench_function,
            "headroom": headroom.bench_headroom, "curve": bench_curve, "range": bench_range,
-           "supply": bench_supply}
+           "supply": bench_supply, **review.BENCHES}
 
 
 def main(argv=None):

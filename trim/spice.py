@@ -87,8 +87,8 @@ def trim_params(code):
     return lines
 
 
-def deck(setup, title, body, control, temp=None, vdd=None):
-    """Assemble a deck. temp and vdd override the header's .temp and vdd when given."""
+def deck(setup, title, body, control, temp=None, vdd=None, hierarchy=None):
+    """Assemble a deck. temp, vdd and hierarchy override the header's .temp and vdd and the level files when given."""
     lines = [f"* {title}",
              f".include {setup.header}",
              f".include {setup.netlist}"]
@@ -96,13 +96,13 @@ def deck(setup, title, body, control, temp=None, vdd=None):
         lines.append(f".temp {temp:g}")
     if vdd is not None:
         lines.append(f".param vdd={vdd:g}")
-    lines += [f".include {path}" for path in setup.hierarchy()]
+    lines += [f".include {path}" for path in hierarchy or setup.hierarchy()]
     lines += body
     lines += [".control", "set num_threads=1", *control, ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def ac_deck(setup, code, table, temp=None, vdd=None):
+def ac_deck(setup, code, table, temp=None, vdd=None, hierarchy=None):
     points, start, stop = AC_SWEEP
     body = trim_params(code) + [f".include {setup.fragment(AC_FRAGMENT)}"]
     control = [f"ac lin {points} {start:g} {stop:g}",
@@ -110,7 +110,7 @@ def ac_deck(setup, code, table, temp=None, vdd=None):
                f"wrdata {table} gain"]
     label = "search" if temp is not None else "run"
     supply = f", {vdd:g} V" if vdd is not None else ""
-    return deck(setup, f"gmc_bpf AC response, code {code}, {label} temperature{supply}", body, control, temp, vdd)
+    return deck(setup, f"gmc_bpf AC response, code {code}, {label} temperature{supply}", body, control, temp, vdd, hierarchy)
 
 
 # RUNNING
@@ -236,16 +236,21 @@ def tran_deck(setup, title, body, table, stop_s, start_s, step_s):
 
 # NOISE DECK
 
-def noise_deck(setup, code, table, points, start_hz, stop_hz):
+def noise_deck(setup, code, table, points, start_hz, stop_hz, contributions=None):
     """Output noise of v(outp,outn), referred to the inp source.
 
     The input reference only matters for input noise, which is not used.
-    The inn source stays in place with its 100 ohm resistor.
+    The inn source stays in place with its 100 ohm resistor. With
+    contributions set, the integrated noise of every device is written there.
     """
     body = trim_params(code) + [f".include {setup.fragment(AC_FRAGMENT)}"]
-    control = [f"noise v(outp,outn) vinp lin {points} {start_hz:g} {stop_hz:g}",
+    # a summary every point makes ngspice keep each device's integrated noise in noise2
+    summary = " 1" if contributions else ""
+    control = [f"noise v(outp,outn) vinp lin {points} {start_hz:g} {stop_hz:g}{summary}",
                "print noise2.onoise_total",
                f"wrdata {table} noise1.onoise_spectrum"]
+    if contributions:
+        control += ["setplot noise2", f"print all > {contributions}"]
     return deck(setup, f"gmc_bpf output noise, code {code}", body, control)
 
 

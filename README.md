@@ -78,6 +78,8 @@ make test
 
 The unit IFCS, the quad IFCS and the CMFB are also drawn in xschem. `make schematics` netlists them into `build/xschem/` with the kit's xschemrc, and `make schematic-compare` checks each netlist against its SPICE subcircuit with netgen. `make schematic-op` compares their operating points once, outside CI. The results are recorded in the schematic notes ("Schematics of the leaf cells").
 
+`make review-runs` and `make crossings` stay outside CI. They run the benches that answer the design review and the crossed corners through `signoff sim`, and write the figures to `doc/records/` with the command of each run, failed runs included.
+
 | Path | Contents |
 |---|---|
 | `circuit/` | one SPICE subcircuit per block, and estimated wire loads in `circuit/wire/` until a block is drawn |
@@ -87,4 +89,6 @@ The unit IFCS, the quad IFCS and the CMFB are also drawn in xschem. `make schema
 | `tests/` | unit tests, with their own inputs in `tests/cases/` |
 | `layout/` | the Magic script of gyrator_l1 and the script that renders its picture |
 | `signoff/` | the sign-off configurations, the filter's locked limits and the pending list |
+| `crossings/` | a configuration with the crossed corners, judged by no row |
 | `doc/` | design notes, the design review and the schematic notes |
+| `doc/records/` | figures of the review runs and the crossings, one CSV file each |
