@@ -64,17 +64,29 @@ class Setup:
         return setup
 
     def hierarchy(self):
+        """The level files, less those whose subcircuit the sign-off netlist already holds.
+
+        A drawn level (gyrator_l1) comes extracted in the netlist, and its own file would
+        define it a second time after the extraction.
+        """
         paths = [self.root / name for name in HIERARCHY]
         missing = [str(path) for path in paths if not path.is_file()]
         if missing:
             raise SimulationError(f"hierarchy file missing: {', '.join(missing)}")
-        return paths
+        supplied = subcircuit_names(self.netlist)
+        return [path for path in paths if path.stem.lower() not in supplied]
 
     def fragment(self, name):
         path = self.root / name
         if not path.is_file():
             raise SimulationError(f"testbench fragment missing: {path}")
         return path
+
+
+def subcircuit_names(path):
+    """Lower-case names of the subcircuits that a netlist defines."""
+    return {line.split()[1].lower() for line in Path(path).read_text(errors="replace").splitlines()
+            if line.lower().startswith(".subckt") and len(line.split()) > 1}
 
 
 # DECKS
