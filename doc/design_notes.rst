@@ -418,6 +418,40 @@ Design failures
   now voids its run when the supply current is too low for a started bias,
   or when the output tone is more than 40 dB under the input. With vnref held
   at vss, the power, start-up and function benches then fail at tt.
+* **Bias latched off through a replica cascode.** The cascode that holds
+  the drain of xnbp at the tails' Vds first took its gate from vcm. A bias
+  that started with vcm low kept vbp high, so the PMOS copies that feed vcm
+  stayed off, and tt code 12 settled with vcm at 0.36 V. The gate now takes
+  an untrimmed copy of vcm that does not depend on vbp.
+* **Tails in their knee at ss -40 C.** With 1 um tails the NMOS tail's
+  current rose 6% between Vds of 0.10 and 0.14 V, and the PMOS tail lost 7%
+  against its diode's Vsd. Cells whose inputs sit at vcm then sank 12 uA a
+  side more than the others, and the n1 CMFB paid for it with 53 mV of
+  offset, which came straight off the NMOS tails. Tails of L = 2 um, a
+  CMFB correction ratio of four and xnbp's cascode fixed it (13 mV).
+* **PMOS cascode gate near vss.** With the cascodes' wells at vdd their Vsg
+  at ss -40 C is 0.81 V at L = 0.5 um, which put vcp at 0.08 V and the
+  replica's current sink in triode. The cascodes are now L = 0.35 um, about
+  0.1 V lower in Vth, and vcp sits at 0.19 V there.
+* **Trim range exhausted at ff.** With the new cell sizes, ff trimmed to
+  code 0 at 31.36 MHz. The strong-inversion core made the cells' Gm go as
+  R^-1.45, which widened the spread. The core is now in weak inversion
+  (see Trim range).
+* **Cascoded reference dead at start and at 125 C.** The first cascoded
+  mirror took its cascode gate vpc from a sink gated by vnref, so with the
+  core off vpc floated to vdd and held every cascode off. A second
+  injector fixed the start, but at 125 C the mirror units still fell into
+  triode (see the supply attempts), so the PMOS cascodes were removed.
+* **CMFB phase margin read through a wrapped phase.** Once the cascodes
+  held, the nl1 and nc2 loops had 92 dB of DC gain and a first pole under
+  the 1 kHz start of the sweep. cph then started a whole turn away and the
+  bench printed 419 degrees for a 59 degree loop, which would also have
+  passed a loop under 45 degrees. The phase at unity is now folded into
+  (-360, 0] before the margin is taken.
+* **Start-up devices counted as headroom.** With the weak-inversion core,
+  vnref fell to 0.5 V and the start-up pull-up bleeds 0.14 uA at 125 C.
+  Its detector then holds start at 33 mV in triode, as designed, and the
+  injector stays off. Both are listed as switches in the headroom bench.
 
 Review runs
 -----------

@@ -1,3 +1,4 @@
+import dataclasses
 import math
 import re
 
@@ -152,6 +153,9 @@ def operating_point(setup, code, name, hierarchy=None):
     for vector, instance in tails:
         current = spice.read_value(log, f"{vector}[id]")
         values[f"tail_{position(vector)}_{TAILS[instance]}_ua"] = abs(current) * 1e6
+    missing = [f"{name}{side}" for name in POSITIONS for side in TAILS.values() if f"tail_{name}_{side}_ua" not in values]
+    if missing:
+        raise NetlistError(f"no tail found for {', '.join(missing)}")
     for node in NODES:
         values[f"cm_{node}_mv"] = spice.read_value(log, f"cm_{node}") * 1e3
     values["vcm_v"] = spice.read_value(log, "vcm_end")
@@ -173,7 +177,34 @@ def tail_ratios(values):
     return ratios
 
 
+# Every Gm position, each with one NMOS and one PMOS tail
+POSITIONS = ("g1", "g2", "g3", "g4", "g5", "g6", "g7", "g8", "g9")
+
+
+def with_schematic(setup, cell="gyrator_l1"):
+    """A setup whose netlist lacks the extracted cell, so that its level file is included instead.
+
+    The tails and the CMFB inputs are found by instance name, which an extraction renumbers.
+    """
+    lines, keep = [], True
+    for line in setup.netlist.read_text(errors="replace").splitlines():
+        words = line.lower().split()
+        if words[:2] == [".subckt", cell]:
+            keep = False
+        if keep:
+            lines.append(line)
+        if not keep and words[:1] == [".ends"]:
+            keep = True
+    if len(lines) == len(setup.netlist.read_text(errors="replace").splitlines()):
+        return setup
+    netlist = setup.run_dir / f"cells_without_{cell}.spice"
+    netlist.write_text("\n".join(lines) + "\n")
+    note(f"{cell} is taken from its schematic in this run, not from its extraction")
+    return dataclasses.replace(setup, netlist=netlist)
+
+
 def bench_tails(setup):
+    setup = with_schematic(setup)
     found = find_code(setup)
     values = operating_point(setup, found.code, "op_tails")
     ratios = tail_ratios(values)
@@ -220,6 +251,7 @@ def largest_change(nominal, shifted, prefix):
 
 
 def bench_vcm_offset(setup):
+    setup = with_schematic(setup)
     found = find_code(setup)
     nominal = operating_point(setup, found.code, "op_nominal")
     nominal_f0 = ac_response(setup, found.code).f0_mhz
