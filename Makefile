@@ -6,7 +6,7 @@ REVIEWS := review-r3 review-r4 review-r5 review-r9 review-r10
 CROSSINGS := crossings/gmc_bpf_crossings.toml
 CROSSING_CORNERS := ss_cold_low_rc,ss_low_rc,ff_hot_low_vdd,ff_hot_high_rc
 
-.PHONY: all trim test unit signoff pending trim-curve schematics schematic-compare schematic-op schematic-png layout review-runs $(REVIEWS) crossings clean
+.PHONY: all trim test unit signoff pending trim-curve schematics schematic-compare schematic-op schematic-png layout pex review-runs $(REVIEWS) crossings clean
 
 all: trim
 
@@ -20,7 +20,7 @@ test: unit schematic-compare signoff pending
 unit:
 	python3 -m pytest -q tests
 
-signoff: schematics layout
+signoff: schematics layout pex
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:
@@ -59,6 +59,13 @@ build/layout/gyrator_l1.mag: layout/gyrator_l1.tcl
 build/lvs/gyrator_l1.spice: circuit/gyrator_l1.spice circuit/ifcs.spice circuit/ifcs4.spice circuit/cmfb.spice
 	mkdir -p build/lvs
 	sed '/^\.include/d' $^ > $@
+
+# Generated: the extraction of gyrator_l1 with its fingers merged, which the filter's benches simulate
+pex: build/pex/gyrator_l1.spice
+
+build/pex/gyrator_l1.spice: build/layout/gyrator_l1.mag build/lvs/gyrator_l1.spice layout/merge_fingers.py
+	signoff extract signoff/gyrator_l1.toml gyrator_l1
+	python3 layout/merge_fingers.py build/extracted/gyrator_l1.spice $@
 
 doc/gyrator_l1_layout.png: build/layout/gyrator_l1.mag layout/gyrator_l1_png.py
 	klayout -zz -r layout/gyrator_l1_png.py

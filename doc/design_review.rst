@@ -180,3 +180,81 @@ starting from a solved operating point cannot reach.
      - The two latched-start runs of the function bench at every corner
      - built; latched starts recover at
        every corner (function bench)
+
+Review of the first landing
+---------------------------
+
+The first landing was read and simulated again, with the project's benches
+and short decks on the kit's models. Each case below was reproduced that
+way, and the fixes went into the revision that closed the corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 17 8
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - L1
+     - At ff_hot and 125 C the PMOS inputs (pfet_01v8_lvt, L = 0.35 um) had
+       only 0.18 V of Vsg to share with their cascodes, since the input's
+       and the cascode's Vsd add up to the input's Vsg. Every PMOS cascode
+       sat at 30 mV of Vsd, and the bandwidth (13.04 MHz) and both
+       rejections (21.98 and 26.54 dB) missed there.
+     - Blocking, three rows at ff_hot
+     - PMOS wells at vdd with vcm referred to vss, so the hot corner's
+       supply reverse-biases the PMOS inputs. Inputs at L = 0.55 um,
+       cascodes wide and short, and vcp from a replica of the cascode at
+       its density that follows its Vth.
+     - Trim rows at ff_hot, own headroom row at every corner
+     - @L1@
+   * - L2
+     - At ff_hot and 27 C with 10 mismatch samples, ff trimmed to code 0 and
+       one sample landed at 30.78 MHz.
+     - Blocks f0 after trim in mismatch at ff
+     - Constant-gm core in weak inversion, which cut the spread from ss to
+       ff from 1.93 to 1.66. Base of 20 units and a range centred between
+       ss and ff. Reference devices sized for matching.
+     - Own range rows at every corner, own mismatch rows at ss_cold and
+       ff_hot
+     - @L2@
+   * - L3
+     - With the code found at 1.8 V held at tt, f0 was 28.68 MHz at 1.62 V
+       and 31.02 MHz at 1.98 V. The reference mirror and the NMOS tails'
+       Vds followed vdd.
+     - A part trimmed once leaves 2.5% at the supply limits
+     - vcm and the tails' Vds referred to vss. A cascode on the reference's
+       ratio devices and mirror units of L = 8 um.
+     - Own row, f0 within 2% from 1.62 to 1.98 V with the 1.8 V code held
+     - @L3@
+   * - L4
+     - With ss transistors, low R and C, -40 C, 1.62 V and code 31 the
+       filter settled latched from a zero start, because the drop in the
+       vcm resistor went as 1/R.
+     - Risks any use at a high code
+     - vcm stands on the drop of the reference's untrimmed current in a
+       res_high_po resistor. That current goes as 1/R of the same
+       material, so the drop does not depend on R.
+     - Start-up and headroom at codes 0 and 31 in the crossings run
+     - @L4@
+   * - L5
+     - At ff, 125 C, 1.62 V and code 0 the current source of the vcn
+       generator had 0.190 V of Vsd against 0.252 V of Vdsat, hidden behind
+       the larger PMOS cascode miss.
+     - Costs margin
+     - The headroom bench lists every device under 50 mV. vcm, and vcn
+       with it, now sit lower at hot corners.
+     - Headroom bench
+     - @L5@
+   * - L6
+     - The noise bench read a filter that was dead at the run's temperature
+       as quiet.
+     - A bench that can pass a broken circuit
+     - The noise run is voided unless its centre gain, from an AC run at the
+       same temperature, is within 3 dB of the 27 C search and its f0 lies
+       in 20 to 40 MHz.
+     - Noise bench
+     - @L6@

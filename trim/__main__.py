@@ -1,6 +1,7 @@
 import argparse
 import math
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -112,12 +113,12 @@ def bench_function(setup):
     runs += [(f"function_{state}", spice.tran_body(code, FUNCTION_TONES, initial=nodes))
              for state, nodes in LATCHED_STATES.items()]
 
-    figures = []
+    # The three starts are independent, so they run as three ngspice processes at once.
     start = FUNCTION_STOP_S - FUNCTION_WINDOW_S - 100 * FUNCTION_STEP_S
-    for name, body in runs:
-        time, vout = transient(setup, name, body, FUNCTION_STOP_S, start, FUNCTION_STEP_S)
-        figures.append(("selectivity_db", selectivity(time, vout)))
-    return figures
+    with ThreadPoolExecutor(max_workers=len(runs)) as pool:
+        waves = list(pool.map(lambda run: transient(setup, run[0], run[1], FUNCTION_STOP_S, start, FUNCTION_STEP_S),
+                              runs))
+    return [("selectivity_db", selectivity(time, vout)) for time, vout in waves]
 
 
 # NOISE BENCH
