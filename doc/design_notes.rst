@@ -341,39 +341,41 @@ the same way. The tails and the NMOS mirrors are on the substrate. An n-tap
 row lies between every two PMOS rows, for the kit's latch-up distance.
 
 The configuration of the drawn block bounds the differential inductance seen
-into n1 at 30 MHz, each corner at its own 27 C trim code. The ideal value is
+into n1 at 30 MHz, each corner at the code that the filter's trim search
+finds for it at 27 C with the block drawn (14, 24 and 5). The ideal value is
 C / (2 g3 g4) = 5 uH differential (2.5 uH a half), with 2.5 pF a side and
 250 uS and 1 mS at each terminal of xg3 and xg4.
 
-.. list-table::
+.. list-table:: L1 of the extracted gyrator_l1 (signoff run signoff/gyrator_l1.toml)
    :header-rows: 1
 
-   * - Netlist
+   * - Figure
      - tt
      - ss_cold
      - ff_hot
-   * - schematic, L1 (uH)
-     - 4.01
-     - 3.48
-     - 5.11
-   * - extracted, L1 (uH)
-     - 4.61
-     - 4.06
-     - 5.87
-   * - schematic, Q
-     - -27.8
-     - -29.0
-     - -36.2
-   * - extracted, Q
-     - -15.9
-     - -16.7
-     - -17.6
+   * - L1 (uH)
+     - 5.22
+     - 5.31
+     - 6.04
+   * - Q
+     - -14.4
+     - -14.2
+     - -15.5
 
 The real part of the impedance is negative at every corner, so the emulated
-inductor has negative loss at 30 MHz and Q reads negative. The row therefore
-bounds the inductance (3 to 7 uH), and Q is printed only. The wiring adds
-about 340 fF to each side of nl1, most of it to vss, which raises L1 by
-about 15%.
+inductor has negative loss at 30 MHz and Q reads negative. A Q of -15 is
+what about 2 degrees of excess phase in each of the two cells would give.
+The cells' phase was not measured on its own. The doubly terminated ladder
+keeps the whole response inside its rows. The row therefore bounds the inductance (3
+to 7 uH), and Q is printed only. The wiring adds about 340 fF to each side
+of nl1, most of it to vss, which raises L1 by about 15%.
+
+The filter's benches simulate the block from its extraction, with the
+fingers of each device merged into one multi-finger instance by
+``layout/merge_fingers.py`` (``make pex``). The 732 fingers become 94
+devices, the capacitors are kept, and the sign-off tool checks that the
+merged netlist matches the schematic before it simulates it. On one
+instance per finger the function bench took about 25 minutes a run.
 
 Design failures
 ---------------
@@ -488,7 +490,7 @@ corner's temperature.
   outputs sit at vcm, while in the filter n1 sits a few mV under it and
   swings by +-25 mV a side.
 
-.. list-table:: Review runs (schematic)
+.. list-table:: Review runs (circuit at c0646a3; R4 with gyrator_l1 as schematic, R5 and R9 with it extracted)
    :header-rows: 1
 
    * - Finding
@@ -498,50 +500,52 @@ corner's temperature.
      - ff_hot
    * - R3
      - HD3 of one IFCS at +-50 mV
-     - 1.60 % (-35.9 dB)
-     - 2.16 % (-33.3 dB)
-     - 1.02 % (-39.8 dB)
+     - 1.58 %
+     - 2.14 %
+     - 1.02 %
    * - R3
      - Gm at zero input
-     - 578 uS
-     - 608 uS
-     - 535 uS
+     - 594 uS
+     - 625 uS
+     - 527 uS
    * - R4
-     - tail currents, 10 samples: unit NMOS, unit PMOS, quad NMOS, quad PMOS
-     - 31.5 to 32.8, 30.6 to 31.8, 126.6 to 131.1, 122.9 to 126.6 uA
+     - tail currents, 10 samples: unit NMOS and PMOS (G3), quad NMOS and PMOS (G4)
+     - 32.0 to 32.8, 31.1 to 32.0, 127.4 to 131.5, 125.1 to 127.6 uA
      - -
      - -
    * - R4
      - PMOS over NMOS tail of each position, 10 samples
-     - 0.951 to 0.993
+     - 0.955 to 1.002
      - -
      - -
    * - R4
      - node common mode against vcm, 10 samples
-     - -9.4 to +6.5 mV
+     - -10.8 to +6.8 mV
      - -
      - -
    * - R4
-     - 5 mV at the n1 CMFB's vcm input: n1 common mode, largest tail change, f0 change
-     - -2.8 to +2.2 mV, +0.12 %, -0.001 %
+     - 5 mV at the n1 CMFB's vcm input: largest tail change, f0 change
+     - +0.14 %, -0.001 %
      - -
      - -
    * - R5
      - buffer gain at 30 MHz, and its -3 dB frequency
      - -
-     - -1.24 dB (0.867), -5.2 deg, 323 MHz
+     - -1.23 dB (0.868), -5.3 deg, 318 MHz
      - -
    * - R10
      - least Vds - Vdsat of G1 over +-100 mV
      - -
-     - 39.6 mV (NMOS input at +100 mV)
-     - 21.6 mV (NMOS cascode at -100 mV)
+     - 34.0 mV (NMOS input at +100 mV)
+     - 36.0 mV (PMOS input at -100 mV)
 
-One CMFB per node answers R4. A 5 mV offset moves its own node by 4.9 mV and
-leaves the tails and f0 where they were. R10 misses the 50 mV of the
-headroom row at both corners, with the outputs held at vcm.
+One CMFB per node answers R4. A 5 mV offset at one CMFB leaves the tails
+and f0 where they were. R10 misses the 50 mV of the headroom row at the
+peaks of a full-scale input, with the outputs held at vcm, while the row
+itself holds at rest. THD at full scale is 0.19 to 0.32% at the three
+corners.
 
-.. list-table:: Share of the output noise power (R9, schematic)
+.. list-table:: Share of the output noise power (R9, gyrator_l1 extracted)
    :header-rows: 1
 
    * - Position
@@ -549,40 +553,31 @@ headroom row at both corners, with the outputs held at vcm.
      - ss_cold
      - ff_hot
    * - CMFB of nc2 (xcm3)
-     - 32.5 %
+     - 32.1 %
      - 31.3 %
-     - 34.8 %
+     - 34.4 %
+   * - gyrator_l1 (G3, G4 and the CMFBs of n1 and nl1)
+     - 30.5 %
+     - 30.5 %
+     - 29.2 %
    * - G8
-     - 20.4 %
+     - 22.1 %
+     - 22.4 %
      - 21.1 %
-     - 19.5 %
-   * - CMFB of nl1 (xl1.xcml1)
-     - 17.8 %
-     - 17.1 %
-     - 18.0 %
-   * - G3
-     - 11.2 %
-     - 11.6 %
-     - 10.1 %
    * - G7
-     - 5.0 %
-     - 5.4 %
-     - 4.8 %
-   * - every other position
-     - 13.1 %
-     - 13.5 %
-     - 12.7 %
-   * - output noise
-     - 155.5 uVrms
-     - 123.1 uVrms
-     - 189.7 uVrms
+     - 5.6 %
+     - 5.8 %
+     - 5.5 %
+   * - Total output noise
+     - 150.7 uVrms
+     - 120.7 uVrms
+     - 185.7 uVrms
 
-G3 and G8 give about a third of the noise, not the three quarters of the
-review, because the CMFBs of nl1 and nc2 give half. Their NMOS and PMOS
-correction pairs add noise current to each side of the node on its own, so
-it does not cancel in the difference, and it sees the same 8.5 kohm to the
-output as the current of G3 and G8. The bias block gives nothing, since it
-moves both sides alike.
+The review expected G3 and G8 to give three quarters of the noise. The
+CMFB of nc2 alone gives about a third, because its correction pairs feed
+nc2 directly, and current into nc2 reaches the output through 8.5 kohm as
+G8's does. An extracted block is one position, since its devices are
+renumbered.
 
 Crossings
 ---------
@@ -594,7 +589,7 @@ headroom bench, the start-up deck at codes 0 and 31 with both ramps, and the
 trim bench at the corner's temperature and at 27 C, and writes
 ``doc/records/crossings.csv``.
 
-.. list-table:: Crossings (schematic)
+.. list-table:: Crossings (gyrator_l1 as schematic, circuit at c0646a3)
    :header-rows: 1
 
    * - Corner
@@ -603,28 +598,35 @@ trim bench at the corner's temperature and at 27 C, and writes
      - Least Vds - Vdsat, codes 0 and 31
      - Settling, 1 us ramp, codes 0 and 31
    * - ss, 1.62 V, -40 C, low R and C
-     - 0, 30.09 MHz (no crossing)
-     - 28.22 MHz
-     - 67.2 and -18.8 mV (PMOS tail of G1)
-     - 4.51 and 3.79 us
+     - 4, 29.66 MHz
+     - 28.58 MHz
+     - 52.1 and 19.0 mV (PMOS tail of G1)
+     - 3.14 and 2.53 us
    * - ss, 1.62 V, 27 C, low R and C
-     - 0, 30.09 MHz (no crossing)
-     - 30.09 MHz
-     - 74.6 and 4.5 mV (PMOS tail of G1)
-     - 3.67 and 3.12 us
+     - 4, 29.66 MHz
+     - 29.66 MHz
+     - 52.5 and 58.9 mV
+     - 2.81 and 2.42 us
    * - ff, 1.62 V, 125 C, low R and C
-     - 0, 29.48 MHz
-     - 29.25 MHz
-     - 45.6 and 20.6 mV (PMOS input of G3)
-     - 2.70 and 2.25 us
+     - 5, 30.32 MHz
+     - 29.57 MHz
+     - 53.0 and 33.2 mV (PMOS input of G3)
+     - 2.56 and 2.38 us
    * - ff, 1.98 V, 125 C, high R and C
-     - 18, 29.85 MHz
-     - 29.39 MHz
-     - 65.0 and 54.6 mV (PMOS cascode of G3)
-     - 3.33 and 2.80 us
+     - 22, 30.08 MHz
+     - 29.57 MHz
+     - 82.1 and 74.3 mV
+     - 2.77 and 2.63 us
 
-With low R and C the ss process lands at code 0 with f0 at 30.09 MHz, so
-the trim has no code left below it and only 0.66 MHz to the upper limit of
-the trimmed row. Code 31 costs the G1 PMOS tail its headroom at ss with 1.62 V.
-Every corner starts within 4.6 us, and the 100 us ramps settle before the
-ramp ends.
+Every crossing trims, starts within 3.2 us and settles before the end of
+the 100 us ramps. The latched state that ss with low R and C showed at
+code 31 and -40 C is gone, because vcm no longer depends on R. Two
+crossings miss the own 50 mV row at code 31, a code that neither of them
+trims to:
+
+- At ss, -40 C, 1.62 V with low R and C, code 31 carries 2.6 times the
+  current of the trimmed code 4 and the PMOS tail of G1 keeps 19.0 mV.
+- At ff, 125 C and 1.62 V the PMOS wells see 0.36 V less reverse bias than
+  at the 1.98 V corner, and the PMOS inputs keep 33.2 mV at code 31.
+
+Both stay listed as open in the pending list.

@@ -29,9 +29,8 @@ risk, and a minor one costs margin or accuracy only.
        inputs in an isolated p-well with the body tied to the source.
      - Headroom bench, which prints the least Vds - Vdsat of every device at
        tt, ss_cold and ff_hot for codes 0 and 31 against the 50 mV limit
-     - bench exists; met at tt (55.9 mV),
-       missed at ss_cold (37.6 mV) and
-       ff_hot (-313 mV)
+     - met at every corner (least
+       53.8 mV, ss_cold code 31)
    * - R2
      - With the tail current set by (B + code) and Gm following I^a, a 3% step
        at code 0 caps f0(31)/f0(0) near 1.7, while the process spread needs
@@ -58,7 +57,8 @@ risk, and a minor one costs margin or accuracy only.
        and ff_hot
      - thd bench exists (0.16% worst);
        IFCS sweep recorded, HD3 1.0
-       to 2.2% at +-50 mV
+       to 2.1% at +-50 mV; THD 0.19 to
+       0.32%
    * - R4
      - A CMFB in every cell put four high-gain common-mode loops on n1 and
        three on nl2. An offset of 3.4 mV between two of them steers a whole
@@ -72,7 +72,7 @@ risk, and a minor one costs margin or accuracy only.
      - one CMFB per node and the cmfb
        bench exist; tail currents over
        10 samples and the 5 mV run
-       recorded (tails +0.12%, f0
+       recorded (tails +0.14%, f0
        -0.001%)
    * - R5
      - At ss_cold an lvt source follower leaves its sink near 0.05 V. The sink
@@ -83,7 +83,7 @@ risk, and a minor one costs margin or accuracy only.
      - Headroom bench, and the buffer at ss_cold with its 30 MHz gain printed
      - native follower built, headroom
        bench covers its sink; buffer
-       gain recorded (-1.24 dB at
+       gain recorded (-1.23 dB at
        30 MHz, ss_cold)
    * - R6
      - The trim search returned the nearer of the last two codes it ran, which
@@ -118,8 +118,9 @@ risk, and a minor one costs margin or accuracy only.
      - f0 temperature rows at every corner, and a make target that sweeps f0
        from -40 to 125 C with the code held
      - temperature rows met at every
-       corner (28.6 to 30.2 MHz); sweep
-       target not built yet
+       corner (28.7 to 30.0 MHz), the
+       6% stretch too; sweep target
+       not built yet
    * - R9
      - Output noise is set by the noise currents of the cells through their
        transimpedance to the output, not by kT/C. Current into nl1 and nc2
@@ -131,9 +132,8 @@ risk, and a minor one costs margin or accuracy only.
        lower the noise.
      - Noise bench at every corner, printing the share of each cell
      - noise bench prints each
-       position's share; the CMFBs of
-       nl1 and nc2 give half, G3 and
-       G8 a third
+       position's share; the CMFB of
+       nc2 gives a third, G8 a fifth
    * - R10
      - G1 received the full 400 mVpp input (+-200 mV, which is its whole tail
        current at the peak), and at ff_hot its PMOS inputs left saturation at
@@ -144,9 +144,10 @@ risk, and a minor one costs margin or accuracy only.
        gates at the internal vcm for any pin common mode.
      - DC sweep of G1 over its full-scale input at ss_cold and ff_hot,
        printing its saturation margins
-     - G1 sweep recorded; 39.6 mV at
-       ss_cold and 21.6 mV at ff_hot,
-       under 50 mV
+     - G1 sweep recorded; 34.0 mV at
+       ss_cold and 36.0 mV at ff_hot
+       at the input's peaks, under
+       50 mV
 
 Second review
 -------------
@@ -210,7 +211,10 @@ way, and the fixes went into the revision that closed the corners.
        cascodes wide and short, and vcp from a replica of the cascode at
        its density that follows its Vth.
      - Trim rows at ff_hot, own headroom row at every corner
-     - @L1@
+     - met on the extracted
+       gyrator: bandwidth 10.83 MHz,
+       rejection 34.7 and 36.1 dB and
+       least margin 67 mV at ff_hot
    * - L2
      - At ff_hot and 27 C with 10 mismatch samples, ff trimmed to code 0 and
        one sample landed at 30.78 MHz.
@@ -220,7 +224,10 @@ way, and the fixes went into the revision that closed the corners.
        ss and ff. Reference devices sized for matching.
      - Own range rows at every corner, own mismatch rows at ss_cold and
        ff_hot
-     - @L2@
+     - met: f0(0) at most 24.7 MHz,
+       f0(31) at least 33.7 MHz, step
+       at most 4.48%; mismatch
+       29.57 to 30.38 MHz at ff_hot
    * - L3
      - With the code found at 1.8 V held at tt, f0 was 28.68 MHz at 1.62 V
        and 31.02 MHz at 1.98 V. The reference mirror and the NMOS tails'
@@ -229,7 +236,7 @@ way, and the fixes went into the revision that closed the corners.
      - vcm and the tails' Vds referred to vss. A cascode on the reference's
        ratio devices and mirror units of L = 8 um.
      - Own row, f0 within 2% from 1.62 to 1.98 V with the 1.8 V code held
-     - @L3@
+     - met: at most 1.72% (ss_cold)
    * - L4
      - With ss transistors, low R and C, -40 C, 1.62 V and code 31 the
        filter settled latched from a zero start, because the drop in the
@@ -239,7 +246,9 @@ way, and the fixes went into the revision that closed the corners.
        res_high_po resistor. That current goes as 1/R of the same
        material, so the drop does not depend on R.
      - Start-up and headroom at codes 0 and 31 in the crossings run
-     - @L4@
+     - no latch in the crossings; the
+       own headroom row misses at code
+       31 (19.0 mV), listed
    * - L5
      - At ff, 125 C, 1.62 V and code 0 the current source of the vcn
        generator had 0.190 V of Vsd against 0.252 V of Vdsat, hidden behind
@@ -248,7 +257,10 @@ way, and the fixes went into the revision that closed the corners.
      - The headroom bench lists every device under 50 mV. vcm, and vcn
        with it, now sit lower at hot corners.
      - Headroom bench
-     - @L5@
+     - met: every device holds 50 mV
+       at the three corners; the
+       1.62 V, 125 C crossing misses
+       at code 31 (33.2 mV), listed
    * - L6
      - The noise bench read a filter that was dead at the run's temperature
        as quiet.
@@ -257,4 +269,5 @@ way, and the fixes went into the revision that closed the corners.
        same temperature, is within 3 dB of the 27 C search and its f0 lies
        in 20 to 40 MHz.
      - Noise bench
-     - @L6@
+     - built, with unit tests; not
+       tried on a dead filter

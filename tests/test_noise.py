@@ -77,6 +77,12 @@ def test_positions_open_the_gyrator():
                            "xdut.xl1.xcm1": "cm1", "xdut.xcm2": "cm2", "xdut.xc2p": "c2p"}
 
 
+def test_an_extracted_gyrator_is_one_position():
+    cells = dict(CELLS, gyrator_l1=[("x0", "sky130_fd_pr__pfet_01v8"), ("x1", "sky130_fd_pr__nfet_01v8_lvt")])
+    assert noise.groups(cells) == {"xdut.xin": "in", "xdut.xg1": "g1", "xdut.xl1": "l1", "xdut.xcm2": "cm2",
+                                   "xdut.xc2p": "c2p"}
+
+
 def test_clashing_position_names_fail():
     cells = {"gmc_bpf": [("xg3", "ifcs"), ("xl1", "gyrator_l1")], "gyrator_l1": [("xg3", "ifcs")]}
     with pytest.raises(measure.MeasureError, match="g3"):

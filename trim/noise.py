@@ -71,9 +71,12 @@ def groups(cells, top="gmc_bpf", split=SPLIT_CELLS):
         found[path] = name
 
     for instance, child in cells[top]:
-        if child in split:
-            for inner, _ in cells.get(child, []):
-                add(f"{DUT}.{instance}.{inner}", inner)
+        inner = cells.get(child, [])
+        # an extracted cell holds renumbered kit devices, so it stays one share
+        extracted = any(model.startswith("sky130_fd_pr__") for _, model in inner)
+        if child in split and not extracted:
+            for name, _ in inner:
+                add(f"{DUT}.{instance}.{name}", name)
         else:
             add(f"{DUT}.{instance}", instance)
     return found

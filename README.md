@@ -19,36 +19,40 @@ Every node [ ] has its MIM capacitor pair and one push-pull CMFB.
 
 ## Results
 
-From the whole `signoff run` of `signoff/gmc_bpf.toml`, on the schematics (the filter does not simulate the drawn gyrator_l1 yet), at the configured corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 125 C, low R and C). Each corner is trimmed at 27 C with its own code.
+From the whole `signoff run` of `signoff/gmc_bpf.toml` on this revision. gyrator_l1 (G3, G4, the nl1 capacitors and the CMFBs of n1 and nl1) is simulated from its extracted layout in every bench that holds the whole filter, and the other blocks from their schematics with estimated wire loads. The CMFB bench rebuilds each node from the cells' schematics, because a loop can only be opened outside the hierarchy. The tool labels every row "on the schematic" because most blocks are schematics. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 125 C, low R and C), each trimmed at 27 C with its own code.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| f0 after trim at 27 C | 29.25 to 30.75 MHz | 29.9 (code 12) | 30.0 (code 29) | 29.5 (code 0) |
-| f0 at -40 and 125 C, 27 C code held | 26.4 to 33.6 MHz | 29.2 to 29.8 | 29.0 to 30.2 | 28.6 to 28.7 |
-| f0 after trim, 10 mismatch samples | 29.25 to 30.75 MHz | 29.8 to 30.3 | - | - |
-| -3 dB bandwidth | 8 to 12 MHz | 10.2 | 9.91 | 13.0 (missed) |
-| -3 dB bandwidth, 10 mismatch samples | 8 to 12 MHz | 10.1 to 10.3 | - | - |
-| rejection at 10 MHz | at least 27 dB | 35.1 | 34.7 | 22.0 (missed) |
-| rejection at 90 MHz | at least 27 dB | 35.8 | 36.7 | 26.5 (missed) |
-| THD, 400 mVpp at 30 MHz | at most 3 % | 0.147 | 0.0562 | 0.157 |
-| output noise, 20 to 40 MHz | at most 300 uVrms | 133 | 107 | 91.7 |
-| power at code 31 | at most 12 mW (tt) | 3.98 | - | - |
-| selectivity from power-up and latched starts | at least 20 dB | 35 | 34.5 | 21.9 |
-| CMFB phase margin | at least 45 deg | 73.9 to 83.4 | 77.2 to 90.1 | 70.7 to 80.4 |
-| bias settling, 1 and 100 us ramps | at most 10 us | 0 to 0.929 | 0 to 2.09 | 0 to 0.708 |
-| least Vds - Vdsat, codes 0 and 31 (own row) | at least 50 mV | 55.9 to 72.5 | 37.6 to 41.2 (missed) | -313 to -295 (missed) |
+| f0 after trim at 27 C | 29.25 to 30.75 MHz | 30.18 (code 14) | 29.80 (code 24) | 30.08 (code 5) |
+| f0 at -40 and 125 C, 27 C code held | 26.4 to 33.6 MHz | 29.35 to 30.03 | 28.71 to 29.92 | 29.42 to 29.67 |
+| f0 after trim, 10 mismatch samples | 29.25 to 30.75 MHz | 29.66 to 30.37 | 29.74 to 30.27 (own row) | 29.57 to 30.38 (own row) |
+| -3 dB bandwidth | 8 to 12 MHz | 10.94 | 10.38 | 10.83 |
+| -3 dB bandwidth, 10 mismatch samples | 8 to 12 MHz | 10.69 to 10.98 | 10.71 to 10.91 (own row) | 10.74 to 11.11 (own row) |
+| rejection at 10 MHz | at least 27 dB | 35.6 | 34.6 | 34.7 |
+| rejection at 90 MHz | at least 27 dB | 36.1 | 37.2 | 36.1 |
+| THD, 400 mVpp at 30 MHz | at most 3 % | 0.32 | 0.21 | 0.19 |
+| output noise, 20 to 40 MHz | at most 300 uVrms | 151 | 121 | 186 |
+| power at code 31 | at most 12 mW (tt) | 3.60 | - | - |
+| selectivity from power-up and latched starts | at least 20 dB | 35.4 | 34.6 | 34.6 |
+| CMFB phase margin, codes 0 and 31 | at least 45 deg | 59.0 to 73.9 | 64.5 to 80.3 | 53.9 to 69.0 |
+| bias settling, 1 and 100 us ramps | at most 10 us | 0 to 2.76 | 0 to 3.75 | 0 to 2.25 |
+| least Vds - Vdsat, codes 0 and 31 (own row) | at least 50 mV | 67.0 to 78.2 | 53.8 to 60.9 | 67.1 to 73.2 |
+| f0 at code 0 at 27 C (own row) | at most 28.5 MHz | 18.93 | 14.93 | 24.73 |
+| f0 at code 31 at 27 C (own row) | at least 31.5 MHz | 42.45 | 33.73 | 54.70 |
+| step from code 0 to 1 (own row) | at most 4.5 % | 4.45 | 4.48 | 4.40 |
+| f0 at 1.62 and 1.98 V, 1.8 V code held (own row) | at most 2 % | 1.59 | 1.72 | 1.52 |
 
-The mismatch rows run at tt only. The centre gain is -13.8 dB at tt. Bandwidth, rejection and THD are taken at each corner's own temperature, so ff_hot is at 125 C, where the PMOS cascodes leave saturation. The Verilog-A model and its agreement row are not built yet.
+The locked mismatch rows run at tt, and the own rows marked so repeat them at ss_cold and ff_hot. The centre gain is -12.3 dB at tt. Bandwidth, rejection and THD are taken at each corner's own temperature. The Verilog-A model and its agreement row are not built yet, so the run ends SIGNOFF OPEN with that row open.
 
-Rows still open, with their figures and reasons, are listed in `signoff/pending`, which `make test` prints. The design notes in `doc/design_notes.rst` hold the changes from the 0.18 um original, the measured trim curve and the design failures met so far, and `doc/design_review.rst` the review of the plan.
+Rows still open, with their figures and reasons, are listed in `signoff/pending`, which `make test` prints. The design notes in `doc/design_notes.rst` hold the changes from the 0.18 um original, the headroom inequalities, the trim range, the supply drift, the layout, the review runs, the crossings and the design failures, and `doc/design_review.rst` the reviews with their status.
 
 ### Drawn gyrator_l1
 
-The gyrator of L1 is drawn in Magic and signed off alone by `signoff/gyrator_l1.toml`, at the same three corners with each corner's 27 C trim code. The layout is clean in the kit's KLayout deck and in Magic's full rules, and its 58 devices and 10 ports match the schematic.
+The gyrator of L1 is drawn in Magic and signed off alone by `signoff/gyrator_l1.toml` (SIGNOFF PASS), at the same three corners with each corner's 27 C trim code. The layout is clean in the kit's KLayout deck and in Magic's full rules, its 58 devices and 10 ports match the schematic, and a planted layout fault is caught by LVS.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| L1 at 30 MHz, differential, extracted | 3 to 7 uH | 4.61 | 4.06 | 5.87 |
+| L1 at 30 MHz, differential, extracted | 3 to 7 uH | 5.22 | 5.31 | 6.04 |
 
 ![gyrator_l1 layout](doc/gyrator_l1_layout.png)
 
@@ -67,14 +71,14 @@ The code is found at 27 C by a binary search from the MSB. A bit is kept while t
 
 ## Set-up and tests
 
-The tools come with the chip image of this machine: ngspice 45, Magic 8.3, the SKY130 PDK under `$PDK_ROOT`, GNU make, Python 3 with NumPy, and `signoff`, the sign-off command. `signoff` is required. Its last line is SIGNOFF PASS, OPEN, PARTIAL, FAIL or ERROR, and only SIGNOFF PASS means that the design is signed off.
+The tools come with the chip image of this machine: ngspice 45, Magic 8.3, xschem, netgen, the SKY130 PDK under `$PDK_ROOT`, GNU make, Python 3 with NumPy, and `signoff`, the sign-off command. `signoff` is required. Its last line is SIGNOFF PASS, OPEN, PARTIAL, FAIL or ERROR, and only SIGNOFF PASS means that the design is signed off.
 
 ```
 python3 -m pip install pytest
 make test
 ```
 
-`make test` runs the unit tests of the trim procedure and its measurements, draws gyrator_l1 (`make layout`), then runs `signoff run` on every configuration in `signoff/`, and prints the pending list. `.ci/run` does the same on a clean clone.
+`make test` runs the unit tests, netlists the xschem schematics and compares them with their SPICE subcircuits, draws gyrator_l1 (`make layout`) and merges the fingers of its extraction (`make pex`), then runs `signoff run` on every configuration in `signoff/`, and prints the pending list. `.ci/run` does the same on a clean clone.
 
 The unit IFCS, the quad IFCS and the CMFB are also drawn in xschem. `make schematics` netlists them into `build/xschem/` with the kit's xschemrc, and `make schematic-compare` checks each netlist against its SPICE subcircuit with netgen. `make schematic-op` compares their operating points once, outside CI. The results are recorded in the schematic notes ("Schematics of the leaf cells").
 
