@@ -1,10 +1,9 @@
 import math
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-from trim import headroom, measure, review, spice
+from trim import headroom, measure, review
 
 SWEEP = np.linspace(-0.15, 0.15, 601)
 
@@ -171,16 +170,9 @@ def test_offset_copy_needs_one_plain_instance(text):
         review.offset_copy(text, "xcm1", 2, 5e-3)
 
 
-def test_extracted_gyrator_gives_way_to_its_schematic(tmp_path, monkeypatch):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text("* cells\n.subckt gyrator_l1 n1p n1n\nX0 a b c d sky130_fd_pr__nfet_01v8 w=1 l=1\n.ends\n"
+def test_extracted_gyrator_gives_way_to_its_schematic(setup_with):
+    setup = setup_with("* cells\n.subckt gyrator_l1 n1p n1n\nX0 a b c d sky130_fd_pr__nfet_01v8 w=1 l=1\n.ends\n"
                        ".subckt ifcs y1 y2\n.ends\n")
-    header = tmp_path / "header.spice"
-    header.write_text("* header\n")
-    for name, value in (("SIGNOFF_HEADER", header), ("SIGNOFF_NETLIST", netlist),
-                        ("SIGNOFF_DIR", tmp_path / "run"), ("SIGNOFF_TEMP", "27")):
-        monkeypatch.setenv(name, str(value))
-    setup = spice.Setup.from_environment(Path(__file__).parent.parent)
     assert [path.name for path in setup.hierarchy()] == ["bias.spice", "gmc_bpf.spice"]
 
     schematic = review.with_schematic(setup)

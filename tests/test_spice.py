@@ -1,5 +1,3 @@
-from pathlib import Path
-
 import pytest
 
 from trim import spice
@@ -140,26 +138,11 @@ def test_printed_value():
         spice.read_value("nothing here\n", "noise2.onoise_total")
 
 
-def test_drawn_level_comes_from_the_netlist_alone(tmp_path, monkeypatch):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text("* cells\n.SUBCKT gyrator_l1 n1p n1n vdd vss\n.ends\n.subckt ifcs a b\n.ends\n")
-    header = tmp_path / "header.spice"
-    header.write_text("* header\n")
-    for name, value in (("SIGNOFF_HEADER", header), ("SIGNOFF_NETLIST", netlist),
-                        ("SIGNOFF_DIR", tmp_path / "run"), ("SIGNOFF_TEMP", "27")):
-        monkeypatch.setenv(name, str(value))
-    setup = spice.Setup.from_environment(Path(__file__).parent.parent)
-    names = [path.name for path in setup.hierarchy()]
-    assert names == ["bias.spice", "gmc_bpf.spice"]
+def test_drawn_level_comes_from_the_netlist_alone(setup_with):
+    setup = setup_with("* cells\n.SUBCKT gyrator_l1 n1p n1n vdd vss\n.ends\n.subckt ifcs a b\n.ends\n")
+    assert [path.name for path in setup.hierarchy()] == ["bias.spice", "gmc_bpf.spice"]
 
 
-def test_every_level_is_included_while_none_is_drawn(tmp_path, monkeypatch):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt ifcs a b\n.ends\n")
-    header = tmp_path / "header.spice"
-    header.write_text("* header\n")
-    for name, value in (("SIGNOFF_HEADER", header), ("SIGNOFF_NETLIST", netlist),
-                        ("SIGNOFF_DIR", tmp_path / "run"), ("SIGNOFF_TEMP", "27")):
-        monkeypatch.setenv(name, str(value))
-    setup = spice.Setup.from_environment(Path(__file__).parent.parent)
+def test_every_level_is_included_while_none_is_drawn(setup_with):
+    setup = setup_with(".subckt ifcs a b\n.ends\n")
     assert [path.name for path in setup.hierarchy()] == ["gyrator_l1.spice", "bias.spice", "gmc_bpf.spice"]
