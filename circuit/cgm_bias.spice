@@ -6,9 +6,10 @@
 * xndiode set it, and the mirrors below only carry it over.
 
 * PMOS mirror, 20 units per branch
-* These are the trim_dac unit (lvt, W=4 L=8), so vpref gives 0.5 uA per unit
-* at 10 uA. The lvt type leaves 0.8 V of vdd - vpref at ss and -40 C. L=8 keeps
-* the copies, whose Vsd follows vdd while the diode's does not, within 0.5%.
+* These are the trim_dac unit (lvt, W=4 L=8), so each unit carries a twentieth
+* of the core current, 0.42 uA at tt. The lvt type leaves 0.8 V of vdd - vpref at
+* ss and -40 C. The copies' Vsd follows vdd while the diode's does not, and L=8
+* keeps the reference's share of the f0 drift from 1.62 to 1.98 V within 0.5%.
 xmirror0 vnref vpref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmirror1 vnref vpref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmirror2 vnref vpref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -57,9 +58,9 @@ xpdiode19 vpref vpref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.1
 * moves with vdd.
 xcasr vpref vnc ar vss sky130_fd_pr__nfet_01v8 w=96 l=1 nf=8 ad=13.92 as=13.92 pd=100.64 ps=100.64  ; wide, its Vgs near that of the core diode
 xpnc vnc vpref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; one unit
-xnnc vnc vnc vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58  ; about 0.95 V at 0.5 uA (tt)
+xnnc vnc vnc vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58  ; about 0.8 V at 0.42 uA (tt)
 
-* NMOS diode, W/L of 24 for weak inversion at 10 uA. Its area keeps the offset of
+* NMOS diode, W/L of 24 for weak inversion at its 8.5 uA (tt). Its area keeps the offset of
 * the 4:1 pair small, because that offset moves every Gm of the filter at once.
 xndiode vnref vnref vss vss sky130_fd_pr__nfet_01v8 w=96 l=4 nf=8 ad=13.92 as=13.92 pd=100.64 ps=100.64
 

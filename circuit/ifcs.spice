@@ -18,9 +18,9 @@ xm8 p vcp dp4 vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=0.35 nf=16 ad=13.92 as=13.9
 
 * TAILS
 * 4 um NMOS and 8 um PMOS fingers at L = 2 um, mirrored from bias_dist by finger count.
-* The length keeps each tail's current within 2% over the Vds that the node common modes give it at ss -40 C.
+* The length lowers the change of each tail's current with the Vds that the node common modes give it at ss -40 C.
 xtn sn vbn vss vss sky130_fd_pr__nfet_01v8 w=80 l=2 nf=20 ad=11.6 as=11.6 pd=91.6 ps=91.6  ; 2.5 x itrim, wide for a small Vdsat at ss -40 C
-xtp sp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=192 l=2 nf=24 ad=27.84 as=27.84 pd=205.92 ps=205.92  ; 0.95 of the NMOS tail
+xtp sp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=192 l=2 nf=24 ad=27.84 as=27.84 pd=205.92 ps=205.92  ; as xpbp, which xnbp sets to 0.95 to 0.99 of the NMOS tail
 
 .include circuit/wire/ifcs.spice
 .ends ifcs

@@ -2,14 +2,14 @@
 
 * FOLLOWER
 * The native device runs at a Vgs near zero, which leaves the sink about 0.5 V of
-* headroom at ss_cold. W = 30 um gives gm of 2.9 mS at ff_hot, the weakest corner,
-* so the pole into 2 pF stays near 250 MHz. The drain takes the outer diffusions
+* headroom at ss_cold. W = 30 um gives 3.2 to 3.7 mS of gm at ff_hot and ss_cold,
+* so the pole into 2 pF stays above 300 MHz (318 MHz at ss_cold). The drain takes the outer diffusions
 * to keep the output node small.
 * Keep L below 0.6 um. The next model bin starts there and raises Vth by about 0.2 V.
 xfollower vdd in out vss sky130_fd_pr__nfet_03v3_nvt w=30 l=0.5 nf=6 ad=5.8 as=4.35 pd=42.32 ps=31.74
 
 * SINK
-* 20 copies of the 2 um x 1 um bias diode finger, so 20 uA becomes 400 uA
+* 20 copies of the 2 um x 1 um bias diode finger, so 17 uA becomes 340 uA at tt
 xsink out vbs vss vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=40 ad=11.6 as=12.18 pd=91.6 ps=96.18
 
 .include circuit/wire/sf_buffer.spice

@@ -1,7 +1,7 @@
 .subckt trim_dac vpref trim4 trim3 trim2 trim1 trim0 itrim vdd vss
 
 * Every weight is made of whole units, the cgm_bias mirror device (lvt, W=4
-* L=8, 0.5 uA at tt).
+* L=8, 0.42 uA at tt).
 
 * The switches are lvt so that they conduct with the gate at vss and the
 * source near itrim (0.6 V). Each has one 2 um finger per unit, so every

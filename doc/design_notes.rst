@@ -182,10 +182,10 @@ Bias, common mode and cascode gates
 -----------------------------------
 
 The constant-gm reference (cgm_bias) runs its core in weak inversion
-(W/L of 24 at about 10 uA), where the gm of its diode is ln(4)/R. The
+(W/L of 24 at about 8.5 uA at tt), where the gm of its diode is ln(4)/R. The
 cells' NMOS inputs are in weak inversion too, so their Gm follows 1/R
 closely. Its PMOS gate feeds the trim DAC, whose output current is
-(20 + code) units of 0.5 uA at tt. That current flows into the unit NMOS
+(20 + code) units of 0.42 uA at tt. That current flows into the unit NMOS
 diode of bias_dist, from which every NMOS tail is mirrored by finger count.
 
 - **PMOS tails.** xnbp copies a unit NMOS tail into the PMOS diode. Its
@@ -368,7 +368,11 @@ what about 2 degrees of excess phase in each of the two cells would give.
 The cells' phase was not measured on its own. The doubly terminated ladder
 keeps the whole response inside its rows. The row therefore bounds the inductance (3
 to 7 uH), and Q is printed only. The wiring adds about 340 fF to each side
-of nl1, most of it to vss, which raises L1 by about 15%.
+of nl1, most of it to vss, which raised L1 by about 15% at the first
+landing's codes. Swept from 10 to 90 MHz at tt, code 14, the extracted L1 is
+4.99 uH at 10 MHz, the ideal 5 uH, and rises to 5.22 uH at 30 MHz and
+8.2 uH at 90 MHz with the capacitance across n1. Re(Z) changes sign near
+15 MHz.
 
 The filter's benches simulate the block from its extraction, with the
 fingers of each device merged into one multi-finger instance by
@@ -450,6 +454,13 @@ Design failures
   bench printed 419 degrees for a 59 degree loop, which would also have
   passed a loop under 45 degrees. The phase at unity is now folded into
   (-360, 0] before the margin is taken.
+* **Transients on one instance per finger.** With gyrator_l1 extracted, the
+  function bench ran about 25 minutes a transient and the THD bench 10.5
+  minutes, against 2.5 and 1.5 on the schematic, because Magic writes every
+  gate finger as a device (732 in all). ``make pex`` merges the fingers of
+  each device into one multi-finger instance (94), the tool checks the
+  merged netlist against the schematic, and the function bench runs its
+  three starts at once.
 * **Start-up devices counted as headroom.** With the weak-inversion core,
   vnref fell to 0.5 V and the start-up pull-up bleeds 0.14 uA at 125 C.
   Its detector then holds start at 33 mV in triode, as designed, and the

@@ -16,17 +16,17 @@ T {ERROR PAIR} 800 -200 0 0 0.3 0.3 {}
 T {ma takes more current when the node falls below vcm,
 so its load drives the PMOS pair.
 Low-Vt loads keep ma and mb in saturation at 1.62 V.} 800 -175 0 0 0.25 0.25 {}
-T {Vdsat near 0.24 V} 990 -28 0 1 0.25 0.25 {}
-T {10 uA in weak inversion
+T {Vdsat near 0.21 V} 990 -28 0 1 0.25 0.25 {}
+T {8 uA at tt in weak inversion
 wide for a low Vgs, so the tail
 keeps its Vds at code 0 and -40 C} 990 172 0 1 0.25 0.25 {}
 T {matched to da} 1610 -28 0 0 0.25 0.25 {}
 T {matched to ma} 1610 172 0 0 0.25 0.25 {}
-T {20 uA, same as the vbc diode} 1170 292 0 1 0.25 0.25 {}
+T {same as the vbc diode, 16 uA at tt} 1170 292 0 1 0.25 0.25 {}
 T {OUTPUT HALVES} 2000 -200 0 0 0.3 0.3 {}
-T {The sink range of 80 uA per side outdrives the PMOS tail of a unit cell,
+T {The sink range of four tail currents per side (63 uA at tt) outdrives the PMOS tail of a unit cell,
 so a node pinned near vdd is pulled back.} 2000 -175 0 0 0.25 0.25 {}
-T {4 x da, 40 uA at balance
+T {4 x da, 34 uA at balance (tt)
 for a small offset at ss -40 C} 2090 -28 0 1 0.25 0.25 {}
 T {4 x dn} 2090 172 0 1 0.25 0.25 {}
 T {matched to cpp} 2590 -28 0 1 0.25 0.25 {}

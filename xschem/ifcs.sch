@@ -4,7 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {0.95 of the NMOS tail} 470 -28 0 1 0.25 0.25 {}
+T {as xpbp, which xnbp sets to
+0.95 to 0.99 of the NMOS tail} 470 -28 0 1 0.25 0.25 {}
 T {L = 0.55 holds Vsg at ff 125 C
 W keeps Vsg near 0.75 V at ss -40 C} 190 92 0 1 0.25 0.25 {}
 T {wide for a small Vdsat at 125 C
@@ -27,8 +28,8 @@ The reverse bias left across the PMOS tail at the hot, fast corner
 raises their Vth just where their Vsg is short.} -760 5 0 0 0.25 0.25 {}
 T {TAILS} -760 132 0 0 0.3 0.3 {}
 T {Fingers of 4 um (NMOS) and 8 um (PMOS) at L = 2 um are mirrored
-from bias_dist by finger count. The length holds each tail current
-within 2 % over the Vds that the node common modes give it at ss -40 C.} -760 157 0 0 0.25 0.25 {}
+from bias_dist by finger count. The length lowers the change of each
+tail current with the Vds that the node common modes give it at ss -40 C.} -760 157 0 0 0.25 0.25 {}
 T {MOS PARAMETERS} -760 248 0 0 0.3 0.3 {}
 T {nrd and nrs are set to the model's own default of 0.14/W.
 The kit symbol writes them on every MOS line, and its template
