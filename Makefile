@@ -1,6 +1,6 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
-RECORD := python3 -m trim.record
+RECORD := python3 -m benches.record
 CONFIG := signoff/gmc_bpf.toml
 REVIEWS := review-r3 review-r4 review-r5 review-r9 review-r10
 CROSSINGS := crossings/gmc_bpf_crossings.toml

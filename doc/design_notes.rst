@@ -469,7 +469,7 @@ Design failures
 Review runs
 -----------
 
-The runs that answer the design review are benches of the ``trim`` package
+The runs that answer the design review are benches of the ``benches`` package
 that no row uses. ``make review-runs`` (or ``make review-r3`` and so on)
 runs each one through ``signoff sim`` and writes its figures to
 ``doc/records``, with the command of every run, its time and its errors.

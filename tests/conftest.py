@@ -8,7 +8,7 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 
-from trim import spice  # noqa: E402, once the root is on the path
+from benches import spice  # noqa: E402, once the root is on the path
 
 
 @pytest.fixture

@@ -43,7 +43,7 @@ def project(tmp_path, temp, header_lines=(".param vdd=1.8",)):
 
 
 def trim(root, environment):
-    return subprocess.run([sys.executable, "-m", "trim", "trim"], cwd=root, env=environment,
+    return subprocess.run([sys.executable, "-m", "benches", "trim"], cwd=root, env=environment,
                           capture_output=True, text=True, stdin=subprocess.DEVNULL)
 
 

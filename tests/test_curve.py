@@ -2,8 +2,8 @@ from types import SimpleNamespace
 
 import pytest
 
-import trim.__main__ as cli
-from trim import measure
+import benches.__main__ as cli
+from benches import measure
 
 
 def fake_responses(monkeypatch, f0_of_code):

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from trim import headroom, measure
+from benches import headroom, measure
 
 CASES = Path(__file__).parent / "cases"
 

@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from trim import measure, noise
+from benches import measure, noise
 
 CELLS = {
     "gmc_bpf": [("xin", "input_net"), ("xg1", "ifcs"), ("xl1", "gyrator_l1"), ("xcm2", "cmfb"),

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from trim import record
+from benches import record
 
 
 def fake_sim(out_root, logs, returncode=0, stdout=""):

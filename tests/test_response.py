@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from trim import measure, spice
+from benches import measure, spice
 
 CASES = Path(__file__).parent / "cases"
 GRID = np.linspace(5e6, 100e6, 951)

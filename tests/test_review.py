@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from trim import headroom, measure, review
+from benches import headroom, measure, review
 
 SWEEP = np.linspace(-0.15, 0.15, 601)
 

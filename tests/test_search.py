@@ -1,6 +1,6 @@
 import numpy as np
 
-from trim.search import search_code
+from benches.search import search_code
 
 TARGET = 30.0
 

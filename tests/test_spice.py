@@ -1,6 +1,6 @@
 import pytest
 
-from trim import spice
+from benches import spice
 
 
 @pytest.fixture

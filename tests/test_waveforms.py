@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from trim import measure, spice
+from benches import measure, spice
 
 CASES = Path(__file__).parent / "cases"
 FUNDAMENTAL = 30e6

@@ -181,8 +181,8 @@ BENCHES = {"trim": bench_trim, "thd": bench_thd, "noise": bench_noise, "function
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m trim",
-                                     description="Trim search and measurements for gmc_bpf")
+    parser = argparse.ArgumentParser(prog="python3 -m benches",
+                                     description="Command benches of gmc_bpf")
     parser.add_argument("bench", choices=BENCHES)
     arguments = parser.parse_args(argv)
 

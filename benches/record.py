@@ -127,7 +127,7 @@ def write(path, target, results):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m trim.record",
+    parser = argparse.ArgumentParser(prog="python3 -m benches.record",
                                      description="Run benches through signoff sim and record their figures")
     parser.add_argument("record")
     parser.add_argument("config")

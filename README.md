@@ -88,8 +88,7 @@ The unit IFCS, the quad IFCS and the CMFB are also drawn in xschem. `make schema
 |---|---|
 | `circuit/` | one SPICE subcircuit per block, and estimated wire loads in `circuit/wire/` until a block is drawn |
 | `xschem/` | schematics of ifcs, ifcs4 and cmfb, and their comparison scripts |
-| `benches/` | ngspice decks, and the AC testbench fragment used by the trim procedure |
-| `trim/` | trim search, response, THD, noise, selectivity and headroom measurements (Python) |
+| `benches/` | every bench: the ngspice decks, the AC testbench fragment, and the command benches as one Python package (`python3 -m benches BENCH`), the trim search among them |
 | `tests/` | unit tests, with their own inputs in `tests/cases/` |
 | `layout/` | the Magic script of gyrator_l1 and the script that renders its picture |
 | `signoff/` | the sign-off configurations, the filter's locked limits and the pending list |
