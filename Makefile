@@ -6,7 +6,7 @@ REVIEWS := review-r3 review-r4 review-r5 review-r9 review-r10
 CROSSINGS := crossings/gmc_bpf_crossings.toml
 CROSSING_CORNERS := ss_cold_low_rc,ss_low_rc,ff_hot_low_vdd,ff_hot_high_rc
 
-.PHONY: all trim test unit signoff pending trim-curve schematics schematic-compare schematic-op schematic-png layout pex review-runs $(REVIEWS) crossings clean
+.PHONY: all trim test unit signoff pending trim-curve model schematics schematic-compare schematic-op schematic-png layout pex review-runs $(REVIEWS) crossings clean
 
 all: trim
 
@@ -20,12 +20,19 @@ test: unit schematic-compare signoff pending
 unit:
 	python3 -m pytest -q tests
 
-signoff: schematics layout pex
+signoff: schematics layout pex model
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+
+# MODEL
+model: build/model/ifcs.osdi
+
+build/model/ifcs.osdi: model/ifcs.va
+	@mkdir -p build/model
+	openvaf $< -o $@
 
 # SCHEMATICS
 # xschem takes only its last --tcl option. Parallel runs would share undo files on disk, so undo stays in memory.

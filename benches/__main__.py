@@ -5,7 +5,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from . import headroom, measure, noise, review, spice
+from . import headroom, measure, model, noise, review, spice
 from .runs import ac_response, find_code, note, require_live
 
 # THD BENCH
@@ -177,7 +177,7 @@ def bench_curve(setup):
 
 BENCHES = {"trim": bench_trim, "thd": bench_thd, "noise": bench_noise, "function": bench_function,
            "headroom": headroom.bench_headroom, "curve": bench_curve, "range": bench_range,
-           "supply": bench_supply, **review.BENCHES}
+           "supply": bench_supply, "model": model.bench_model, **review.BENCHES}
 
 
 def main(argv=None):
@@ -189,7 +189,8 @@ def main(argv=None):
     try:
         setup = spice.Setup.from_environment()
         figures = BENCHES[arguments.bench](setup)
-    except (spice.SimulationError, spice.TableError, measure.MeasureError, headroom.NetlistError) as error:
+    except (spice.SimulationError, spice.TableError, measure.MeasureError, headroom.NetlistError,
+            model.ModelError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
