@@ -85,14 +85,17 @@ def transient(setup, name, body, stop_s, start_s, step_s):
 
 
 def bench_thd(setup):
-    code = find_code(setup).code
+    return [("thd_pct", transistor_thd(setup, find_code(setup).code))]
+
+
+def transistor_thd(setup, code):
     frequency, _ = THD_TONE
     stop = THD_SETTLE_S + THD_PERIODS / frequency
     body = spice.tran_body(code, [THD_TONE])
     time, vout = transient(setup, "thd", body, stop, THD_SETTLE_S - 2 * THD_STEP_S, THD_STEP_S)
     grid, samples = measure.resample(time, vout, THD_SETTLE_S, stop, 200 * THD_PERIODS)
     measure.require_signal(measure.tone_amplitude(grid, samples, frequency), 2 * THD_TONE[1], "thd")
-    return [("thd_pct", measure.thd_percent(time, vout, frequency, THD_SETTLE_S, THD_PERIODS))]
+    return measure.thd_percent(time, vout, frequency, THD_SETTLE_S, THD_PERIODS)
 
 
 def selectivity(time, vout):
@@ -156,6 +159,24 @@ def bench_noise(setup):
     return [("noise_uvrms", total * 1e6)] + [(f"share_{name}_pct", value) for name, value in percent.items()]
 
 
+# TEMPERATURE SWEEP RECORD
+
+SWEEP_TEMPS = tuple(range(-40, 126, 15))  # -40 to 125 C
+
+
+def bench_temperature(setup):
+    """f0 from -40 to 125 C with the code found at 27 C held, and its drift against 27 C."""
+    found = find_code(setup)
+    centre = found.f0_mhz
+    figures = [("code", found.code), ("f0_27c_mhz", centre)]
+    drifts = []
+    for temp in SWEEP_TEMPS:
+        f0 = ac_response(setup, found.code, float(temp), label=f"temp{temp}").f0_mhz
+        drifts.append(100 * (f0 / centre - 1))
+        figures.append((f"f0_{temp}c_mhz".replace("-", "minus"), f0))
+    return figures + [("drift_low_pct", min(drifts)), ("drift_high_pct", max(drifts))]
+
+
 # TRIM CURVE RECORD
 
 BASE_UNITS = 20  # DAC current is (BASE_UNITS + code) units
@@ -177,7 +198,10 @@ def bench_curve(setup):
 
 BENCHES = {"trim": bench_trim, "thd": bench_thd, "noise": bench_noise, "function": bench_function,
            "headroom": headroom.bench_headroom, "curve": bench_curve, "range": bench_range,
-           "supply": bench_supply, "model": model.bench_model, **review.BENCHES}
+           "supply": bench_supply, "model": model.bench_model, "model_curve": model.bench_model_curve,
+           "model_thd": lambda setup: model.bench_model_thd(setup, transistor_thd,
+                                                             THD_SETTLE_S, THD_PERIODS, THD_STEP_S),
+           "temperature": bench_temperature, **review.BENCHES}
 
 
 def main(argv=None):

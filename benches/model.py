@@ -161,7 +161,9 @@ LOAD_VALUES = {
 }
 
 
-def characterise(setup, code, name="cells"):
+def characterise(setup, code, name="cells", temp=None):
+    """Model parameters of both cells, and the loads, at code; temp=None keeps the run's temperature."""
+    run_temp = setup.temp if temp is None else temp
     values = {key.format(kind=kind): (expression.format(kind=kind), scale)
               for kind in CELLS for key, (expression, scale) in AC_VALUES.items()}
     values.update(LOAD_VALUES)
@@ -173,7 +175,7 @@ def characterise(setup, code, name="cells"):
     control += [f"let {key} = {expression}" for key, (expression, _) in values.items()]
     control += [f"print {key}" for key in values]
     title = f"IFCS cells, CMFB and buffer on the bias block, code {code}"
-    log = spice.run(setup, name, spice.deck(setup, title, characterisation_body(code), control), setup.temp)
+    log = spice.run(setup, name, spice.deck(setup, title, characterisation_body(code), control, temp), run_temp)
     read = {key: spice.read_value(log, key) / (omega if scale == "omega" else 1)
             for key, (_, scale) in values.items()}
     bias = {node: spice.read_value(log, f"v({node})") for node in BIAS_NODES}
@@ -186,7 +188,7 @@ def characterise(setup, code, name="cells"):
                f"dc vdiff {-SWEEP_SPAN_V:g} {SWEEP_SPAN_V:g} {SWEEP_STEP_V:g}",
                f"wrdata {table} " + " ".join(currents)]
     title = f"IFCS cells on their bias voltages, DC transfer, code {code}"
-    spice.run(setup, f"{name}_transfer", spice.deck(setup, title, transfer_body(bias), control), setup.temp)
+    spice.run(setup, f"{name}_transfer", spice.deck(setup, title, transfer_body(bias), control, temp), run_temp)
     points = int(round(2 * SWEEP_SPAN_V / SWEEP_STEP_V)) + 1
     data = spice.read_table(table, 1 + len(currents), rows=points)
     vin = data[:, 0]
@@ -291,18 +293,45 @@ def model_body(extraction, parasitics=None):
     return lines
 
 
-def model_ac(setup, extraction, name, parasitics=None):
+def model_deck(setup, extraction, parasitics, title, control, temp=None, amplitude=0.0):
+    body = [f".param amplitude={amplitude:g} frequency={FREQUENCY_HZ:g}"] + model_body(extraction, parasitics)
+    return spice.deck(setup, title, body, control, temp)
+
+
+def model_ac(setup, extraction, name, parasitics=None, temp=None):
     points, start, stop = spice.AC_SWEEP
     table = setup.run_dir / f"{name}.txt"
     table.unlink(missing_ok=True)
     control = [f"ac lin {points} {start:g} {stop:g}",
                "let gain = db(v(nl2p)-v(nl2n))",
                f"wrdata {table} gain"]
-    text = spice.deck(setup, "gmc_bpf from the IFCS model, AC response", model_body(extraction, parasitics), control,
-                      hierarchy=[])
-    spice.run(setup, name, text, setup.temp)
+    text = model_deck(setup, extraction, parasitics, "gmc_bpf from the IFCS model, AC response", control, temp)
+    spice.run(setup, name, text, setup.temp if temp is None else temp)
     data = spice.read_table(table, 2, rows=points)
     return measure.response(data[:, 0], data[:, 1])
+
+
+def model_thd(setup, extraction, parasitics, amplitude, name, settle_s, periods, step_s):
+    """THD of v(nl2p, nl2n) in percent, for a 30 MHz tone of amplitude volts peak on each input side."""
+    table = setup.run_dir / f"{name}.txt"
+    table.unlink(missing_ok=True)
+    stop = settle_s + periods / FREQUENCY_HZ
+    control = ["save nl2p nl2n",
+               f"tran {step_s:g} {stop:g} {settle_s - 2 * step_s:g} {step_s:g}",
+               "let vout = v(nl2p)-v(nl2n)",
+               f"wrdata {table} vout"]
+    title = f"gmc_bpf from the IFCS model, {2e3 * amplitude:.0f} mVpp a side at 30 MHz"
+    spice.run(setup, name, model_deck(setup, extraction, parasitics, title, control, amplitude=amplitude), setup.temp)
+    data = spice.read_table(table, 2)
+    return measure.thd_percent(data[:, 0], data[:, 1], FREQUENCY_HZ, settle_s, periods)
+
+
+def drawn_wiring(setup):
+    cell, nets = DRAWN
+    parasitics = wiring(setup.netlist.read_text(errors="replace"), cell, nets)
+    if parasitics is None:
+        note(f"{cell} is a schematic in this run, so the model filter has no extracted wiring")
+    return parasitics
 
 
 # BENCH
@@ -312,11 +341,7 @@ def bench_model(setup):
     code = found.code
     transistors = found.results[code] if math.isclose(setup.temp, spice.SEARCH_TEMP) else ac_response(setup, code)
     extraction = characterise(setup, code)
-    cell, nets = DRAWN
-    parasitics = wiring(setup.netlist.read_text(errors="replace"), cell, nets)
-    if parasitics is None:
-        note(f"{cell} is a schematic in this run, so the model filter has no extracted wiring")
-    model = model_ac(setup, extraction, "model_ac", parasitics)
+    model = model_ac(setup, extraction, "model_ac", drawn_wiring(setup))
     error = 100 * (model.f0_mhz / transistors.f0_mhz - 1)
     note(f"f0 {model.f0_mhz:.4f} MHz from the model, {transistors.f0_mhz:.4f} MHz from the transistors, "
          f"code {code}, {error:+.3f} %")
@@ -330,6 +355,44 @@ def bench_model(setup):
                     (f"{kind}_r_out_p_kohm", 1e-3 / cell.g_out_p), (f"{kind}_r_out_n_kohm", 1e-3 / cell.g_out_n),
                     (f"{kind}_c_out_p_ff", cell.c_out_p * 1e15), (f"{kind}_c_out_n_ff", cell.c_out_n * 1e15),
                     (f"{kind}_c_in_ff", cell.c_in * 1e15)]
+    unit, quad = extraction.cells["unit"], extraction.cells["quad"]
+    figures.append(("quad_ratio", (quad.gm_p + quad.gm_n) / (unit.gm_p + unit.gm_n)))
     figures += [("cmfb_r_kohm", 1e-3 / extraction.cmfb.g), ("cmfb_c_ff", extraction.cmfb.c * 1e15),
                 ("buffer_c_ff", extraction.buffer.c * 1e15), ("vcm_v", extraction.vcm)]
+    return figures
+
+
+# RECORDS
+
+def bench_model_curve(setup):
+    """f0 at every code at 27 C from the transistors and from the model, with its parameters at each code."""
+    parasitics = drawn_wiring(setup)
+    figures = []
+    worst = 0.0
+    for code in range(32):
+        transistors = ac_response(setup, code, spice.SEARCH_TEMP)
+        extraction = characterise(setup, code, f"cells_code{code:02d}", spice.SEARCH_TEMP)
+        model = model_ac(setup, extraction, f"model_ac_code{code:02d}", parasitics, spice.SEARCH_TEMP)
+        error = 100 * (model.f0_mhz / transistors.f0_mhz - 1)
+        worst = max(worst, abs(error))
+        unit = extraction.cells["unit"]
+        figures += [(f"f0_transistors_code{code:02d}", transistors.f0_mhz), (f"f0_model_code{code:02d}", model.f0_mhz),
+                    (f"error_code{code:02d}_pct", error), (f"unit_gm_us_code{code:02d}", (unit.gm_p + unit.gm_n) * 1e6)]
+    return figures + [("error_max_pct", worst)]
+
+
+THD_AMPLITUDES_MVPP = (50, 100, 200, 300, 400, 600, 800, 1000, 1200, 1600, 2000)  # differential
+
+
+def bench_model_thd(setup, transistor_thd, settle_s, periods, step_s):
+    """THD at 30 MHz against input amplitude from the model, and the transistors' THD at 400 mVpp."""
+    found = find_code(setup)
+    extraction = characterise(setup, found.code)
+    parasitics = drawn_wiring(setup)
+    figures = [("code", found.code)]
+    for amplitude in THD_AMPLITUDES_MVPP:
+        thd = model_thd(setup, extraction, parasitics, amplitude / 4e3, f"model_thd_{amplitude}mvpp",
+                        settle_s, periods, step_s)
+        figures.append((f"thd_model_{amplitude}mvpp_pct", thd))
+    figures.append(("thd_transistors_400mvpp_pct", transistor_thd(setup, found.code)))
     return figures

@@ -1,10 +1,11 @@
 * gmc_bpf from the IFCS model: the nine Gm positions and the kit's capacitors
-* The model cards ifcs_unit and ifcs_quad, the node ref at vcm and the CMFB and buffer loads come from the bench.
+* The model cards ifcs_unit and ifcs_quad, the node ref at vcm, the CMFB and buffer loads, the
+* drawn block's wiring and the tone's amplitude and frequency come from the bench.
 
 * INPUT
-vinp sinp 0 dc {vdd/2} ac 0.5
+vinp sinp 0 dc {vdd/2} ac 0.5 sin({vdd/2} {amplitude} {frequency})
 rinp sinp inp 100
-vinn sinn 0 dc {vdd/2} ac -0.5
+vinn sinn 0 dc {vdd/2} ac -0.5 sin({vdd/2} {-amplitude} {frequency})
 rinn sinn inn 100
 xin inp inn y1 y2 ref 0 input_net
 ng1 y1 y2 n1p n1n ref ifcs_unit
