@@ -29,7 +29,7 @@ pending:
 
 # SCHEMATICS
 # xschem takes only its last --tcl option. Parallel runs would share undo files on disk, so undo stays in memory.
-SCHEMATIC_CELLS := ifcs ifcs4 cmfb
+SCHEMATIC_CELLS := ifcs ifcs4 cmfb cgm_bias trim_dac
 XSCHEM := xschem -q -x --rcfile $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
 schematics: $(SCHEMATIC_CELLS:%=build/xschem/%.spice)
