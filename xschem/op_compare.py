@@ -1,5 +1,6 @@
 import os
 import re
+import string
 import subprocess
 import sys
 from pathlib import Path
@@ -7,15 +8,20 @@ from pathlib import Path
 WORK = Path("build/xschem/compare")
 LIMIT_V = 1e-6
 CODE = 15
-BIAS_CELLS = ("cgm_bias", "trim_dac", "bias_dist", "bias")
+BIAS_CELLS = ("cgm_bias", "trim_dac", "bias_dist")
 
 # PORTS AND BIAS
-# Outputs are held by sources from the common mode, so each version's port currents can be read.
-# The inputs and the CMFB nodes sit off the common mode to unbalance both halves.
+# A port in braces is the version's own node. One held by a source (reference, offset) has its
+# current read, and any other is left open and its voltage read.
+# The IFCS inputs and the CMFB nodes sit off the common mode to unbalance both halves.
+# The DAC copies drive a copy of the itrim level, so they add no current to the bias.
 HOOKUP = {
-    "ifcs": ("y1 y2 {p} {n} vbn vbp vcn vcp vdd 0", "0", "0"),
-    "ifcs4": ("y1 y2 {p} {n} vbn vbp vcn vcp vdd 0", "0", "0"),
-    "cmfb": ("{p} {n} vcm vbc vdd 0", "20m", "-30m"),
+    "ifcs": ("y1 y2 {p} {n} vbn vbp vcn vcp vdd 0", {"p": ("cm", "0"), "n": ("cm", "0")}),
+    "ifcs4": ("y1 y2 {p} {n} vbn vbp vcn vcp vdd 0", {"p": ("cm", "0"), "n": ("cm", "0")}),
+    "cmfb": ("{p} {n} vcm vbc vdd 0", {"p": ("cm", "20m"), "n": ("cm", "-30m")}),
+    "cgm_bias": ("{vpref} {vnref} {vdd} 0", {"vdd": ("vdd", "0")}),
+    "trim_dac": ("vpref trim4 trim3 trim2 trim1 trim0 {itrim} {vdd} 0",
+                 {"itrim": ("itrim_level", "0"), "vdd": ("vdd", "0")}),
 }
 VERSIONS = ("circuit", "drawn")
 
@@ -64,27 +70,37 @@ def deck(cells):
              f".lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice tt"]
     lines += [f".include circuit/{name}.spice" for name in BIAS_CELLS]
     for cell in cells:
-        lines += [f".include circuit/{cell}.spice", f".include {renamed_copy(cell).name}"]
+        if cell not in BIAS_CELLS:
+            lines.append(f".include circuit/{cell}.spice")
+        lines.append(f".include {renamed_copy(cell).name}")
 
     lines += ["", "vsup vdd 0 1.8"]
     lines += [f"vt{bit} trim{bit} 0 {1.8 if CODE >> bit & 1 else 0}" for bit in range(5)]
-    lines += ["xbias trim4 trim3 trim2 trim1 trim0 vbn vbp vcn vcp vbc vbs vcm vdd 0 bias",
+    # the blocks of the bias cell, placed here so that vpref, vnref and itrim can be reached
+    lines += ["xref vpref vnref vdd 0 cgm_bias",
+              "xdac vpref trim4 trim3 trim2 trim1 trim0 itrim vdd 0 trim_dac",
+              "xdist itrim vnref vbn vbp vcn vcp vbc vbs vcm vdd 0 bias_dist",
+              "eitrim itrim_level 0 itrim 0 1",
               "ecm cm 0 vcm 0 1",
               "vy1 y1 cm 10m",
               "vy2 y2 cm -10m"]
 
     probes = []
     for cell in cells:
-        ports, offset_p, offset_n = HOOKUP[cell]
+        ports, held = HOOKUP[cell]
+        own = [name for _, name, _, _ in string.Formatter().parse(ports) if name]
         for version in VERSIONS:
             tag = f"{version}_{cell}"
             model = cell if version == "circuit" else f"{cell}_drawn"
-            lines += [f"x{tag} {ports.format(p=tag + '_p', n=tag + '_n')} {model}",
-                      f"v{tag}_p {tag}_p cm {offset_p}",
-                      f"v{tag}_n {tag}_n cm {offset_n}"]
+            lines.append(f"x{tag} {ports.format(**{port: f'{tag}_{port}' for port in own})} {model}")
+            lines += [f"v{tag}_{port} {tag}_{port} {reference} {offset}"
+                      for port, (reference, offset) in held.items()]
+        open_ports = [port for port in own if port not in held]
         for net in inner_nets(f"circuit/{cell}.spice"):
             probes.append((cell, net, "V", [f"v(x{version}_{cell}.{net})" for version in VERSIONS]))
-        for port in ("p", "n"):
+        for port in open_ports:
+            probes.append((cell, port, "V", [f"v({version}_{cell}_{port})" for version in VERSIONS]))
+        for port in held:
             probes.append((cell, f"i({port})", "A", [f"i(v{version}_{cell}_{port})" for version in VERSIONS]))
 
     control = ["set num_threads=1", "op"] + [f"print {vector}" for _, _, _, pair in probes for vector in pair]
@@ -121,12 +137,12 @@ def main(cells):
               for name, value in re.findall(r"^(\S+) = (\S+)$", log, re.M)}
 
     worst = {"V": 0.0, "A": 0.0}
-    print(f"{'cell':6} {'net':8} {'SPICE':>16} {'schematic':>16} {'difference':>11}")
+    print(f"{'cell':8} {'net':8} {'SPICE':>16} {'schematic':>16} {'difference':>11}")
     for cell, net, unit, (circuit, drawn) in probes:
         reference, schematic = values[circuit.lower()], values[drawn.lower()]
         difference = abs(reference - schematic)
         worst[unit] = max(worst[unit], difference)
-        print(f"{cell:6} {net:8} {reference:>14.9g} {unit} {schematic:>14.9g} {unit} {difference:>9.2g} {unit}")
+        print(f"{cell:8} {net:8} {reference:>14.9g} {unit} {schematic:>14.9g} {unit} {difference:>9.2g} {unit}")
     print(f"largest difference: {worst['V']:.2g} V in node voltages, {worst['A']:.2g} A in port currents")
     if worst["V"] > LIMIT_V:
         sys.exit(f"node voltages differ by more than {LIMIT_V:g} V")
