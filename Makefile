@@ -6,7 +6,7 @@ REVIEWS := review-r3 review-r4 review-r5 review-r9 review-r10
 CROSSINGS := crossings/gmc_bpf_crossings.toml
 CROSSING_CORNERS := ss_cold_low_rc,ss_low_rc,ff_hot_low_vdd,ff_hot_high_rc
 
-.PHONY: all trim test unit signoff pending trim-curve model schematics schematic-compare schematic-op schematic-png layout pex review-runs $(REVIEWS) crossings clean
+.PHONY: all trim test unit signoff pending trim-curve model-curve model-thd temperature-sweep model schematics schematic-compare schematic-op schematic-png layout pex review-runs $(REVIEWS) crossings clean
 
 all: trim
 
@@ -78,8 +78,20 @@ doc/gyrator_l1_layout.png: build/layout/gyrator_l1.mag layout/gyrator_l1_png.py
 	klayout -zz -r layout/gyrator_l1_png.py
 
 # RECORDS OUTSIDE CI
-trim-curve:
-	for corner in tt ss_cold ff_hot; do signoff sim signoff/gmc_bpf.toml curve --corner $$corner || exit 1; done
+# Each writes its record under doc/records, failures included, and fails if a run failed.
+RECORD_CORNERS := tt,ss_cold,ff_hot
+
+trim-curve: schematics layout pex model
+	$(RECORD) doc/records/trim_curve.csv $(CONFIG) curve --corners $(RECORD_CORNERS) --target $@
+
+model-curve: schematics layout pex model
+	$(RECORD) doc/records/model_curve.csv $(CONFIG) model_curve --corners $(RECORD_CORNERS) --target $@
+
+model-thd: schematics layout pex model
+	$(RECORD) doc/records/model_thd.csv $(CONFIG) model_thd --corners $(RECORD_CORNERS) --target $@
+
+temperature-sweep: schematics layout pex model
+	$(RECORD) doc/records/temperature_sweep.csv $(CONFIG) temperature --corners $(RECORD_CORNERS) --target $@
 
 schematic-op: schematics
 	python3 xschem/op_compare.py $(SCHEMATIC_CELLS)
@@ -91,7 +103,6 @@ schematic-png:
 	convert -font DejaVu-Sans -background white build/xschem/ifcs.svg -colors 16 PNG8:doc/ifcs.png
 
 # REVIEW RUNS OUTSIDE CI
-# Each writes its record under doc/records, failures included, and fails if a run failed.
 review-runs:
 	@status=0; for target in $(REVIEWS); do $(MAKE) --no-print-directory $$target || status=1; done; exit $$status
 

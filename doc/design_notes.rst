@@ -300,6 +300,94 @@ Attempts on the own rows
   cascode's Vdsat by 0.1 to 0.3 V. The wells at vdd close it (met at
   67 mV).
 
+The IFCS model
+--------------
+
+``model/ifcs.va`` is a continuous-time Verilog-A model of one IFCS, compiled
+with OpenVAF by ``make model`` and loaded into every ngspice run through the
+configuration's ``[spice] osdi``. With v = V(y1, y2) it writes
+
+* I_P = i_lim_p tanh(gm_p v / i_lim_p) out of P, with gm_p = (g3 + g4)/2,
+* I_N = -i_lim_n tanh(gm_n v / i_lim_n) out of N, with gm_n = (g1 + g2)/2,
+* g_out_p and c_out_p from P, and g_out_n and c_out_n from N, to the
+  common-mode reference,
+* c_in from each input to the reference.
+
+The unit and quad cells use the same module with their own parameters.
+
+The ``model`` bench takes the parameters at each corner from the
+transistors. It finds the 27 C trim code, then at the corner's temperature
+and that code it simulates one unit and one quad cell on the real bias
+block, with every terminal held by a source from a copy of vcm.
+
+* gm_p and gm_n are the real parts of the output currents for 1 V
+  differential at the inputs, at 30 MHz.
+* g_out and c_out come from 1 V differential at the outputs, and c_in from
+  the input current of the first run. Both are per side, for the
+  differential mode that the filter uses.
+* i_lim_p and i_lim_n are fitted in least squares to the DC transfer over
+  +-0.8 V. This sweep runs on sources at the bias block's voltages, because
+  a DC sweep through the bias block took 30 s with gmin stepping at most
+  points.
+* One CMFB and one output buffer are measured in the same way and enter
+  the model filter as a resistor and a capacitor on each side of their
+  node.
+
+The model filter (``benches/tb/model_filter.spice``) places the nine
+positions on the kit's MIM capacitors and the real input network, drives
+it from 100 ohm each side and reads v(nl2p, nl2n). It also takes every
+capacitor that the extraction of gyrator_l1 puts on n1 and nl1. A capacitor
+to any other net counts as a capacitor to the reference, and one between
+two of those four nets is kept as it is. At tt this wiring is 164 to 168 fF
+per side on n1 and 263 to 274 fF on nl1, with 45 fF and 54 fF across each
+pair. In a run where gyrator_l1 is a schematic, the bench says so and adds
+no wiring.
+
+The bench prints the model's f0 against the transistor filter's at the
+same code and temperature, every extracted parameter, and the Gm of the
+quad cell against the unit cell (own row quad_ratio, 3.9 to 4.1). The
+ratio guards the dynamic-range scaling of nl1 and nc2, since a quad cell
+that is not four units detunes one resonator against the other and the
+common trim cannot correct it.
+
+The model's f0 is 0.86 to 1.10% under the transistors' over the three
+corners (``signoff sim signoff/gmc_bpf.toml model`` at each corner). It is
+also 0.86% under the transistor filter with gyrator_l1 as a schematic at
+tt, so the wiring is carried over and the rest is the cells. We did not
+split that rest further. A model with real Gm has no excess phase, and its
+bandwidth reads 0.1 to 0.5 MHz wider than the transistors'.
+
+Planted faults
+--------------
+
+The configuration plants two faults in the circuit, each a patch in
+``tests/faults`` that the whole run applies to a copy. The layout fault
+(shorted input drains) belongs to ``signoff/gyrator_l1.toml``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Slip
+     - Caught by
+   * - quad_input_pair_unit_size
+     - the NMOS input pair of the quad cell (G7) left at the unit cell's
+       size, W = 32 um and nf = 8
+     - quad_ratio, from the model bench, which also prints the quad cell's
+       lower Gm (tt: 3.57, quad gm_p and gm_n 1058 uS against 1187 uS)
+   * - crossed_load_termination
+     - the outputs of the load termination G9 wired in the same sense as
+       its inputs, so it is a negative resistor
+     - bandwidth, from the trim bench (tt: 2.55 MHz)
+
+A CMFB with its error pair's inputs swapped was tried first as the second
+fault. The cmfb bench voided its runs, because the n1 and nl2 loops then
+have a loop gain under one and no unity crossing, and a void is no catch.
+The same run read 116 degrees on the nl1 and nc2 loops, because the bench
+folds the phase at unity for a loop of the normal sign. The bench does not
+check the sign of a loop, so it should not be taken as proof of stability
+for a circuit whose feedback sign is in question.
+
 Layout of gyrator_l1
 --------------------
 
@@ -465,6 +553,12 @@ Design failures
   vnref fell to 0.5 V and the start-up pull-up bleeds 0.14 uA at 125 C.
   Its detector then holds start at 33 mV in triode, as designed, and the
   injector stays off. Both are listed as switches in the headroom bench.
+* **Model filter without the layout's wiring.** The first model filter
+  had only the cells' own capacitances and read 30.94 MHz at tt against
+  30.18 MHz from the transistors (+2.5%), while the transistor filter with
+  gyrator_l1 as a schematic reads 31.21 MHz. The extraction's wiring on n1
+  and nl1 was missing. The model filter now takes it from the extracted
+  netlist (-0.93% at tt).
 
 Review runs
 -----------
