@@ -29,7 +29,7 @@ pending:
 
 # SCHEMATICS
 # xschem takes only its last --tcl option. Parallel runs would share undo files on disk, so undo stays in memory.
-SCHEMATIC_CELLS := ifcs ifcs4 cmfb
+SCHEMATIC_CELLS := ifcs ifcs4 cmfb bias_dist sf_buffer input_net
 XSCHEM := xschem -q -x --rcfile $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
 schematics: $(SCHEMATIC_CELLS:%=build/xschem/%.spice)
