@@ -3,6 +3,7 @@ import re
 import subprocess
 import sys
 from pathlib import Path
+from string import Formatter
 
 WORK = Path("build/xschem/compare")
 LIMIT_V = 1e-6
@@ -10,12 +11,22 @@ CODE = 15
 BIAS_CELLS = ("cgm_bias", "trim_dac", "bias_dist", "bias")
 
 # PORTS AND BIAS
-# Outputs are held by sources from the common mode, so each version's port currents can be read.
-# The inputs and the CMFB nodes sit off the common mode to unbalance both halves.
+# A port in braces gets its own node in each version. Ports given an offset are held by sources
+# from the common mode, so each version's port currents can be read. The others float, and their
+# voltages are compared.
+# The IFCS outputs are held at the common mode. The inputs and the CMFB nodes sit off it to
+# unbalance both halves.
+# itrim and vnref of the shared bias are internal to it, so bias_dist gets a reference of its
+# own, and each version its own trim DAC, since itrim is a current.
 HOOKUP = {
-    "ifcs": ("y1 y2 {p} {n} vbn vbp vcn vcp vdd 0", "0", "0"),
-    "ifcs4": ("y1 y2 {p} {n} vbn vbp vcn vcp vdd 0", "0", "0"),
-    "cmfb": ("{p} {n} vcm vbc vdd 0", "20m", "-30m"),
+    "ifcs": ("y1 y2 {p} {n} vbn vbp vcn vcp vdd 0", {"p": "0", "n": "0"}, (), ()),
+    "ifcs4": ("y1 y2 {p} {n} vbn vbp vcn vcp vdd 0", {"p": "0", "n": "0"}, (), ()),
+    "cmfb": ("{p} {n} vcm vbc vdd 0", {"p": "20m", "n": "-30m"}, (), ()),
+    "bias_dist": ("{itrim} vnref_dist {vbn} {vbp} {vcn} {vcp} {vbc} {vbs} {vcm} vdd 0", {},
+                  ("xref_dist vpref_dist vnref_dist vdd 0 cgm_bias",),
+                  ("xdac_{tag} vpref_dist trim4 trim3 trim2 trim1 trim0 {tag}_itrim vdd 0 trim_dac",)),
+    "sf_buffer": ("{in} {out} vbs vdd 0", {"in": "10m"}, (), ()),
+    "input_net": ("{inp} {inn} {y1} {y2} vcm 0", {"inp": "10m", "inn": "-10m"}, (), ()),
 }
 VERSIONS = ("circuit", "drawn")
 
@@ -64,7 +75,9 @@ def deck(cells):
              f".lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice tt"]
     lines += [f".include circuit/{name}.spice" for name in BIAS_CELLS]
     for cell in cells:
-        lines += [f".include circuit/{cell}.spice", f".include {renamed_copy(cell).name}"]
+        if cell not in BIAS_CELLS:
+            lines.append(f".include circuit/{cell}.spice")
+        lines.append(f".include {renamed_copy(cell).name}")
 
     lines += ["", "vsup vdd 0 1.8"]
     lines += [f"vt{bit} trim{bit} 0 {1.8 if CODE >> bit & 1 else 0}" for bit in range(5)]
@@ -75,17 +88,22 @@ def deck(cells):
 
     probes = []
     for cell in cells:
-        ports, offset_p, offset_n = HOOKUP[cell]
+        ports, held, shared, sources = HOOKUP[cell]
+        own = [name for _, name, _, _ in Formatter().parse(ports) if name]
+        lines += shared
         for version in VERSIONS:
             tag = f"{version}_{cell}"
             model = cell if version == "circuit" else f"{cell}_drawn"
-            lines += [f"x{tag} {ports.format(p=tag + '_p', n=tag + '_n')} {model}",
-                      f"v{tag}_p {tag}_p cm {offset_p}",
-                      f"v{tag}_n {tag}_n cm {offset_n}"]
+            lines += [line.format(tag=tag) for line in sources]
+            lines.append(f"x{tag} {ports.format(**{name: f'{tag}_{name}' for name in own})} {model}")
+            lines += [f"v{tag}_{name} {tag}_{name} cm {offset}" for name, offset in held.items()]
         for net in inner_nets(f"circuit/{cell}.spice"):
             probes.append((cell, net, "V", [f"v(x{version}_{cell}.{net})" for version in VERSIONS]))
-        for port in ("p", "n"):
-            probes.append((cell, f"i({port})", "A", [f"i(v{version}_{cell}_{port})" for version in VERSIONS]))
+        for name in own:
+            if name not in held:
+                probes.append((cell, name, "V", [f"v({version}_{cell}_{name})" for version in VERSIONS]))
+        for name in held:
+            probes.append((cell, f"i({name})", "A", [f"i(v{version}_{cell}_{name})" for version in VERSIONS]))
 
     control = ["set num_threads=1", "op"] + [f"print {vector}" for _, _, _, pair in probes for vector in pair]
     lines += [".control", *control, ".endc", ".end"]
@@ -121,12 +139,12 @@ def main(cells):
               for name, value in re.findall(r"^(\S+) = (\S+)$", log, re.M)}
 
     worst = {"V": 0.0, "A": 0.0}
-    print(f"{'cell':6} {'net':8} {'SPICE':>16} {'schematic':>16} {'difference':>11}")
+    print(f"{'cell':9} {'net':8} {'SPICE':>16} {'schematic':>16} {'difference':>11}")
     for cell, net, unit, (circuit, drawn) in probes:
         reference, schematic = values[circuit.lower()], values[drawn.lower()]
         difference = abs(reference - schematic)
         worst[unit] = max(worst[unit], difference)
-        print(f"{cell:6} {net:8} {reference:>14.9g} {unit} {schematic:>14.9g} {unit} {difference:>9.2g} {unit}")
+        print(f"{cell:9} {net:8} {reference:>14.9g} {unit} {schematic:>14.9g} {unit} {difference:>9.2g} {unit}")
     print(f"largest difference: {worst['V']:.2g} V in node voltages, {worst['A']:.2g} A in port currents")
     if worst["V"] > LIMIT_V:
         sys.exit(f"node voltages differ by more than {LIMIT_V:g} V")
