@@ -36,7 +36,7 @@ build/model/ifcs.osdi: model/ifcs.va
 
 # SCHEMATICS
 # xschem takes only its last --tcl option. Parallel runs would share undo files on disk, so undo stays in memory.
-SCHEMATIC_CELLS := ifcs ifcs4 cmfb cgm_bias trim_dac
+SCHEMATIC_CELLS := ifcs ifcs4 cmfb cgm_bias trim_dac bias_dist sf_buffer input_net
 XSCHEM := xschem -q -x --rcfile $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
 schematics: $(SCHEMATIC_CELLS:%=build/xschem/%.spice)

@@ -1,9 +1,9 @@
 import os
 import re
-import string
 import subprocess
 import sys
 from pathlib import Path
+from string import Formatter
 
 WORK = Path("build/xschem/compare")
 LIMIT_V = 1e-6
@@ -11,17 +11,25 @@ CODE = 15
 BIAS_CELLS = ("cgm_bias", "trim_dac", "bias_dist")
 
 # PORTS AND BIAS
-# A port in braces is the version's own node. One held by a source (reference, offset) has its
-# current read, and any other is left open and its voltage read.
-# The IFCS inputs and the CMFB nodes sit off the common mode to unbalance both halves.
+# A port in braces gets its own node in each version. One held by a source (reference, offset) has
+# its current read, and any other floats and has its voltage compared.
+# The IFCS outputs are held at the common mode. The inputs and the CMFB nodes sit off it to
+# unbalance both halves.
 # The DAC copies drive a copy of the itrim level, so they add no current to the bias.
+# itrim and vnref of the shared bias are internal to it, so bias_dist gets a reference of its
+# own, and each version its own trim DAC, since itrim is a current.
 HOOKUP = {
-    "ifcs": ("y1 y2 {p} {n} vbn vbp vcn vcp vdd 0", {"p": ("cm", "0"), "n": ("cm", "0")}),
-    "ifcs4": ("y1 y2 {p} {n} vbn vbp vcn vcp vdd 0", {"p": ("cm", "0"), "n": ("cm", "0")}),
-    "cmfb": ("{p} {n} vcm vbc vdd 0", {"p": ("cm", "20m"), "n": ("cm", "-30m")}),
-    "cgm_bias": ("{vpref} {vnref} {vdd} 0", {"vdd": ("vdd", "0")}),
+    "ifcs": ("y1 y2 {p} {n} vbn vbp vcn vcp vdd 0", {"p": ("cm", "0"), "n": ("cm", "0")}, (), ()),
+    "ifcs4": ("y1 y2 {p} {n} vbn vbp vcn vcp vdd 0", {"p": ("cm", "0"), "n": ("cm", "0")}, (), ()),
+    "cmfb": ("{p} {n} vcm vbc vdd 0", {"p": ("cm", "20m"), "n": ("cm", "-30m")}, (), ()),
+    "cgm_bias": ("{vpref} {vnref} {vdd} 0", {"vdd": ("vdd", "0")}, (), ()),
     "trim_dac": ("vpref trim4 trim3 trim2 trim1 trim0 {itrim} {vdd} 0",
-                 {"itrim": ("itrim_level", "0"), "vdd": ("vdd", "0")}),
+                 {"itrim": ("itrim_level", "0"), "vdd": ("vdd", "0")}, (), ()),
+    "bias_dist": ("{itrim} vnref_dist {vbn} {vbp} {vcn} {vcp} {vbc} {vbs} {vcm} vdd 0", {},
+                  ("xref_dist vpref_dist vnref_dist vdd 0 cgm_bias",),
+                  ("xdac_{tag} vpref_dist trim4 trim3 trim2 trim1 trim0 {tag}_itrim vdd 0 trim_dac",)),
+    "sf_buffer": ("{in} {out} vbs vdd 0", {"in": ("cm", "10m")}, (), ()),
+    "input_net": ("{inp} {inn} {y1} {y2} vcm 0", {"inp": ("cm", "10m"), "inn": ("cm", "-10m")}, (), ()),
 }
 VERSIONS = ("circuit", "drawn")
 
@@ -87,21 +95,23 @@ def deck(cells):
 
     probes = []
     for cell in cells:
-        ports, held = HOOKUP[cell]
-        own = [name for _, name, _, _ in string.Formatter().parse(ports) if name]
+        ports, held, shared, sources = HOOKUP[cell]
+        own = [name for _, name, _, _ in Formatter().parse(ports) if name]
+        lines += shared
         for version in VERSIONS:
             tag = f"{version}_{cell}"
             model = cell if version == "circuit" else f"{cell}_drawn"
-            lines.append(f"x{tag} {ports.format(**{port: f'{tag}_{port}' for port in own})} {model}")
-            lines += [f"v{tag}_{port} {tag}_{port} {reference} {offset}"
-                      for port, (reference, offset) in held.items()]
-        open_ports = [port for port in own if port not in held]
+            lines += [line.format(tag=tag) for line in sources]
+            lines.append(f"x{tag} {ports.format(**{name: f'{tag}_{name}' for name in own})} {model}")
+            lines += [f"v{tag}_{name} {tag}_{name} {reference} {offset}"
+                      for name, (reference, offset) in held.items()]
         for net in inner_nets(f"circuit/{cell}.spice"):
             probes.append((cell, net, "V", [f"v(x{version}_{cell}.{net})" for version in VERSIONS]))
-        for port in open_ports:
-            probes.append((cell, port, "V", [f"v({version}_{cell}_{port})" for version in VERSIONS]))
-        for port in held:
-            probes.append((cell, f"i({port})", "A", [f"i(v{version}_{cell}_{port})" for version in VERSIONS]))
+        for name in own:
+            if name not in held:
+                probes.append((cell, name, "V", [f"v({version}_{cell}_{name})" for version in VERSIONS]))
+        for name in held:
+            probes.append((cell, f"i({name})", "A", [f"i(v{version}_{cell}_{name})" for version in VERSIONS]))
 
     control = ["set num_threads=1", "op"] + [f"print {vector}" for _, _, _, pair in probes for vector in pair]
     lines += [".control", *control, ".endc", ".end"]
@@ -137,12 +147,12 @@ def main(cells):
               for name, value in re.findall(r"^(\S+) = (\S+)$", log, re.M)}
 
     worst = {"V": 0.0, "A": 0.0}
-    print(f"{'cell':8} {'net':8} {'SPICE':>16} {'schematic':>16} {'difference':>11}")
+    print(f"{'cell':9} {'net':8} {'SPICE':>16} {'schematic':>16} {'difference':>11}")
     for cell, net, unit, (circuit, drawn) in probes:
         reference, schematic = values[circuit.lower()], values[drawn.lower()]
         difference = abs(reference - schematic)
         worst[unit] = max(worst[unit], difference)
-        print(f"{cell:8} {net:8} {reference:>14.9g} {unit} {schematic:>14.9g} {unit} {difference:>9.2g} {unit}")
+        print(f"{cell:9} {net:8} {reference:>14.9g} {unit} {schematic:>14.9g} {unit} {difference:>9.2g} {unit}")
     print(f"largest difference: {worst['V']:.2g} V in node voltages, {worst['A']:.2g} A in port currents")
     if worst["V"] > LIMIT_V:
         sys.exit(f"node voltages differ by more than {LIMIT_V:g} V")
