@@ -6,7 +6,7 @@ REVIEWS := review-r3 review-r4 review-r5 review-r9 review-r10
 CROSSINGS := crossings/gmc_bpf_crossings.toml
 CROSSING_CORNERS := ss_cold_low_rc,ss_low_rc,ff_hot_low_vdd,ff_hot_high_rc
 
-.PHONY: all trim test unit signoff pending trim-curve model-curve model-thd temperature-sweep model schematics schematic-compare schematic-op schematic-png layout pex review-runs $(REVIEWS) crossings clean
+.PHONY: all trim test unit signoff pending trim-curve model-curve model-thd temperature-sweep plots model schematics schematic-compare schematic-op schematic-png layout pex review-runs $(REVIEWS) crossings clean
 
 all: trim
 
@@ -73,6 +73,15 @@ pex: build/pex/gyrator_l1.spice
 build/pex/gyrator_l1.spice: build/layout/gyrator_l1.mag build/lvs/gyrator_l1.spice layout/merge_fingers.py
 	signoff extract signoff/gyrator_l1.toml gyrator_l1
 	python3 layout/merge_fingers.py build/extracted/gyrator_l1.spice $@
+
+# PLOTS OUTSIDE CI
+# The datasheet's plots, from the committed records and a trim run at each corner. matplotlib is
+# needed here only, so CI does not install it.
+plots: schematics layout pex model
+	python3 -m pip install --quiet --disable-pip-version-check matplotlib
+	for corner in tt ss_cold ff_hot; do \
+	  signoff sim $(CONFIG) trim --corner $$corner --samples 0 --out build/plots/$$corner || exit 1; done
+	python3 doc/plots.py
 
 doc/gyrator_l1_layout.png: build/layout/gyrator_l1.mag layout/gyrator_l1_png.py
 	klayout -zz -r layout/gyrator_l1_png.py

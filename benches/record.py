@@ -102,11 +102,14 @@ def simulate(config, bench, corner, samples=None, at=(), runner=subprocess.run):
     return shlex.join(command), not problems, seconds, rows
 
 
+DESIGN = ("circuit", "xschem", "layout", "model", "benches")  # what a record's figures depend on
+
+
 def revision():
     try:
-        commit = subprocess.run(["git", "log", "-1", "--format=%h", "--", "circuit"],
+        commit = subprocess.run(["git", "log", "-1", "--format=%h"],
                                 capture_output=True, text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--", "circuit"],
+        dirty = subprocess.run(["git", "status", "--porcelain", "--", *DESIGN],
                                capture_output=True, text=True, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError):
         return "unknown"
@@ -115,7 +118,7 @@ def revision():
 
 def write(path, target, results):
     text = io.StringIO()
-    text.write(f"# Made by make {target}, circuit/ at {revision()}.\n")
+    text.write(f"# Made by make {target} at commit {revision()}.\n")
     for command, passed, seconds, _ in results:
         text.write(f"# {command}: {'passed' if passed else 'FAILED'} in {seconds:.0f} s\n")
     text.write("bench,run,figure,value\n")

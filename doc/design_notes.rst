@@ -361,7 +361,8 @@ Planted faults
 --------------
 
 The configuration plants two faults in the circuit, each a patch in
-``tests/faults`` that the whole run applies to a copy. The layout fault
+``tests/faults`` that the whole run applies to a copy. Both were caught at
+all three corners in the whole run at commit 351ce23. The layout fault
 (shorted input drains) belongs to ``signoff/gyrator_l1.toml``.
 
 .. list-table::
@@ -374,11 +375,12 @@ The configuration plants two faults in the circuit, each a patch in
      - the NMOS input pair of the quad cell (G7) left at the unit cell's
        size, W = 32 um and nf = 8
      - quad_ratio, from the model bench, which also prints the quad cell's
-       lower Gm (tt: 3.57, quad gm_p and gm_n 1058 uS against 1187 uS)
+       lower Gm (3.50 to 3.64 over the corners, and at tt quad gm_p and
+       gm_n of 1058 uS against 1187 uS)
    * - crossed_load_termination
      - the outputs of the load termination G9 wired in the same sense as
        its inputs, so it is a negative resistor
-     - bandwidth, from the trim bench (tt: 2.55 MHz)
+     - bandwidth, from the trim bench (2.38 to 3.69 MHz over the corners)
 
 A CMFB with its error pair's inputs swapped was tried first as the second
 fault. The cmfb bench voided its runs, because the n1 and nl2 loops then

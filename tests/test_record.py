@@ -106,7 +106,7 @@ def test_record_names_its_commands(tmp_path):
                 [("buffer_gain", "tt", "error", "signoff sim exited with 1")])]
     record.write(path, "review-r5", results)
     lines = path.read_text().splitlines()
-    assert lines[0].startswith("# Made by make review-r5, circuit/ at ")
+    assert lines[0].startswith("# Made by make review-r5 at commit ")
     assert lines[1] == "# signoff sim a.toml buffer_gain --corner ss_cold: passed in 12 s"
     assert lines[2] == "# signoff sim a.toml buffer_gain --corner tt: FAILED in 3 s"
     table = list(csv.reader(line for line in lines if not line.startswith("#")))

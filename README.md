@@ -19,7 +19,7 @@ Every node [ ] has its MIM capacitor pair and one push-pull CMFB.
 
 ## Results
 
-From the whole `signoff run` of `signoff/gmc_bpf.toml` on this revision. gyrator_l1 (G3, G4, the nl1 capacitors and the CMFBs of n1 and nl1) is simulated from its extracted layout in every bench that holds the whole filter, and the other blocks from their schematics with estimated wire loads. The CMFB bench rebuilds each node from the cells' schematics, because a loop can only be opened outside the hierarchy. The tool labels every row "on the schematic" because most blocks are schematics. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 125 C, low R and C), each trimmed at 27 C with its own code.
+From the whole `signoff run` of `signoff/gmc_bpf.toml` at commit 351ce23 (run A of the datasheet), which ends SIGNOFF PASS. gyrator_l1 (G3, G4, the nl1 capacitors and the CMFBs of n1 and nl1) is simulated from its extracted layout in every bench that holds the whole filter, and the other blocks from their schematics with estimated wire loads. The CMFB bench rebuilds each node from the cells' schematics, because a loop can only be opened outside the hierarchy. The tool labels every row "on the schematic" because most blocks are schematics. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 125 C, low R and C), each trimmed at 27 C with its own code.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -41,10 +41,12 @@ From the whole `signoff run` of `signoff/gmc_bpf.toml` on this revision. gyrator
 | f0 at code 31 at 27 C (own row) | at least 31.5 MHz | 42.45 | 33.73 | 54.70 |
 | step from code 0 to 1 (own row) | at most 4.5 % | 4.45 | 4.48 | 4.40 |
 | f0 at 1.62 and 1.98 V, 1.8 V code held (own row) | at most 2 % | 1.59 | 1.72 | 1.52 |
+| model f0 against transistors, same code | at most 3 % | 0.93 | 0.86 | 1.10 |
+| quad cell Gm over unit cell Gm (own row) | 3.9 to 4.1 | 4.000 | 4.002 | 3.999 |
 
-The locked mismatch rows run at tt, and the own rows marked so repeat them at ss_cold and ff_hot. The centre gain is -12.3 dB at tt. Bandwidth, rejection and THD are taken at each corner's own temperature. The Verilog-A model and its agreement row are not built yet, so the run ends SIGNOFF OPEN with that row open.
+The locked mismatch rows run at tt, and the own rows marked so repeat them at ss_cold and ff_hot. The centre gain is -12.3 dB at tt. Bandwidth, rejection and THD are taken at each corner's own temperature. The model's f0 lies under the transistors' at every corner. Both planted circuit faults are caught in the same run: the quad cell's NMOS input pair left at the unit size (quad_ratio 3.50 to 3.64) and the load termination wired as a negative resistor (bandwidth 2.38 to 3.69 MHz). The datasheet, `doc/datasheet.rst`, gives the same figures with min, typical and max, the production trim procedure, the temperature drift, THD against amplitude, noise, power and the model's parameters.
 
-Rows still open, with their figures and reasons, are listed in `signoff/pending`, which `make test` prints. The design notes in `doc/design_notes.rst` hold the changes from the 0.18 um original, the headroom inequalities, the trim range, the supply drift, the layout, the review runs, the crossings and the design failures, and `doc/design_review.rst` the reviews with their status.
+Items still open, with their figures and reasons, are listed in `signoff/pending`, which `make test` prints. Only the crossings' headroom miss is left there. The design notes in `doc/design_notes.rst` hold the changes from the 0.18 um original, the headroom inequalities, the trim range, the supply drift, the layout, the review runs, the crossings and the design failures, and `doc/design_review.rst` the reviews with their status.
 
 ### Drawn gyrator_l1
 
@@ -67,7 +69,7 @@ The gyrator of L1 is drawn in Magic and signed off alone by `signoff/gyrator_l1.
 
 ## Trim
 
-The code is found at 27 C by a binary search from the MSB. A bit is kept while the centre frequency stays at or under 30 MHz, and the last kept code k is then compared with k + 1. The one nearer 30 MHz is used. The centre frequency is the geometric mean of the outermost -3 dB edges around the response's maximum. `make` runs this search at tt through the sign-off tool, and `make trim-curve` records f0 at every code at each corner.
+The code is found at 27 C by a binary search from the MSB. A bit is kept while the centre frequency stays at or under 30 MHz, and the last kept code k is then compared with k + 1. The one nearer 30 MHz is used. The centre frequency is the geometric mean of the outermost -3 dB edges around the response's maximum. `make` runs this search at tt through the sign-off tool. The datasheet gives the procedure for production test.
 
 ## Set-up and tests
 
@@ -97,6 +99,8 @@ Every leaf cell is also drawn in xschem. `make schematics` netlists them into `b
 
 The IP has no logic. The trim pins drive transistor inverters in trim_dac and are static in use, so there is no logic bench, flow or fault.
 
+Records too long for CI are make targets that write a small CSV file under `doc/records/` with the command and commit of each run, failed runs included: `make trim-curve` (f0 at all 32 codes from the transistors), `make model-curve` (the same from the model, beside the transistors), `make model-thd` (THD against amplitude from the model, with the transistors at 400 mVpp) and `make temperature-sweep` (f0 from -40 to 125 C with the 27 C code held). `make plots` draws the datasheet's plots from them and installs matplotlib for that alone.
+
 `make review-runs` and `make crossings` stay outside CI. They run the benches that answer the design review and the crossed corners through `signoff sim`, and write the figures to `doc/records/` with the command of each run, failed runs included.
 
 | Path | Contents |
@@ -109,5 +113,5 @@ The IP has no logic. The trim pins drive transistor inverters in trim_dac and ar
 | `layout/` | the Magic script of gyrator_l1 and the script that renders its picture |
 | `signoff/` | the sign-off configurations, the filter's locked limits and the pending list |
 | `crossings/` | a configuration with the crossed corners, judged by no row |
-| `doc/` | design notes, the design review and the schematic notes |
-| `doc/records/` | figures of the review runs and the crossings, one CSV file each |
+| `doc/` | the datasheet, design notes, the design review, the schematic notes, and `plots.py`, which draws the datasheet's plots |
+| `doc/records/` | figures of the records, the review runs and the crossings, one CSV file each |
