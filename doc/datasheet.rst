@@ -32,8 +32,10 @@ Block diagram
 
 Every node has a MIM capacitor on each side (11.25 pF on n1 and nl2,
 2.5 pF on nl1 and nc2) and one push-pull CMFB. G1 to G3, G5, G6, G8 and G9
-are unit cells of 500 uS nominal, and G4 and G7 are quad cells of four
-units. The nodes nl1 and nc2 are scaled down by four to keep their swing
+are unit cells, and G4 and G7 are quad cells of four units. The ideal
+ladder needs 500 uS a unit cell. The trimmed cells give 526 to 624 uS over
+the corners (run A), because the parasitic capacitance of every node must
+also be charged. The nodes nl1 and nc2 are scaled down by four to keep their swing
 inside a cell's linear range.
 
 Pins
@@ -128,19 +130,19 @@ measured at its own temperature unless a row says otherwise.
      - SIGNOFF PASS, DRC clean, LVS match, planted layout fault caught
    * - C
      - ``make temperature-sweep``, ``doc/records/temperature_sweep.csv``
-     - RECORD_COMMIT
+     - c072043
      - every run passed
    * - D
      - ``make trim-curve``, ``doc/records/trim_curve.csv``
-     - RECORD_COMMIT
+     - c072043
      - every run passed
    * - E
      - ``make model-curve``, ``doc/records/model_curve.csv``
-     - RECORD_COMMIT
+     - c072043
      - every run passed
    * - F
      - ``make model-thd``, ``doc/records/model_thd.csv``
-     - RECORD_COMMIT
+     - c072043
      - every run passed
 
 The source column says what was simulated.
@@ -326,6 +328,13 @@ Electrical characteristics
      - -0.89
      - %
      - M and S+E, E
+
+.. image:: response.png
+   :alt: Trimmed differential response at tt, ss_cold and ff_hot with gyrator_l1 extracted
+
+The plot shows the differential response from inp and inn to outp and
+outn at each corner's code and temperature, from the trim bench of
+``make plots`` on the same netlists as run A (S+E).
 
 Mismatch rows use 10 samples with fixed seeds. Min and max are taken over
 the corners and samples, and typ is tt (the mean of its samples for a
@@ -653,6 +662,20 @@ under the transistors' at every corner (run E). The model's bandwidth is
 3 to 4% wider. The model has no excess phase, which we take to be the
 cause, but this was not separated by a run. The row model_f0 (at most 3%)
 is met at all three corners.
+
+Layout
+------
+
+gyrator_l1 (G3, G4, the eight 0.625 pF capacitors of nl1 and the CMFBs of
+n1 and nl1) is drawn in Magic. The matched pairs are interdigitated on one
+diffusion (A BB AA .. BB A) with a dummy finger at each end of a row, and
+the nl1 capacitors form a common-centroid 4 x 2 array. It covers 29176 um2 (run B). The kit's KLayout
+deck and Magic's full rules find no error, LVS matches its 58 devices and
+10 ports, and its extraction is simulated in every run of the whole filter.
+Run B holds the L1 of its gyrator to 3 to 7 uH at each corner.
+
+.. image:: gyrator_l1_layout.png
+   :alt: Layout of gyrator_l1
 
 Limits of verification
 ----------------------

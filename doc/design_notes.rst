@@ -355,7 +355,14 @@ corners (``signoff sim signoff/gmc_bpf.toml model`` at each corner). It is
 also 0.86% under the transistor filter with gyrator_l1 as a schematic at
 tt, so the wiring is carried over and the rest is the cells. We did not
 split that rest further. A model with real Gm has no excess phase, and its
-bandwidth reads 0.1 to 0.5 MHz wider than the transistors'.
+bandwidth reads 0.3 to 0.5 MHz wider than the transistors'.
+
+Over all 32 codes at 27 C (``make model-curve``) the model stays 0.89 to
+1.01% under the transistors at every corner, with its parameters taken
+again at each code. Its THD at 400 mVpp (``make model-thd``) is 0.28%
+against 0.32% at tt and 0.16% against 0.19% at ff_hot, but 0.06% against
+0.21% at ss_cold. The model has only the cells' odd-order limiting, and the
+transistor figure also holds the followers and every other nonlinearity.
 
 Planted faults
 --------------

@@ -119,8 +119,9 @@ risk, and a minor one costs margin or accuracy only.
        from -40 to 125 C with the code held
      - temperature rows met at every
        corner (28.7 to 30.0 MHz), the
-       6% stretch too; sweep target
-       not built yet
+       6% stretch too; make
+       temperature-sweep records -3.7
+       to +0.9% from -40 to 125 C
    * - R9
      - Output noise is set by the noise currents of the cells through their
        transimpedance to the output, not by kT/C. Current into nl1 and nc2
@@ -164,7 +165,7 @@ starting from a solved operating point cannot reach.
      - Severity
      - Fix
      - Covered by
-     - not built yet
+     - Status
    * - R11
      - The gyrators can latch in a common-mode state that the CMFBs cannot
        leave. With both sides of n1 near vss and both sides of nl1 near vdd,
