@@ -6,7 +6,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from . import headroom, measure, model, noise, review, spice
-from .runs import ac_response, find_code, note, require_live
+from .runs import LIVE_BAND_MHZ, LIVE_GAIN_DB, ac_response, find_code, note, require_live
 
 # THD BENCH
 THD_TONE = (30e6, 0.1)  # Hz, peak volts per side (400 mVpp differential)
@@ -171,7 +171,9 @@ def bench_temperature(setup):
     figures = [("code", found.code), ("f0_27c_mhz", centre)]
     drifts = []
     for temp in SWEEP_TEMPS:
-        f0 = ac_response(setup, found.code, float(temp), label=f"temp{temp}").f0_mhz
+        result = ac_response(setup, found.code, float(temp), label=f"temp{temp}")
+        measure.require_live(found.results[found.code], result, LIVE_GAIN_DB, LIVE_BAND_MHZ, f"temperature {temp} C")
+        f0 = result.f0_mhz
         drifts.append(100 * (f0 / centre - 1))
         figures.append((f"f0_{temp}c_mhz".replace("-", "minus"), f0))
     return figures + [("drift_low_pct", min(drifts)), ("drift_high_pct", max(drifts))]

@@ -8,7 +8,7 @@ from . import measure, spice
 from .runs import ac_response, find_code, note
 
 FREQUENCY_HZ = 30e6  # admittances and Gm are taken at the centre frequency
-SWEEP_SPAN_V = 0.8  # differential input of the DC transfer, each way
+SWEEP_SPAN_V = 0.8  # differential input of the DC transfer, each way, well past where the tails saturate
 SWEEP_STEP_V = 0.01
 LIMIT_FIT_SPAN = (0.2, 5.0)  # tanh limit searched between these multiples of the largest current
 LIMIT_FIT_POINTS = 481
@@ -323,6 +323,9 @@ def model_thd(setup, extraction, parasitics, amplitude, name, settle_s, periods,
     title = f"gmc_bpf from the IFCS model, {2e3 * amplitude:.0f} mVpp a side at 30 MHz"
     spice.run(setup, name, model_deck(setup, extraction, parasitics, title, control, amplitude=amplitude), setup.temp)
     data = spice.read_table(table, 2)
+    # a dead model filter gives a small THD of whatever is left, so the tone must come through
+    grid, samples = measure.resample(data[:, 0], data[:, 1], settle_s, stop, 200 * periods)
+    measure.require_signal(measure.tone_amplitude(grid, samples, FREQUENCY_HZ), 2 * amplitude, name)
     return measure.thd_percent(data[:, 0], data[:, 1], FREQUENCY_HZ, settle_s, periods)
 
 
@@ -348,7 +351,8 @@ def bench_model(setup):
 
     figures = [("code", code), ("f0_error_pct", abs(error)), ("f0_error_signed_pct", error),
                ("f0_model_mhz", model.f0_mhz), ("f0_transistors_mhz", transistors.f0_mhz),
-               ("bw_model_mhz", model.bw_mhz), ("bw_transistors_mhz", transistors.bw_mhz)]
+               ("bw_model_mhz", model.bw_mhz), ("bw_transistors_mhz", transistors.bw_mhz),
+               ("gain_model_db", model.gain_db), ("gain_transistors_db", transistors.gain_db)]
     for kind, cell in extraction.cells.items():
         figures += [(f"{kind}_gm_p_us", cell.gm_p * 1e6), (f"{kind}_gm_n_us", cell.gm_n * 1e6),
                     (f"{kind}_i_lim_p_ua", cell.i_lim_p * 1e6), (f"{kind}_i_lim_n_ua", cell.i_lim_n * 1e6),

@@ -659,8 +659,10 @@ code (run A).
 The P and N values agree to five digits, because the two halves of a cell
 are matched. Over all 32 codes at 27 C the model's f0 lies 0.89 to 1.01%
 under the transistors' at every corner (run E). The model's bandwidth is
-3 to 4% wider. The model has no excess phase, which we take to be the
-cause, but this was not separated by a run. The row model_f0 (at most 3%)
+3 to 4% wider and its centre gain 1.2 dB lower at tt. The model has no
+excess phase, which in the transistors (about 2 degrees a cell at 30 MHz)
+offsets the loss of the CMFBs and the cells' output conductance. The design
+notes give the runs behind this. The row model_f0 (at most 3%)
 is met at all three corners.
 
 Layout

@@ -355,7 +355,13 @@ corners (``signoff sim signoff/gmc_bpf.toml model`` at each corner). It is
 also 0.86% under the transistor filter with gyrator_l1 as a schematic at
 tt, so the wiring is carried over and the rest is the cells. We did not
 split that rest further. A model with real Gm has no excess phase, and its
-bandwidth reads 0.3 to 0.5 MHz wider than the transistors'.
+bandwidth reads 0.3 to 0.5 MHz wider than the transistors'. Its centre
+gain is 1.2 dB lower at tt (-13.5 against -12.3 dB). In a copy of the tt
+model deck, taking out the CMFB loads raised it by 0.6 dB and taking out
+the cells' output conductance by 0.3 dB. The unit cell's Gm at 30 MHz has
+an imaginary part of -10 uS against 297 uS (2 degrees of excess phase),
+which lifts the Q of the transistor filter and offsets that loss, and the
+model does not carry it.
 
 Over all 32 codes at 27 C (``make model-curve``) the model stays 0.89 to
 1.01% under the transistors at every corner, with its parameters taken
