@@ -53,26 +53,26 @@ schematic-compare: schematics
 # LAYOUT
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: build/layout/gyrator_l1.mag build/lvs/gyrator_l1.spice
+layout: build/layout/gyrator.mag build/lvs/gyrator.spice
 
-build/layout/gyrator_l1.mag: layout/gyrator_l1.tcl
+build/layout/gyrator.mag: layout/gyrator.tcl
 	mkdir -p build
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout.log 2>&1
 	@test -f $@ || { tail build/layout.log; exit 1; }
 
-# Generated: the hierarchy of gyrator_l1 for LVS, without the estimated wire loads that the
+# Generated: the hierarchy of gyrator for LVS, without the estimated wire loads that the
 # cells include, since a drawn block has its own.
-build/lvs/gyrator_l1.spice: circuit/gyrator_l1.spice circuit/ifcs.spice circuit/ifcs4.spice circuit/cmfb.spice
+build/lvs/gyrator.spice: circuit/gyrator.spice circuit/ifcs.spice circuit/ifcs4.spice circuit/cmfb.spice
 	mkdir -p build/lvs
 	sed '/^\.include/d' $^ > $@
 
-# Generated: the extraction of gyrator_l1 with its fingers merged, which the filter's benches simulate
-pex: build/pex/gyrator_l1.spice
+# Generated: the extraction of gyrator with its fingers merged, which the filter's benches simulate
+pex: build/pex/gyrator.spice
 
-build/pex/gyrator_l1.spice: build/layout/gyrator_l1.mag build/lvs/gyrator_l1.spice layout/merge_fingers.py
-	signoff extract signoff/gyrator_l1.toml gyrator_l1
-	python3 layout/merge_fingers.py build/extracted/gyrator_l1.spice $@
+build/pex/gyrator.spice: build/layout/gyrator.mag build/lvs/gyrator.spice layout/merge_fingers.py
+	signoff extract signoff/gyrator.toml gyrator
+	python3 layout/merge_fingers.py build/extracted/gyrator.spice $@
 
 # PLOTS OUTSIDE CI
 # The datasheet's plots, from the committed records and a trim run at each corner. matplotlib is
@@ -83,8 +83,8 @@ plots: schematics layout pex model
 	  signoff sim $(CONFIG) trim --corner $$corner --samples 0 --out build/plots/$$corner || exit 1; done
 	python3 doc/plots.py
 
-doc/gyrator_l1_layout.png: build/layout/gyrator_l1.mag layout/gyrator_l1_png.py
-	klayout -zz -r layout/gyrator_l1_png.py
+doc/gyrator_layout.png: build/layout/gyrator.mag layout/gyrator_png.py
+	klayout -zz -r layout/gyrator_png.py
 
 # RECORDS OUTSIDE CI
 # Each writes its record under doc/records, failures included, and fails if a run failed.

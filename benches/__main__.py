@@ -23,10 +23,10 @@ FUNCTION_STEP_S = 0.1e-9
 FUNCTION_POINTS = 20000
 LATCHED_STATES = {
     "latched_n1_low": (("xdut.n1p", "0.1"), ("xdut.n1n", "0.1"),
-                       ("xdut.xl1.nl1p", "{vdd-0.1}"), ("xdut.xl1.nl1n", "{vdd-0.1}")),
+                       ("xdut.xl1.b_p", "{vdd-0.1}"), ("xdut.xl1.b_n", "{vdd-0.1}")),
     "latched_n1_high": (("xdut.n1p", "{vdd-0.1}"), ("xdut.n1n", "{vdd-0.1}"),
-                        ("xdut.xl1.nl1p", "0.1"), ("xdut.xl1.nl1n", "0.1"),
-                        ("xdut.nc2p", "{vdd-0.1}"), ("xdut.nc2n", "{vdd-0.1}"),
+                        ("xdut.xl1.b_p", "0.1"), ("xdut.xl1.b_n", "0.1"),
+                        ("xdut.xl2.b_p", "{vdd-0.1}"), ("xdut.xl2.b_n", "{vdd-0.1}"),
                         ("xdut.nl2p", "0.1"), ("xdut.nl2n", "0.1")),
 }
 

@@ -15,7 +15,11 @@ LIMIT_FIT_POINTS = 481
 CELLS = {"unit": "ifcs", "quad": "ifcs4"}
 MODEL_FILTER = "benches/tb/model_filter.spice"
 LOADED_NODES = ("n1", "nl1", "nl2", "nc2")  # one CMFB on each
-DRAWN = ("gyrator_l1", ("n1p", "n1n", "nl1p", "nl1n"))  # drawn block and its signal nets in the model filter
+DRAWN = ("gyrator", ("a_p", "a_n", "b_p", "b_n"))  # drawn block and its signal nets
+PLACEMENTS = (  # the drawn block's nets at each of its places in the model filter
+    {"a_p": "n1p", "a_n": "n1n", "b_p": "nl1p", "b_n": "nl1n"},
+    {"a_p": "nl2p", "a_n": "nl2n", "b_p": "nc2p", "b_n": "nc2n"},
+)
 UNITS = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
@@ -278,8 +282,10 @@ def model_body(extraction, parasitics=None):
     lines = [extraction.cells[kind].card(f"ifcs_{kind}") for kind in CELLS]
     if parasitics:
         grounded, coupled = parasitics
-        lines += [f"cwire_{net} {net} ref {value:.6g}" for net, value in grounded.items() if value > 0]
-        lines += [f"cwire_{first}_{second} {first} {second} {value:.6g}" for (first, second), value in coupled.items()]
+        for names in PLACEMENTS:
+            lines += [f"cwire_{names[net]} {names[net]} ref {value:.6g}" for net, value in grounded.items() if value > 0]
+            lines += [f"cwire_{names[first]}_{names[second]} {names[first]} {names[second]} {value:.6g}"
+                      for (first, second), value in coupled.items()]
     lines.append(f"vref ref 0 dc {extraction.vcm:.6g}")
     for node in LOADED_NODES:
         for side in ("p", "n"):

@@ -4,7 +4,7 @@ import re
 from .measure import MeasureError
 
 LINE = re.compile(r"^\s*onoise_total(?:[._](\S+))?\s*=\s*(\S+)\s*$")
-SPLIT_CELLS = ("gyrator_l1",)  # hierarchy levels whose own instances get a share each
+SPLIT_CELLS = ("gyrator",)  # hierarchy levels whose own instances get a share each
 DUT = "xdut"
 BENCH = "bench"  # source, supply and trim resistors of the testbench
 
@@ -74,9 +74,11 @@ def groups(cells, top="gmc_bpf", split=SPLIT_CELLS):
         inner = cells.get(child, [])
         # an extracted cell holds renumbered kit devices, so it stays one share
         extracted = any(model.startswith("sky130_fd_pr__") for _, model in inner)
+        # a split cell placed twice names its shares after the place, such as l1_gf
         if child in split and not extracted:
+            place = instance[1:] if instance.startswith("x") else instance
             for name, _ in inner:
-                add(f"{DUT}.{instance}.{name}", name)
+                add(f"{DUT}.{instance}.{name}", f"{place}_{name[1:] if name.startswith('x') else name}")
         else:
             add(f"{DUT}.{instance}", instance)
     return found

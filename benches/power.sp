@@ -1,6 +1,6 @@
 * Supply power at trim code 31
 .include circuit/bias.spice
-.include circuit/gyrator_l1.spice
+.include circuit/gyrator.spice
 .include circuit/gmc_bpf.spice
 
 * SUPPLY AND CODE

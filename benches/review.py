@@ -15,18 +15,24 @@ UNIT_GM_US = (250.0, 1000.0)  # a factor of two about the 500 uS unit cell; a de
 
 # TAIL CURRENTS
 TAILS = {"xtn": "n", "xtp": "p"}
-NODES = {"n1": ("xdut.n1p", "xdut.n1n"), "nl1": ("xdut.xl1.nl1p", "xdut.xl1.nl1n"),
-         "nl2": ("xdut.nl2p", "xdut.nl2n"), "nc2": ("xdut.nc2p", "xdut.nc2n")}
-OFFSET = ("circuit/gyrator_l1.spice", "xcm1", 2, 5e-3)  # file, CMFB instance, vcm port index, volts
+NODES = {"n1": ("xdut.n1p", "xdut.n1n"), "nl1": ("xdut.xl1.b_p", "xdut.xl1.b_n"),
+         "nl2": ("xdut.nl2p", "xdut.nl2n"), "nc2": ("xdut.xl2.b_p", "xdut.xl2.b_n")}
+OFFSET = ("circuit/gyrator.spice", "xcma", 2, 5e-3)  # file, CMFB instance, vcm port index, volts
 
 # BUFFER
 BUFFER_FREQUENCY = 30e6
 BUFFER_SWEEP = (50, 1e6, 3e9)  # points a decade, start, stop
 
 
+# the gyrator's two cells in each resonator, by the filter's position names
+GYRATOR_POSITIONS = {("xl1", "xgf"): "g3", ("xl1", "xgr"): "g4", ("xl2", "xgf"): "g8", ("xl2", "xgr"): "g7"}
+
+
 def position(vector):
-    """g3 from @m.xdut.xl1.xg3.xtn.mname."""
+    """g3 from @m.xdut.xl1.xgf.xtn.mname, g9 from @m.xdut.xg9.xtp.mname."""
     parts = vector.split(".")
+    if (parts[-4], parts[-3]) in GYRATOR_POSITIONS:
+        return GYRATOR_POSITIONS[parts[-4], parts[-3]]
     return parts[-3][1:] if parts[-3].startswith("x") else parts[-3]
 
 
@@ -181,7 +187,7 @@ def tail_ratios(values):
 POSITIONS = ("g1", "g2", "g3", "g4", "g5", "g6", "g7", "g8", "g9")
 
 
-def with_schematic(setup, cell="gyrator_l1"):
+def with_schematic(setup, cell="gyrator"):
     """A setup whose netlist lacks the extracted cell, so that its level file is included instead.
 
     The tails and the CMFB inputs are found by instance name, which an extraction renumbers.

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-HIERARCHY = ("circuit/gyrator_l1.spice", "circuit/bias.spice", "circuit/gmc_bpf.spice")
+HIERARCHY = ("circuit/gyrator.spice", "circuit/bias.spice", "circuit/gmc_bpf.spice")
 AC_FRAGMENT = "benches/tb/filter_ac.spice"
 AC_SWEEP = (951, 5e6, 100e6)  # points, start, stop (0.1 MHz steps)
 SEARCH_TEMP = 27.0
@@ -66,7 +66,7 @@ class Setup:
     def hierarchy(self):
         """The level files, less those whose subcircuit the sign-off netlist already holds.
 
-        A drawn level (gyrator_l1) comes extracted in the netlist, and its own file would
+        A drawn level (gyrator) comes extracted in the netlist, and its own file would
         define it a second time after the extraction.
         """
         paths = [self.root / name for name in HIERARCHY]

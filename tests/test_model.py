@@ -53,37 +53,37 @@ def test_slope_at_zero_keeps_sign():
 # EXTRACTED WIRING
 
 EXTRACTED = """\
-.subckt gyrator_l1 n1p n1n vbn vdd vss
+.subckt gyrator a_p a_n vbn vdd vss
 X0 a vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1
-C0 n1p vss 10f
-C1 vdd n1p 2e-15
-C2 nl1p n1n 3.5e-15
-C3 n1n n1p 4e-15
-C4 xg4_sp vdd 1e-14
-.ends gyrator_l1
-.subckt other n1p n1n
-C9 n1p vss 1p
+C0 a_p vss 10f
+C1 vdd a_p 2e-15
+C2 b_p a_n 3.5e-15
+C3 a_n a_p 4e-15
+C4 xgr_sp vdd 1e-14
+.ends gyrator
+.subckt other a_p a_n
+C9 a_p vss 1p
 .ends other
 """
 
 
 def test_wiring_sums_grounded_and_coupled_caps():
-    grounded, coupled = model.wiring(EXTRACTED, "gyrator_l1", ("n1p", "n1n", "nl1p", "nl1n"))
-    assert grounded["n1p"] == pytest.approx(12e-15)
-    assert grounded["n1n"] == 0
-    assert coupled == pytest.approx({("n1n", "nl1p"): 3.5e-15, ("n1n", "n1p"): 4e-15})
+    grounded, coupled = model.wiring(EXTRACTED, "gyrator", ("a_p", "a_n", "b_p", "b_n"))
+    assert grounded["a_p"] == pytest.approx(12e-15)
+    assert grounded["a_n"] == 0
+    assert coupled == pytest.approx({("a_n", "b_p"): 3.5e-15, ("a_n", "a_p"): 4e-15})
 
 
 def test_wiring_of_a_schematic_is_none():
-    text = ".subckt gyrator_l1 n1p n1n\nxg3 n1p n1n a b ifcs\n.ends gyrator_l1\n"
-    assert model.wiring(text, "gyrator_l1", ("n1p", "n1n")) is None
+    text = ".subckt gyrator a_p a_n\nxgf a_p a_n a b ifcs\n.ends gyrator\n"
+    assert model.wiring(text, "gyrator", ("a_p", "a_n")) is None
 
 
 def test_wiring_refuses_missing_cell_and_garbled_value():
     with pytest.raises(model.ModelError):
-        model.wiring(".subckt other a\n.ends\n", "gyrator_l1", ("n1p",))
+        model.wiring(".subckt other a\n.ends\n", "gyrator", ("a_p",))
     with pytest.raises(model.ModelError):
-        model.wiring(".subckt gyrator_l1 n1p\nC0 n1p vss tenf\n.ends\n", "gyrator_l1", ("n1p",))
+        model.wiring(".subckt gyrator a_p\nC0 a_p vss tenf\n.ends\n", "gyrator", ("a_p",))
 
 
 def test_spice_number_units():

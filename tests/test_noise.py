@@ -5,9 +5,9 @@ import pytest
 from benches import measure, noise
 
 CELLS = {
-    "gmc_bpf": [("xin", "input_net"), ("xg1", "ifcs"), ("xl1", "gyrator_l1"), ("xcm2", "cmfb"),
+    "gmc_bpf": [("xin", "input_net"), ("xg1", "ifcs"), ("xl1", "gyrator"), ("xl2", "gyrator"), ("xcm2", "cmfb"),
                 ("xc2p", "sky130_fd_pr__cap_mim_m3_1")],
-    "gyrator_l1": [("xg3", "ifcs"), ("xg4", "ifcs4"), ("xcm1", "cmfb")],
+    "gyrator": [("xgf", "ifcs"), ("xgr", "ifcs4"), ("xcma", "cmfb")],
 }
 
 # 3, 4 and 12 uV from the cells, 0 from the input network, 0.1 uV from a source resistor
@@ -18,8 +18,8 @@ onoise_total = 1.3000384609e-05
 onoise_total.m.xdut.xg1.xm1.msky130_fd_pr__nfet_01v8_lvt = 3.0e-06
 onoise_total.m.xdut.xg1.xm1.msky130_fd_pr__nfet_01v8_lvt.id = 2.9e-06
 onoise_total.m.xdut.xg1.xm1.msky130_fd_pr__nfet_01v8_lvt.1overf = 7.6e-07
-onoise_total.m.xdut.xl1.xg3.xm1.msky130_fd_pr__nfet_01v8_lvt = 4.0e-06
-onoise_total.m.xdut.xl1.xg3.xm1.msky130_fd_pr__nfet_01v8_lvt.id = 4.0e-06
+onoise_total.m.xdut.xl1.xgf.xm1.msky130_fd_pr__nfet_01v8_lvt = 4.0e-06
+onoise_total.m.xdut.xl1.xgf.xm1.msky130_fd_pr__nfet_01v8_lvt.id = 4.0e-06
 onoise_total.m.xdut.xcm2.xcnp.msky130_fd_pr__nfet_01v8 = 12.0e-06
 onoise_total.m.xdut.xcm2.xcnp.msky130_fd_pr__nfet_01v8.id = 12.0e-06
 onoise_total_r.xdut.xin.xbias1.rbody = 0.0
@@ -40,7 +40,7 @@ def test_devices_without_their_sources():
     assert total == pytest.approx(13.000384609e-6)
     assert devices == {
         "m.xdut.xg1.xm1.msky130_fd_pr__nfet_01v8_lvt": 3e-6,
-        "m.xdut.xl1.xg3.xm1.msky130_fd_pr__nfet_01v8_lvt": 4e-6,
+        "m.xdut.xl1.xgf.xm1.msky130_fd_pr__nfet_01v8_lvt": 4e-6,
         "m.xdut.xcm2.xcnp.msky130_fd_pr__nfet_01v8": 12e-6,
         "r.xdut.xin.xbias1.rbody": 0.0,
         "rinp": 1e-7,
@@ -73,19 +73,20 @@ def test_repeated_device_fails():
 # SHARES
 
 def test_positions_open_the_gyrator():
-    assert positions() == {"xdut.xin": "in", "xdut.xg1": "g1", "xdut.xl1.xg3": "g3", "xdut.xl1.xg4": "g4",
-                           "xdut.xl1.xcm1": "cm1", "xdut.xcm2": "cm2", "xdut.xc2p": "c2p"}
+    assert positions() == {"xdut.xin": "in", "xdut.xg1": "g1", "xdut.xl1.xgf": "l1_gf", "xdut.xl1.xgr": "l1_gr",
+                           "xdut.xl1.xcma": "l1_cma", "xdut.xl2.xgf": "l2_gf", "xdut.xl2.xgr": "l2_gr",
+                           "xdut.xl2.xcma": "l2_cma", "xdut.xcm2": "cm2", "xdut.xc2p": "c2p"}
 
 
 def test_an_extracted_gyrator_is_one_position():
-    cells = dict(CELLS, gyrator_l1=[("x0", "sky130_fd_pr__pfet_01v8"), ("x1", "sky130_fd_pr__nfet_01v8_lvt")])
-    assert noise.groups(cells) == {"xdut.xin": "in", "xdut.xg1": "g1", "xdut.xl1": "l1", "xdut.xcm2": "cm2",
-                                   "xdut.xc2p": "c2p"}
+    cells = dict(CELLS, gyrator=[("x0", "sky130_fd_pr__pfet_01v8"), ("x1", "sky130_fd_pr__nfet_01v8_lvt")])
+    assert noise.groups(cells) == {"xdut.xin": "in", "xdut.xg1": "g1", "xdut.xl1": "l1", "xdut.xl2": "l2",
+                                   "xdut.xcm2": "cm2", "xdut.xc2p": "c2p"}
 
 
 def test_clashing_position_names_fail():
-    cells = {"gmc_bpf": [("xg3", "ifcs"), ("xl1", "gyrator_l1")], "gyrator_l1": [("xg3", "ifcs")]}
-    with pytest.raises(measure.MeasureError, match="g3"):
+    cells = {"gmc_bpf": [("xl1_gf", "ifcs"), ("xl1", "gyrator")], "gyrator": [("xgf", "ifcs")]}
+    with pytest.raises(measure.MeasureError, match="l1_gf"):
         noise.groups(cells)
 
 
@@ -93,9 +94,9 @@ def test_known_shares():
     total, devices = noise.contributions(LISTING)
     percent = noise.shares(total, devices, positions(), 0.5)
     power = total ** 2 / 100
-    assert list(percent) == ["in", "g1", "g3", "cm2", "bench"]
+    assert list(percent) == ["in", "g1", "l1_gf", "cm2", "bench"]
     assert percent["g1"] == pytest.approx(9e-12 / power)
-    assert percent["g3"] == pytest.approx(16e-12 / power)
+    assert percent["l1_gf"] == pytest.approx(16e-12 / power)
     assert percent["cm2"] == pytest.approx(144e-12 / power)
     assert percent["in"] == 0
     assert percent["bench"] == pytest.approx(0.01e-12 / power)
@@ -104,7 +105,7 @@ def test_known_shares():
 
 def test_missing_device_fails():
     total, devices = noise.contributions(LISTING)
-    del devices["m.xdut.xl1.xg3.xm1.msky130_fd_pr__nfet_01v8_lvt"]
+    del devices["m.xdut.xl1.xgf.xm1.msky130_fd_pr__nfet_01v8_lvt"]
     with pytest.raises(measure.MeasureError, match="add up"):
         noise.shares(total, devices, positions(), 0.5)
 

@@ -117,7 +117,8 @@ def test_corner_outside_the_sweep_fails():
 # TAILS AND THE OFFSET COPY
 
 def test_position_names():
-    assert review.position("@m.xdut.xl1.xg3.xtn.msky130_fd_pr__nfet_01v8") == "g3"
+    assert review.position("@m.xdut.xl1.xgf.xtn.msky130_fd_pr__nfet_01v8") == "g3"
+    assert review.position("@m.xdut.xl2.xgr.xtp.msky130_fd_pr__pfet_01v8") == "g7"
     assert review.position("@m.xdut.xg9.xtp.msky130_fd_pr__pfet_01v8") == "g9"
 
 
@@ -171,12 +172,12 @@ def test_offset_copy_needs_one_plain_instance(text):
 
 
 def test_extracted_gyrator_gives_way_to_its_schematic(setup_with):
-    setup = setup_with("* cells\n.subckt gyrator_l1 n1p n1n\nX0 a b c d sky130_fd_pr__nfet_01v8 w=1 l=1\n.ends\n"
+    setup = setup_with("* cells\n.subckt gyrator n1p n1n\nX0 a b c d sky130_fd_pr__nfet_01v8 w=1 l=1\n.ends\n"
                        ".subckt ifcs y1 y2\n.ends\n")
     assert [path.name for path in setup.hierarchy()] == ["bias.spice", "gmc_bpf.spice"]
 
     schematic = review.with_schematic(setup)
     text = schematic.netlist.read_text()
-    assert "gyrator_l1" not in text and ".subckt ifcs" in text
-    assert [path.name for path in schematic.hierarchy()] == ["gyrator_l1.spice", "bias.spice", "gmc_bpf.spice"]
+    assert "gyrator" not in text and ".subckt ifcs" in text
+    assert [path.name for path in schematic.hierarchy()] == ["gyrator.spice", "bias.spice", "gmc_bpf.spice"]
     assert setup.netlist.read_text().count(".subckt") == 2

@@ -1,4 +1,4 @@
-# Reads build/layout/gyrator_l1.gds and writes doc/gyrator_l1_layout.png
+# Reads build/layout/gyrator.gds and writes doc/gyrator_layout.png
 import pya
 
 LAYERS = {  # GDS layer: colour
@@ -8,7 +8,7 @@ LAYERS = {  # GDS layer: colour
 }
 
 view = pya.LayoutView()
-view.load_layout("build/layout/gyrator_l1.gds", True)
+view.load_layout("build/layout/gyrator.gds", True)
 layout = view.active_cellview().layout()
 for (number, datatype), colour in LAYERS.items():
     properties = pya.LayerPropertiesNode()
@@ -22,4 +22,4 @@ view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
 view.max_hier()
 view.zoom_fit()
-view.save_image("doc/gyrator_l1_layout.png", 500, 1200)
+view.save_image("doc/gyrator_layout.png", 500, 1200)

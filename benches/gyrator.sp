@@ -1,4 +1,4 @@
-* Inductance and Q of the emulated L1, seen differentially into n1 of gyrator_l1 at 30 MHz
+* Inductance and Q of the emulated inductor, seen differentially into the outer node a of gyrator at 30 MHz
 .include circuit/bias.spice
 .include circuit/cgm_bias.spice
 .include circuit/trim_dac.spice
@@ -22,17 +22,17 @@ vt0 t0 0 {vdd*(code%2)}
 rt0 t0 trim0 1k
 xbias trim4 trim3 trim2 trim1 trim0 vbn vbp vcn vcp vbc vbs vcm vdd vss bias
 
-* One ampere into n1p and out of n1n, so v(n1p, n1n) is the impedance in ohms. The CMFB of n1
+* One ampere into a_p and out of a_n, so v(a_p, a_n) is the impedance in ohms. The CMFB of a
 * inside the block holds the common mode.
-xdut n1p n1n vbn vbp vcn vcp vbc vcm vdd vss gyrator_l1
-iinp 0 n1p dc 0 ac 1
-iinn n1n 0 dc 0 ac 1
+xdut a_p a_n vbn vbp vcn vcp vbc vcm vdd vss gyrator
+iinp 0 a_p dc 0 ac 1
+iinn a_n 0 dc 0 ac 1
 
 .control
 set num_threads=1
-save n1p n1n
+save a_p a_n
 ac lin 1 30e6 30e6
-let z = v(n1p) - v(n1n)
+let z = v(a_p) - v(a_n)
 let l_uh = 1e6 * imag(z) / (2 * pi * 30e6)
 let q = imag(z) / real(z)
 echo "l_uh = $&l_uh"

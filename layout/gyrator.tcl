@@ -492,14 +492,14 @@ proc cmfb {cell x0 y0 ports} {
 # BLOCK
 drc off
 snap internal
-set top gyrator_l1_work
+set top gyrator_work
 load $top
 set spans {}
 
 # NL1 CAPACITORS
 # One array of the kit in rows P N N P over N P P N. Its bottom plates are joined into one m3
-# plane at vss. The top plates leave through m4 tabs from the edge of their contacts: nl1p to m4
-# lines, nl1n to m5 lines nearer the array, which the nl1p tabs cross.
+# plane at vss. The top plates leave through m4 tabs from the edge of their contacts: b_p to m4
+# lines, b_n to m5 lines nearer the array, which the b_p tabs cross.
 lassign $nl1_cap w_nl1 l_nl1
 set pitch_x [expr {[u $w_nl1] + 612}]
 set pitch_y [expr {[u $l_nl1] + 320}]
@@ -555,22 +555,22 @@ lassign [ifcs xg4 [expr {$xe3 + 1600}] $y_cells] xs4 xe4 top4
 # The cells below reach the lower group of m4 lines and the CMFBs above reach the upper group,
 # so no two trunks meet in the channel. Straps at the left join the nets of both groups.
 set y [expr {max($top3, $top4) + 600}]
-foreach net {vss vdd vbn vbp vcn vcp n1p n1n nl1p nl1n cm:n1p cm:n1n cm:nl1p cm:nl1n cm:vdd cm:vss vbc vcm} {
+foreach net {vss vdd vbn vbp vcn vcp a_p a_n b_p b_n cm:a_p cm:a_n cm:b_p cm:b_n cm:vdd cm:vss vbc vcm} {
     set lines($net) $y
     incr y 320
 }
 set channel_top $y
 set right [expr {max($xe4, $right_n + 400)}]
 set x -400
-foreach net {n1p n1n nl1p nl1n vdd vss} {
+foreach net {a_p a_n b_p b_n vdd vss} {
     stack $x $lines($net) 3 3
     stack $x $lines(cm:$net) 3 3
     rect m3 [expr {$x - 40}] $lines($net) [expr {$x + 40}] $lines(cm:$net)
     incr x -200
 }
 
-set ports3 {y1 n1p y2 n1n p nl1p n nl1n vbn vbn vbp vbp vcn vcn vcp vcp vdd vdd vss vss}
-set ports4 {y1 nl1p y2 nl1n p n1n n n1p vbn vbn vbp vbp vcn vcn vcp vcp vdd vdd vss vss}
+set ports3 {y1 a_p y2 a_n p b_p n b_n vbn vbn vbp vbp vcn vcn vcp vcp vdd vdd vss vss}
+set ports4 {y1 b_p y2 b_n p a_n n a_p vbn vbn vbp vbp vcn vcn vcp vcp vdd vdd vss vss}
 foreach {cell xs ports} [list xg3 $xs3 $ports3 xg4 $xs4 $ports4] {
     set x [expr {$xs + 500}]
     foreach net {y1 y2 vcn vcp vbn vbp sn sp dn1 dn3 dp2 dp4 n p vdd vss} {
@@ -582,17 +582,17 @@ foreach {cell xs ports} [list xg3 $xs3 $ports3 xg4 $xs4 $ports4] {
 # nl1 and the capacitors' vss reach the channel past the cells
 set x [plate_x 0]
 stack $x [expr {$ya + $line_p}] 4 4
-stack $x $lines(nl1p) 4 4
-rect m5 [expr {$x - 160}] [expr {$ya + $line_p}] [expr {$x + 160}] $lines(nl1p)
+stack $x $lines(b_p) 4 4
+rect m5 [expr {$x - 160}] [expr {$ya + $line_p}] [expr {$x + 160}] $lines(b_p)
 set x [plate_x 2]
-stack $x $lines(nl1n) 4 4
-rect m5 [expr {$x - 160}] [expr {$ya + $line_n}] [expr {$x + 160}] $lines(nl1n)
+stack $x $lines(b_n) 4 4
+rect m5 [expr {$x - 160}] [expr {$ya + $line_n}] [expr {$x + 160}] $lines(b_n)
 stack $gap $lines(vss) 3 3
 rect m3 [expr {$gap - 60}] [expr {$ya + $pitch_y - 200}] [expr {$gap + 60}] $lines(vss)
 
 # COMMON MODE
-set x_cm [cmfb xcm1 0 [expr {$channel_top + 600}] {p cm:n1p n cm:n1n vcm vcm vbc vbc vdd cm:vdd vss cm:vss}]
-set x_cm [cmfb xcml1 [expr {$x_cm + 1600}] [expr {$channel_top + 600}] {p cm:nl1p n cm:nl1n vcm vcm vbc vbc vdd cm:vdd vss cm:vss}]
+set x_cm [cmfb xcma 0 [expr {$channel_top + 600}] {p cm:a_p n cm:a_n vcm vcm vbc vbc vdd cm:vdd vss cm:vss}]
+set x_cm [cmfb xcmb [expr {$x_cm + 1600}] [expr {$channel_top + 600}] {p cm:b_p n cm:b_n vcm vcm vbc vbc vdd cm:vdd vss cm:vss}]
 set right [expr {max($right, $x_cm)}]
 
 foreach net [array names lines] {
@@ -601,10 +601,10 @@ foreach net [array names lines] {
 }
 
 # FLAT CELL AND PORTS
-flatten gyrator_l1
-load gyrator_l1
+flatten gyrator
+load gyrator
 set index 1
-foreach net {n1p n1n vbn vbp vcn vcp vbc vcm vdd vss} {
+foreach net {a_p a_n vbn vbp vcn vcp vbc vcm vdd vss} {
     box values -2000 [expr {$lines($net) - 80}] -1800 [expr {$lines($net) + 80}]
     label $net c metal4
     port make $index
@@ -612,6 +612,6 @@ foreach net {n1p n1n vbn vbp vcn vcp vbc vcm vdd vss} {
 }
 file mkdir build/layout
 cd build/layout
-save gyrator_l1
-gds write gyrator_l1.gds
+save gyrator
+gds write gyrator.gds
 quit -noprompt
