@@ -11,7 +11,7 @@ CROSSING_CORNERS := ss_cold_low_rc,ss_low_rc,ff_hot_low_vdd,ff_hot_high_rc
 all: trim
 
 # TRIM AT ONE CORNER
-trim:
+trim: schematics layout pex model
 	signoff sim signoff/gmc_bpf.toml trim --corner $(CORNER)
 
 # CI
@@ -115,26 +115,26 @@ schematic-png:
 review-runs:
 	@status=0; for target in $(REVIEWS); do $(MAKE) --no-print-directory $$target || status=1; done; exit $$status
 
-review-r3:
+review-r3: schematics layout pex model
 	$(RECORD) doc/records/r3_ifcs_hd3.csv $(CONFIG) ifcs_hd3 --corners tt,ss_cold,ff_hot --target $@
 
-review-r4:
+review-r4: schematics layout pex model
 	@status=0; \
 	$(RECORD) doc/records/r4_tails.csv $(CONFIG) tails --corners tt --samples 10 --target $@ || status=1; \
 	$(RECORD) doc/records/r4_vcm_offset.csv $(CONFIG) vcm_offset --corners tt --target $@ || status=1; \
 	exit $$status
 
-review-r5:
+review-r5: schematics layout pex model
 	$(RECORD) doc/records/r5_buffer_gain.csv $(CONFIG) buffer_gain --corners ss_cold --target $@
 
-review-r9:
+review-r9: schematics layout pex model
 	$(RECORD) doc/records/r9_noise_shares.csv $(CONFIG) noise --corners tt,ss_cold,ff_hot --target $@
 
-review-r10:
+review-r10: schematics layout pex model
 	$(RECORD) doc/records/r10_g1_sweep.csv $(CONFIG) g1_sweep --corners ss_cold,ff_hot --target $@
 
 # CROSSINGS OUTSIDE CI
-crossings:
+crossings: schematics layout pex model
 	$(RECORD) doc/records/crossings.csv $(CROSSINGS) headroom startup@code=0,31@ramp=1u,100u trim trim@temp=27 \
 		--corners $(CROSSING_CORNERS) --target $@
 
