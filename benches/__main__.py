@@ -5,7 +5,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from . import headroom, measure, model, noise, review, spice
+from . import couplings, headroom, inductor, measure, model, noise, review, spice
 from .runs import LIVE_BAND_MHZ, LIVE_GAIN_DB, ac_response, find_code, note, require_live
 
 # THD BENCH
@@ -203,7 +203,8 @@ BENCHES = {"trim": bench_trim, "thd": bench_thd, "noise": bench_noise, "function
            "supply": bench_supply, "model": model.bench_model, "model_curve": model.bench_model_curve,
            "model_thd": lambda setup: model.bench_model_thd(setup, transistor_thd,
                                                              THD_SETTLE_S, THD_PERIODS, THD_STEP_S),
-           "temperature": bench_temperature, **review.BENCHES}
+           "temperature": bench_temperature, "couplings": couplings.bench_couplings,
+           "inductor": inductor.bench_inductor, **review.BENCHES}
 
 
 def main(argv=None):
@@ -216,7 +217,7 @@ def main(argv=None):
         setup = spice.Setup.from_environment()
         figures = BENCHES[arguments.bench](setup)
     except (spice.SimulationError, spice.TableError, measure.MeasureError, headroom.NetlistError,
-            model.ModelError) as error:
+            model.ModelError, couplings.CouplingError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 

@@ -26,14 +26,16 @@ array set cm {
     res    {0.35 280}
     cap    {5 5}
 }
-set nl1_cap {17.6 17.6}
+set bank_cap {16.3 16.3}
+set lead_w 5.73
+set lead_l 2.0  ;# phase-lead resistor in series with each bank
 
 # FOLDING
 # rows of the tails and of the PMOS cascode pair, fingers per unit of a cascode pair,
 # and segments of each sense resistor
 array set xg3 {rows_tail 2 rows_cas 1 unit_cas_n 2 unit_cas_p 4}
 array set xg4 {rows_tail 4 rows_cas 2 unit_cas_n 4 unit_cas_p 8}
-set segments 8
+set segments 14
 
 # Internal units of 5 nm throughout
 proc u {microns} {expr {round($microns * 200)}}
@@ -482,7 +484,7 @@ proc cmfb {cell x0 y0 ports} {
     # TRUNKS
     # The gate nets come first, where every bar of theirs spans.
     set x [expr {$xs + 600}]
-    foreach net {da vbc db vcm s dn tc p n vdd vss} {
+    foreach net {da vbc db vcm s dn tc vss p n vss vdd} {
         trunk $cell:$net $x [expr {[dict exists $ports $net] ? [dict get $ports $net] : ""}]
         incr x 200
     }
@@ -496,17 +498,17 @@ set top gyrator_work
 load $top
 set spans {}
 
-# NL1 CAPACITORS
+# INNER NODE CAPACITORS
 # One array of the kit in rows P N N P over N P P N. Its bottom plates are joined into one m3
-# plane at vss. The top plates leave through m4 tabs from the edge of their contacts: b_p to m4
-# lines, b_n to m5 lines nearer the array, which the b_p tabs cross.
-lassign $nl1_cap w_nl1 l_nl1
-set pitch_x [expr {[u $w_nl1] + 612}]
-set pitch_y [expr {[u $l_nl1] + 320}]
-set half_bottom [expr {[u $l_nl1] / 2 + 40}]
+# plane at vss. The top plates (bc_p, bc_n) leave through m4 tabs from the edge of their contacts
+# to an outer m4 line and an inner m5 line on each side of the array. bc_p takes the outer line
+# above and the inner one below, bc_n the other two, so both sides carry the same wiring.
+lassign $bank_cap w_bank l_bank
+set pitch_x [expr {[u $w_bank] + 612}]
+set pitch_y [expr {[u $l_bank] + 320}]
 set xa [expr {2 * $pitch_x + 1200}]
 set ya [expr {$pitch_y + 1400}]
-set name [kit_cell cap_nl1 cap_mim_m3_1 [list w $w_nl1 l $l_nl1 nx 4 ny 2 bconnect 1 tconnect 0]]
+set name [kit_cell cap_bank cap_mim_m3_1 [list w $w_bank l $l_bank nx 4 ny 2 bconnect 1 tconnect 0]]
 getcell $name child 0 0 parent $xa $ya
 set plane_left [expr {$xa - 2 * $pitch_x}]
 set plane_right [expr {$xa + 2 * $pitch_x}]
@@ -515,84 +517,124 @@ for {set column 0} {$column < 3} {incr column} {
     rect m3 [expr {$x - 120}] [expr {$ya - $pitch_y + 120}] [expr {$x + 120}] [expr {$ya + $pitch_y - 120}]
 }
 rect m3 [expr {$plane_left + 120}] [expr {$ya - 120}] [expr {$plane_right - 120}] [expr {$ya + 120}]
-set line_n [expr {$pitch_y - 120 + 400}]
-set line_p [expr {$line_n + 800}]
+set line_inner [expr {$pitch_y - 120 + 400}]
+set line_outer [expr {$line_inner + 800}]
 set left_p [expr {$plane_left - 600}]
-set right_n [expr {$plane_right + 1000}]
+set right_n [expr {2 * $xa - 2 * $plate_shift - $left_p}]  ;# mirror of left_p about the plates
 proc plate_x {column} {
     global xa pitch_x plate_shift
     expr {round($xa + ($column - 1.5) * $pitch_x) - $plate_shift}
 }
 
-foreach {side order} {1 {p n n p} -1 {n p p n}} {
+foreach {side order outer} {1 {p n n p} p -1 {n p p n} n} {
     set y_row [expr {$ya + $side * $pitch_y / 2}]
     set ends {p {} n {}}
     foreach net $order column {0 1 2 3} {
         set x [plate_x $column]
-        set reach [expr {$ya + $side * ($net eq "p" ? $line_p : $line_n)}]
-        set half [expr {$net eq "p" ? 100 : 120}]
-        set edge [expr {$y_row + $side * ([u $l_nl1] / 2 - 40)}]
+        set reach [expr {$ya + $side * ($net eq $outer ? $line_outer : $line_inner)}]
+        set half [expr {$net eq $outer ? 100 : 120}]
+        set edge [expr {$y_row + $side * ([u $l_bank] / 2 - 40)}]
         rect m4 [expr {$x - $half}] [expr {min($edge, $reach)}] [expr {$x + $half}] [expr {max($edge, $reach)}]
-        if {$net eq "n"} {stack $x $reach 4 4}
+        if {$net ne $outer} {stack $x $reach 4 4}
         dict lappend ends $net $x
     }
-    set y [expr {$ya + $side * $line_p}]
-    rect m4 [expr {$left_p - 100}] [expr {$y - 100}] [expr {[tcl::mathfunc::max {*}[dict get $ends p]] + 100}] [expr {$y + 100}]
-    set y [expr {$ya + $side * $line_n}]
-    rect m5 [expr {[tcl::mathfunc::min {*}[dict get $ends n]] - 160}] [expr {$y - 160}] [expr {$right_n + 160}] [expr {$y + 160}]
+    set inner [expr {$outer eq "p" ? "n" : "p"}]
+    set from [expr {$outer eq "p" ? $left_p : [tcl::mathfunc::min {*}[dict get $ends n]]}]
+    set to [expr {$outer eq "p" ? [tcl::mathfunc::max {*}[dict get $ends p]] : $right_n}]
+    set y [expr {$ya + $side * $line_outer}]
+    rect m4 [expr {$from - 100}] [expr {$y - 100}] [expr {$to + 100}] [expr {$y + 100}]
+    set from [expr {$inner eq "p" ? $left_p : [tcl::mathfunc::min {*}[dict get $ends n]]}]
+    set to [expr {$inner eq "p" ? [tcl::mathfunc::max {*}[dict get $ends p]] : $right_n}]
+    set y [expr {$ya + $side * $line_inner}]
+    rect m5 [expr {$from - 160}] [expr {$y - 160}] [expr {$to + 160}] [expr {$y + 160}]
 }
-rect m4 [expr {$left_p - 100}] [expr {$ya - $line_p - 100}] [expr {$left_p + 100}] [expr {$ya + $line_p + 100}]
-rect m5 [expr {$right_n - 160}] [expr {$ya - $line_n - 160}] [expr {$right_n + 160}] [expr {$ya + $line_n + 160}]
-set caps_top [expr {$ya + $line_p + 100}]
+# joins of the two sides, each from an outer line to an inner one
+foreach {x upper lower} [list $left_p $line_outer $line_inner $right_n $line_inner $line_outer] {
+    set y_top [expr {$ya + $upper}]
+    set y_bottom [expr {$ya - $lower}]
+    if {$upper == $line_outer} {stack $x $y_top 4 4} else {stack $x $y_bottom 4 4}
+    rect m5 [expr {$x - 160}] [expr {$y_bottom - 160}] [expr {$x + 160}] [expr {$y_top + 160}]
+}
+set caps_top [expr {$ya + $line_outer + 100}]
 
 # GYRATOR CELLS
-set y_cells [expr {$caps_top + 800}]
+# Room below the cells for the lead resistors, whose heads are 0.43 um each beyond the body
+set head [expr {[u [expr {$lead_l - 0.16}]] / 2 + 215}]
+set y_res [expr {$caps_top + 300 + $head + 220}]
+set y_cells [expr {$y_res + $head + 620}]
 lassign [ifcs xg3 0 $y_cells] xs3 xe3 top3
-set gap [expr {$xe3 + 800}]
 lassign [ifcs xg4 [expr {$xe3 + 1600}] $y_cells] xs4 xe4 top4
 
 # CHANNEL
 # The cells below reach the lower group of m4 lines and the CMFBs above reach the upper group,
-# so no two trunks meet in the channel. Straps at the left join the nets of both groups.
+# so no two trunks meet in the channel. Each signal line lies between a vss and a vdd line, its
+# partner between the same two in the other order, so both sides see the same neighbours and
+# the outer node never runs beside the inner one.
+set lower_lines {vss b_p vdd b_n vss:1 a_p vdd:1 a_n vss:2 vbn vbp vcn vcp}
+set upper_lines {cm:vss cm:a_p cm:vdd cm:a_n cm:vss:1 cm:b_p cm:vdd:1 cm:b_n cm:vss:2 vbc vcm}
 set y [expr {max($top3, $top4) + 600}]
-foreach net {vss vdd vbn vbp vcn vcp a_p a_n b_p b_n cm:a_p cm:a_n cm:b_p cm:b_n cm:vdd cm:vss vbc vcm} {
+foreach net [concat $lower_lines $upper_lines] {
     set lines($net) $y
     incr y 320
 }
 set channel_top $y
 set right [expr {max($xe4, $right_n + 400)}]
+
+# Straps at the left join each net's lines in both groups. The two sides of a node lie between
+# the same straps.
 set x -400
-foreach net {a_p a_n b_p b_n vdd vss} {
-    stack $x $lines($net) 3 3
-    stack $x $lines(cm:$net) 3 3
-    rect m3 [expr {$x - 40}] $lines($net) [expr {$x + 40}] $lines(cm:$net)
+foreach net {vss a_p a_n vss b_p b_n vss vdd} {
+    set ys {}
+    foreach key [array names lines] {
+        if {[lindex [split [string map {cm: ""} $key] :] 0] eq $net} {lappend ys $lines($key)}
+    }
+    foreach y $ys { stack $x $y 3 3 }
+    set ys [lsort -integer $ys]
+    rect m3 [expr {$x - 40}] [expr {[lindex $ys 0] - 42}] [expr {$x + 40}] [expr {[lindex $ys end] + 42}]
     incr x -200
 }
 
+# Trunks of a node's two sides lie side by side between shields: the inputs left, the outputs right.
 set ports3 {y1 a_p y2 a_n p b_p n b_n vbn vbn vbp vbp vcn vcn vcp vcp vdd vdd vss vss}
 set ports4 {y1 b_p y2 b_n p a_n n a_p vbn vbn vbp vbp vcn vcn vcp vcp vdd vdd vss vss}
+set order {vss y1 y2 vss vcn vbn sn dn1 dn3 sp dp2 dp4 vbp vcp vdd n p vdd}
 foreach {cell xs ports} [list xg3 $xs3 $ports3 xg4 $xs4 $ports4] {
-    set x [expr {$xs + 500}]
-    foreach net {y1 y2 vcn vcp vbn vbp sn sp dn1 dn3 dp2 dp4 n p vdd vss} {
+    set x [expr {$xs + 300}]
+    foreach net $order {
         trunk $cell:$net $x [expr {[dict exists $ports $net] ? [dict get $ports $net] : ""}]
         incr x 200
     }
 }
 
-# nl1 and the capacitors' vss reach the channel past the cells
-set x [plate_x 0]
-stack $x [expr {$ya + $line_p}] 4 4
-stack $x $lines(b_p) 4 4
-rect m5 [expr {$x - 160}] [expr {$ya + $line_p}] [expr {$x + 160}] $lines(b_p)
-set x [plate_x 2]
-stack $x $lines(b_n) 4 4
-rect m5 [expr {$x - 160}] [expr {$ya + $line_n}] [expr {$x + 160}] $lines(b_n)
-stack $gap $lines(vss) 3 3
-rect m3 [expr {$gap - 60}] [expr {$ya + $pitch_y - 200}] [expr {$gap + 60}] $lines(vss)
+# LEAD RESISTORS
+# Both sides rise in m5 over the quad cell, clear of its trunks, so they cross the same rows.
+# Each lead resistor sits below the cells, between its capacitor line and its riser.
+set name [kit_cell res_lead res_high_po_[string map {. p} [format %.2f $lead_w]] \
+    [list w $lead_w l $lead_l nx 1 guard 0]]
+set riser_p [expr {$xs4 + 5000}]
+set riser_n [expr {$xs4 + 7000}]
+foreach {riser line reach} [list $riser_p $lines(b_p) [expr {$ya + $line_outer}] $riser_n $lines(b_n) [expr {$ya + $line_inner}]] {
+    getcell $name child 0 0 parent $riser $y_res
+    set low [expr {$y_res - $head}]
+    set high [expr {$y_res + $head}]
+    stack $riser $low 1 4
+    stack $riser $high 1 4
+    if {$reach == $ya + $line_outer} {stack $riser $reach 4 4}
+    stack $riser $line 4 4
+    rect m5 [expr {$riser - 160}] $reach [expr {$riser + 160}] $low
+    rect m5 [expr {$riser - 160}] $high [expr {$riser + 160}] $line
+}
+
+# The capacitors' vss joins the first tap of xg3 midway between a bc_p and a bc_n tab, so it
+# loads neither side more.
+set x [expr {([plate_x 0] + [plate_x 1]) / 2}]
+set y [expr {$y_cells + 100}]
+stack $x $y 1 2
+rect m3 [expr {$x - 60}] [expr {$ya + $pitch_y - 200}] [expr {$x + 60}] [expr {$y + 42}]
 
 # COMMON MODE
-set x_cm [cmfb xcma 0 [expr {$channel_top + 600}] {p cm:a_p n cm:a_n vcm vcm vbc vbc vdd cm:vdd vss cm:vss}]
-set x_cm [cmfb xcmb [expr {$x_cm + 1600}] [expr {$channel_top + 600}] {p cm:b_p n cm:b_n vcm vcm vbc vbc vdd cm:vdd vss cm:vss}]
+set x_cm [cmfb xcma 0 [expr {$channel_top + 600}] {p cm:a_p n cm:a_n vcm vcm vbc vbc vdd cm:vdd:1 vss cm:vss:2}]
+set x_cm [cmfb xcmb [expr {$x_cm + 1600}] [expr {$channel_top + 600}] {p cm:b_p n cm:b_n vcm vcm vbc vbc vdd cm:vdd:1 vss cm:vss:2}]
 set right [expr {max($right, $x_cm)}]
 
 foreach net [array names lines] {
