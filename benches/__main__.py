@@ -203,19 +203,22 @@ BENCHES = {"trim": bench_trim, "thd": bench_thd, "noise": bench_noise, "function
            "supply": bench_supply, "model": model.bench_model, "model_curve": model.bench_model_curve,
            "model_thd": lambda setup: model.bench_model_thd(setup, transistor_thd,
                                                              THD_SETTLE_S, THD_PERIODS, THD_STEP_S),
-           "temperature": bench_temperature, "couplings": couplings.bench_couplings,
-           "inductor": inductor.bench_inductor, **review.BENCHES}
+           "temperature": bench_temperature, "inductor": inductor.bench_inductor, **review.BENCHES}
+# benches that read files only, with no corner and no simulation
+PLAIN = {"couplings": couplings.bench_couplings}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m benches",
                                      description="Command benches of gmc_bpf")
-    parser.add_argument("bench", choices=BENCHES)
+    parser.add_argument("bench", choices=[*BENCHES, *PLAIN])
     arguments = parser.parse_args(argv)
 
     try:
-        setup = spice.Setup.from_environment()
-        figures = BENCHES[arguments.bench](setup)
+        if arguments.bench in PLAIN:
+            figures = PLAIN[arguments.bench]()
+        else:
+            figures = BENCHES[arguments.bench](spice.Setup.from_environment())
     except (spice.SimulationError, spice.TableError, measure.MeasureError, headroom.NetlistError,
             model.ModelError, couplings.CouplingError) as error:
         print(f"error: {error}", file=sys.stderr)

@@ -1,3 +1,4 @@
+import os
 import re
 from pathlib import Path
 
@@ -100,10 +101,12 @@ def figures(couplings):
     return largest, worst, rows, pairs
 
 
-def bench_couplings(setup):
-    if not setup.netlist.is_file():
-        raise CouplingError(f"netlist missing: {setup.netlist}")
-    couplings = read(Path(setup.netlist).read_text(errors="replace"))
+def bench_couplings():
+    """Runs once, with no corner: it reads the extraction only."""
+    netlist = Path(os.environ.get("SIGNOFF_NETLIST", ""))
+    if not netlist.is_file():
+        raise CouplingError(f"netlist missing: '{netlist}'")
+    couplings = read(netlist.read_text(errors="replace"))
     largest, worst, rows, pairs = figures(couplings)
 
     note("node  net   p (fF)    n (fF)   p - n (fF)")

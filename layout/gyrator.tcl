@@ -619,6 +619,8 @@ foreach {riser line reach} [list $riser_p $lines(b_p) [expr {$ya + $line_outer}]
     set high [expr {$y_res + $head}]
     stack $riser $low 1 4
     stack $riser $high 1 4
+    crect m3 $riser $low 60 60
+    crect m3 $riser $high 60 60
     if {$reach == $ya + $line_outer} {stack $riser $reach 4 4}
     stack $riser $line 4 4
     rect m5 [expr {$riser - 160}] $reach [expr {$riser + 160}] $low

@@ -54,3 +54,14 @@ def test_the_largest_coupling_in_both_orders():
     raised = CASE.replace("C5 b_p a_n 2.5f", "C5 b_p a_n 4.5f")
     largest = couplings.figures(couplings.read(raised))[0]
     assert largest[:2] == ("a_n", "b_p") and largest[2] == pytest.approx(4.5)
+
+
+def test_bench_reads_the_netlist_it_is_given(tmp_path, monkeypatch):
+    netlist = tmp_path / "gyrator.spice"
+    netlist.write_text(CASE)
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    figures = dict(couplings.bench_couplings())
+    assert figures["cross_ff"] == pytest.approx(3.0) and figures["imbalance_ff"] == pytest.approx(2.5)
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "none.spice"))
+    with pytest.raises(couplings.CouplingError):
+        couplings.bench_couplings()
