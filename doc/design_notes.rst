@@ -403,36 +403,61 @@ folds the phase at unity for a loop of the normal sign. The bench does not
 check the sign of a loop, so it should not be taken as proof of stability
 for a circuit whose feedback sign is in question.
 
-Layout of gyrator_l1
---------------------
+Layout of the gyrator
+---------------------
 
-gyrator_l1 is drawn by one Magic script in batch (``make layout``). Every
-transistor is built finger by finger from the kit's generators, the
-resistors and capacitors are the generators' arrays, and every wire is
-painted by the script. The sizes of all devices stand in variables
-at the top of the script, together with the folding of the long devices.
+The gyrator (xgf, xgr, the inner-node bank, its lead resistors and the CMFBs
+of both nodes) is drawn by one Magic script in batch (``make layout``) and
+placed twice in the filter: on n1 with nl1 inside it, and on nl2 with nc2
+inside it. Both resonators therefore carry the same wiring, and the common
+trim moves them together. Every transistor is built finger by finger from
+the kit's generators, the resistors and capacitors are the generators'
+arrays, and every wire is painted by the script. The sizes of all devices
+stand in variables at the top of the script, together with the folding of
+the long devices. The cell is 111 by 266 um (29 532 um^2). Two copies and
+the four 12.5 pF outer-node capacitors take about 0.085 mm^2 of the plan's
+0.20 mm^2.
 
-The capacitor array of nl1 lies at the bottom, xg3 and xg4 above it, then a
-channel of m4 lines, and the two CMFBs at the top. Within a cell, each row of
-fingers has an m2 bus for each of its source and drain nets and an m1 bar
-over the gate contacts of each gate net. Vertical m3 trunks join the buses
-and bars of one net and reach down or up to its line in the channel. The
-cells below reach the lower group of lines and the CMFBs the upper group, so
-no two trunks meet. The nl1 top plates reach the channel on m5.
+From the bottom, the cell holds the inner-node bank, the two lead
+resistors, xgf and xgr side by side, a channel of m4 lines, and the two
+CMFBs at the top. Within a cell, each row of fingers has an m2 bus for each
+of its source and drain nets and an m1 bar over the gate contacts of each
+gate net. Vertical m3 trunks join the buses and bars of one net and reach
+down or up to its line in the channel. The cells below reach the lower group
+of lines and the CMFBs the upper group, so no two trunks meet.
+
+The layout answers three findings of the review of the signed-off design:
+
+- **Outer and inner node apart.** In the channel each signal line lies
+  between a vss and a vdd line, and the outer node's lines never run beside
+  the inner node's. The largest extracted coupling between a net of a and
+  one of b or bc is 1.26 fF (a_p to b_n), against 16.7 fF in the first
+  drawing.
+- **Mirrored sides.** The partner of each line lies between the same two
+  shields in the other order, the trunks of a node's two sides run side by
+  side, and both lead-resistor risers climb over the quad cell across the
+  same rows. The bank's top plates leave through m4 tabs to one outer m4 line
+  and one inner m5 line on each side, with bc_p on the outer line above and
+  the inner line below, and bc_n the other way round. The largest p to n
+  difference of a node's coupling to vdd, vss or a bias line is 0.90 fF
+  (b to vdd).
+- **Bank reduced by its wiring.** The extraction puts about 0.36 pF on each
+  side of b and bc. The bank is 4 x 16.3 um squares a side (about 2.16 pF),
+  so the node's total stays at the 2.52 pF of the scaled ladder.
 
 .. list-table::
    :header-rows: 1
 
    * - Devices
      - Arrangement
-   * - xm1/xm3, xm2/xm4, xma/xmb, xda/xdb, xcpp/xcpn, xcnp/xcnn
+   * - input, cascode and CMFB pairs
      - one diffusion with the common source, fingers A BB AA .. BB A
-   * - xm5/xm6, xm7/xm8
-     - units in the order A B B A; xm7/xm8 of xg4 in two rows, the second
+   * - PMOS and NMOS cascode pairs
+     - units in the order A B B A; those of xgr in two rows, the second
        B A A B
-   * - xrsp/xrsn
-     - eight segments each in the order A B B A, linked in series
-   * - nl1 capacitors
+   * - CMFB sense resistors
+     - fourteen segments each in the order A B B A, linked in series
+   * - inner-node bank
      - 4 x 2 array, P N N P over N P P N
 
 Each matched row ends in a dummy finger whose gate and diffusions are tied
@@ -443,43 +468,112 @@ deep n-well is at vdd too. The CMFB's error pair has its own p-well on tc in
 the same way. The tails and the NMOS mirrors are on the substrate. An n-tap
 row lies between every two PMOS rows, for the kit's latch-up distance.
 
-The configuration of the drawn block bounds the differential inductance seen
-into n1 at 30 MHz, each corner at the code that the filter's trim search
-finds for it at 27 C with the block drawn (14, 24 and 5). The ideal value is
-C / (2 g3 g4) = 5 uH differential (2.5 uH a half), with 2.5 pF a side and
-250 uS and 1 mS at each terminal of xg3 and xg4.
+The lead resistors
+~~~~~~~~~~~~~~~~~~
 
-.. list-table:: L1 of the extracted gyrator_l1 (signoff run signoff/gyrator_l1.toml)
+The cells' excess phase gives an emulated inductor negative loss. On the
+schematic the gyrator's Q at 30 MHz was -24.8 (tt), -24.3 (ss_cold) and
+-28.7 (ff_hot), and the first drawing's wiring brought it to -14 to -15.5.
+A resistor R in series with each side of the inner-node bank adds a lead of
+w R C to the capacitor's current, which cancels that phase. An ideal series
+resistor swept on the schematic gave |Q| of 37 to 200 from 80 to 150 ohm,
+with the cancellation near 100 ohm. The drawn resistor is res_high_po,
+w = 5.73 um and l = 2.0 um, about 100 ohm with its heads. Its value moves
+with the poly sheet resistance, not with the cells' phase, so Q keeps the
+same sign over the corners only where the excess phase does.
+
+The configuration of the drawn block runs the impedance into a at 30 MHz
+on the extraction and on the schematic hierarchy side by side, each corner
+at the code that the filter's trim search finds for it at 27 C with the
+block drawn. Its rows bound the inductance (3 to 7 uH), the extracted L
+against the schematic's (at most 3%), the magnitude of Q (at least 40, sign
+printed), the largest coupling between the two nodes (5 fF) and the side
+imbalance (1 fF).
+
+.. list-table:: The extracted gyrator (signoff run signoff/gyrator.toml, codes 14, 24, 5)
    :header-rows: 1
 
    * - Figure
      - tt
      - ss_cold
      - ff_hot
-   * - L1 (uH)
-     - 5.22
-     - 5.31
-     - 6.04
-   * - Q
-     - -14.4
-     - -14.2
-     - -15.5
+   * - L extracted (uH)
+     - 4.62
+     - 4.68
+     - 5.37
+   * - L schematic (uH)
+     - 4.66
+     - 4.59
+     - 5.53
+   * - L error
+     - 0.93 %
+     - 2.07 %
+     - 2.89 %
+   * - Q extracted
+     - -446
+     - +73.2
+     - -91.2
+   * - Q schematic
+     - +51.2
+     - +27.7
+     - +95.1
 
-The real part of the impedance is negative at every corner, so the emulated
-inductor has negative loss at 30 MHz and Q reads negative. A Q of -15 is
-what about 2 degrees of excess phase in each of the two cells would give.
-The cells' phase was not measured on its own. The doubly terminated ladder
-keeps the whole response inside its rows. The row therefore bounds the inductance (3
-to 7 uH), and Q is printed only. The wiring adds about 340 fF to each side
-of nl1, most of it to vss, which raised L1 by about 15% at the first
-landing's codes. Swept from 10 to 90 MHz at tt, code 14, the extracted L1 is
-4.99 uH at 10 MHz, the ideal 5 uH, and rises to 5.22 uH at 30 MHz and
-8.2 uH at 90 MHz with the capacitance across n1. Re(Z) changes sign near
-15 MHz.
+The sign of Q changes between the corners because the lead nearly cancels
+the cells' phase, and a Q in the hundreds is a loss close to zero. The
+schematic's Q (with the wire load of ``circuit/wire/gyrator.spice``) is
+printed beside it, and the row judges the drawn block only.
+
+The extraction's couplings of each node, from the same run (couplings
+bench, which reads the extracted netlist), in fF:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node, net
+     - p side
+     - n side
+   * - a, vdd
+     - 44.00
+     - 43.27
+   * - a, vss
+     - 39.03
+     - 38.32
+   * - a, vcp
+     - 13.23
+     - 13.15
+   * - a, vcn
+     - 2.75
+     - 3.08
+   * - a, vbp
+     - 1.40
+     - 1.54
+   * - b, vdd
+     - 43.34
+     - 42.44
+   * - b, vss
+     - 46.23
+     - 45.92
+   * - b, vcp
+     - 4.11
+     - 4.24
+   * - b, vbp
+     - 3.10
+     - 3.19
+   * - b, vbn
+     - 1.57
+     - 1.58
+   * - b, vcn
+     - 1.47
+     - 1.18
+   * - bc, vss
+     - 120.13
+     - 120.94
+
+Every other pair is under 0.3 fF on both sides.
 
 The filter's benches simulate the block from its extraction, with the
 fingers of each device merged into one multi-finger instance by
-``layout/merge_fingers.py`` (``make pex``). The 732 fingers become 94
+``layout/merge_fingers.py`` (``make pex``). The 758 fingers become 120
 devices, the capacitors are kept, and the sign-off tool checks that the
 merged netlist matches the schematic before it simulates it. On one
 instance per finger the function bench took about 25 minutes a run.
