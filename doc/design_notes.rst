@@ -749,4 +749,101 @@ trims to:
 - At ff, 125 C and 1.62 V the PMOS wells see 0.36 V less reverse bias than
   at the 1.98 V corner, and the PMOS inputs keep 33.2 mV at code 31.
 
-Both stay listed as open in the pending list.
+With the extraction of the drawn gyrator in both resonators (circuit at
+64cdd1a) the headroom bench gives the same figures, 52.1 and 19.0 mV at
+ss_cold_low_rc and 53.0 and 33.2 mV at ff_hot_low_vdd. Both crossings now
+trim to code 5 (29.19 MHz at -40 C and 29.13 MHz at 125 C). Both misses
+stay listed as open in the pending list.
+
+Attempts on the headroom crossings
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The two misses have different causes, so we looked at each cell's stack at
+code 31 first.
+
+- At ss_cold_low_rc the margins of a cell's two tails add up to 76 to
+  79 mV, against the 100 mV that two margins of 50 mV need. The rest of
+  the supply goes to the Vgs of the NMOS input, the Vsg of the PMOS input
+  and the two tail Vdsat, which bias can only lower by lowering the current.
+  The nodes also sit 13 to 18 mV under vcm, because the PMOS tails carry
+  0.91 to 0.94 of the NMOS tails at their short Vsd and the CMFBs make up
+  the difference. G1 reads y1 and y2 at vcm and loses on its PMOS tail, while G2, G3 and G5
+  read n1 and lose on their NMOS tails (42.8 mV).
+- At ff_hot_low_vdd the PMOS input and its cascode share Vsg - Vdsat of the
+  input - Vdsat of the cascode, which is 86 mV in G3 (33.2 mV input,
+  52.7 mV cascode) and about 89 mV once the nodes sit at vcm. No setting of
+  vy1 gives both devices 50 mV out of that.
+
+Each attempt was run with ``signoff sim crossings/gmc_bpf_crossings.toml
+headroom --corner CORNER`` at both crossings.
+
+- **Attempt 1, PMOS tail gate held at the tails' Vsd.** xpbp was moved
+  under a replica of the PMOS input pair (pfet_01v8_lvt W=72 L=0.55, well
+  at vdd), so that its Vsd is that of the tails, and xnbp was made a full
+  unit NMOS tail. The aim was to put every node at vcm. With the replica's
+  gate on vcm the bias latched at ss_cold_low_rc code 31 (-588.5 mV). vcm
+  rises, the replica lifts the drain of xpbp until it is in triode, vbp
+  falls and xpv pushes vcm up further. With the gate on vcmx the nodes at
+  ff_hot_low_vdd sit within 2 mV of vcm. At ss_cold_low_rc they still sit
+  13 mV under it, since vcmx is 17 mV under vcm at code 31, and vcm rose by
+  20 mV because xpv, at its own long Vsd, gained current. The stack does not
+  change, so the misses stayed.
+- **Attempt 2, PMOS tails at L = 1 um.** The PMOS tail Vdsat (0.102 V at
+  ss_cold_low_rc code 31) is the largest single term of the stack. The
+  tails of ifcs and ifcs4 and their copies xpbp, xpv and xpy were shortened
+  from 2 to 1 um at the same width and fingers. The gyrator passed LVS as
+  drawn. The Vdsat fell to 0.079 V and the two tails' margins now add up to 99
+  to 102.5 mV per cell, but the tails' ratio fell to 0.93 (0.91 in the quad cells) and
+  n1 sits 20 mV under vcm. The signed-off headroom at ss_cold then misses at
+  48.9 mV (NMOS tails of G2 and G5, code 31) against 59.6 mV at code 0,
+  and ff_hot stays met (75.1 and 67.5 mV). The trim rows at tt (code 13,
+  30.15 MHz) and ss_cold (code 23, 30.04 MHz) were met.
+- **Attempt 3, both together.** Attempt 2 with the replica under xpbp of
+  attempt 1 (gate on vcmx, xnbp a full unit), and a second replica
+  (W=36 L=0.55) under xpv so that vcm is also set with the tails' Vsd. The
+  node offsets fell to 1 to 6 mV, but with the tails at 0.97 the margins
+  of the two tails add up to only 96 to 97 mV, and vcm (0.767 V at
+  ss_cold_low_rc code 31) sits about 20 mV above their middle. G1 no
+  longer gains from n1 sitting under y1 and y2 at ff_hot_low_vdd, so its
+  PMOS inputs drop to 49.3 mV at code 0. The signed-off rows were run for
+  attempt 2 only, because the other two missed at the crossings.
+
+.. list-table:: Least Vds - Vdsat at codes 0 and 31
+   :header-rows: 1
+
+   * - Circuit
+     - ss_cold_low_rc
+     - ff_hot_low_vdd
+   * - 64cdd1a
+     - 52.1 and 19.0 mV
+     - 53.0 and 33.2 mV
+   * - Attempt 1, replica gate on vcm
+     - 59.9 and -588.5 mV
+     - 49.6 and 33.2 mV
+   * - Attempt 1, replica gate on vcmx
+     - 60.3 and -1.9 mV
+     - 49.5 and 33.5 mV
+   * - Attempt 2
+     - 50.7 and 39.7 mV
+     - 52.9 and 31.6 mV
+   * - Attempt 3
+     - 58.2 and 27.7 mV
+     - 49.3 and 33.3 mV
+
+None of them closes either crossing, and the circuit stays at 64cdd1a. We
+tried a PMOS cascode 1.5 times wider (144 um in ifcs, 576 um in ifcs4) for
+the ff crossing, but the wider rows moved the bank so that its top plates
+no longer met the lead resistors, and the gyrator failed LVS. It was not
+simulated.
+
+What the attempts leave for the next round:
+
+- At ss_cold_low_rc the PMOS tails at L = 1 um bring the two tails' margins
+  to 96 to 102.5 mV, which is about 50 mV each and no more. The nodes must
+  then sit at vcm, so the tails' ratio must hold at their own Vsd, and vcm
+  must come down by about 20 mV at -40 C and code 31 without falling at
+  code 0. A wider PMOS tail, or a slightly lower top current, would give
+  the margin that this leaves out.
+- At ff_hot_low_vdd the cascode's Vdsat has to fall by 10 to 15 mV, which
+  needs a wider cascode and the bank and lead wiring of the gyrator drawn
+  again around it.
