@@ -43,7 +43,7 @@ def bench_trim(setup):
     else:
         result = ac_response(setup, found.code)
     return [("code", found.code), ("f0_mhz", result.f0_mhz), ("bw_mhz", result.bw_mhz),
-            ("rej10_db", result.rej10_db), ("rej90_db", result.rej90_db),
+            ("dip_db", result.dip_db), ("rej10_db", result.rej10_db), ("rej90_db", result.rej90_db),
             ("gain_db", result.gain_db)]
 
 

@@ -20,6 +20,7 @@ class Response:
     rej90_db: float
     f_low_mhz: float
     f_high_mhz: float
+    dip_db: float
 
 
 # INPUT CHECKS
@@ -81,7 +82,24 @@ def response(freq_hz, gain_db):
         rej90_db=centre - _interp(90e6, freq, gain, "gain at 90 MHz"),
         f_low_mhz=f_low / 1e6,
         f_high_mhz=f_high / 1e6,
+        dip_db=passband_dip(freq, gain, f_low, f_high),
     )
+
+
+def passband_dip(freq_hz, gain_db, f_low, f_high):
+    """Deepest dip between two humps inside f_low to f_high, in dB; 0 for a single maximum.
+
+    Each point is held against the highest gain on either side of it, so the figure is the lower
+    of two humps less the least gain between them, taken over every pair of humps.
+    """
+    freq, gain = _check_axis(freq_hz, gain_db, "dip")
+    band = gain[(freq >= f_low) & (freq <= f_high)].astype(float)
+    if len(band) < 3:
+        raise MeasureError(f"dip: {len(band)} points between {f_low:g} and {f_high:g} Hz")
+    left = np.maximum.accumulate(band)
+    right = np.maximum.accumulate(band[::-1])[::-1]
+    walls = np.minimum(left[:-2], right[2:])
+    return float(max(0.0, np.max(walls - band[1:-1])))
 
 
 def _crossing(freq, gain, left, right, level):

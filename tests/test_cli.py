@@ -10,7 +10,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 STAND_IN = ROOT / "tests" / "cases" / "standin_gmc_bpf.spice"
-FIGURES = ["code", "f0_mhz", "bw_mhz", "rej10_db", "rej90_db", "gain_db"]
+FIGURES = ["code", "f0_mhz", "bw_mhz", "dip_db", "rej10_db", "rej90_db", "gain_db"]
 
 
 def stand_in_f0(code, temp):

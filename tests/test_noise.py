@@ -127,7 +127,7 @@ def test_largest_in_both_orders(order):
 
 def response(f0_mhz, gain_db):
     return measure.Response(f0_mhz=f0_mhz, bw_mhz=10, gain_db=gain_db, rej10_db=35, rej90_db=35,
-                            f_low_mhz=f0_mhz - 5, f_high_mhz=f0_mhz + 5)
+                            f_low_mhz=f0_mhz - 5, f_high_mhz=f0_mhz + 5, dip_db=0)
 
 
 def test_live_filter_passes():
