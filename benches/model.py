@@ -15,10 +15,10 @@ LIMIT_FIT_POINTS = 481
 CELLS = {"unit": "ifcs", "quad": "ifcs4"}
 MODEL_FILTER = "benches/tb/model_filter.spice"
 LOADED_NODES = ("n1", "nl1", "nl2", "nc2")  # one CMFB on each
-DRAWN = ("gyrator", ("a_p", "a_n", "b_p", "b_n"))  # drawn block and its signal nets
+DRAWN = ("gyrator", ("a_p", "a_n", "b_p", "b_n", "bc_p", "bc_n"))  # drawn block and its signal nets
 PLACEMENTS = (  # the drawn block's nets at each of its places in the model filter
-    {"a_p": "n1p", "a_n": "n1n", "b_p": "nl1p", "b_n": "nl1n"},
-    {"a_p": "nl2p", "a_n": "nl2n", "b_p": "nc2p", "b_n": "nc2n"},
+    {"a_p": "n1p", "a_n": "n1n", "b_p": "nl1p", "b_n": "nl1n", "bc_p": "bank1p", "bc_n": "bank1n"},
+    {"a_p": "nl2p", "a_n": "nl2n", "b_p": "nc2p", "b_n": "nc2n", "bc_p": "bank2p", "bc_n": "bank2n"},
 )
 UNITS = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 

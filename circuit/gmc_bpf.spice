@@ -8,8 +8,12 @@ xg1 y1 y2 n1p n1n vbn vbp vcn vcp vdd vss ifcs
 * NODE N1 (C1 and the shunt inductor)
 xg2 n1p n1n n1n n1p vbn vbp vcn vcp vdd vss ifcs  ; source termination
 xl1 n1p n1n vbn vbp vcn vcp vbc vcm vdd vss gyrator  ; inner node nl1
-xc1p n1p vss sky130_fd_pr__cap_mim_m3_1 w=75 l=75  ; 11.25 pF
-xc1n n1n vss sky130_fd_pr__cap_mim_m3_1 w=75 l=75
+* The lead resistors in the gyrators cancel the cells' excess phase, so the inductors no longer
+* hide the loss that the cells' outputs and the CMFBs add to the terminations on n1 and nl2. With
+* the ladder's 75 x 75 um the trimmed bandwidth was 10.56 MHz at tt. C1 and C2 are sized for a
+* trimmed bandwidth near 10 MHz at every corner.
+xc1p n1p vss sky130_fd_pr__cap_mim_m3_1 w=78 l=78  ; 12.2 pF
+xc1n n1n vss sky130_fd_pr__cap_mim_m3_1 w=78 l=78
 
 * SERIES BRANCH (L2 and C2)
 * The series resonator is the shunt one's dual: the same drawn gyrator on nl2 emulates C2 as an
@@ -18,8 +22,8 @@ xg5 n1p n1n nl2p nl2n vbn vbp vcn vcp vdd vss ifcs
 xg6 nl2p nl2n n1n n1p vbn vbp vcn vcp vdd vss ifcs
 xl2 nl2p nl2n vbn vbp vcn vcp vbc vcm vdd vss gyrator  ; inner node nc2
 xg9 nl2p nl2n nl2n nl2p vbn vbp vcn vcp vdd vss ifcs  ; load termination
-xc2p nl2p vss sky130_fd_pr__cap_mim_m3_1 w=75 l=75  ; 11.25 pF, L2 scaled to 2 kohm
-xc2n nl2n vss sky130_fd_pr__cap_mim_m3_1 w=75 l=75
+xc2p nl2p vss sky130_fd_pr__cap_mim_m3_1 w=78 l=78  ; L2 scaled to 2 kohm, sized as C1
+xc2n nl2n vss sky130_fd_pr__cap_mim_m3_1 w=78 l=78
 
 * BIAS AND OUTPUT
 xbias trim4 trim3 trim2 trim1 trim0 vbn vbp vcn vcp vbc vbs vcm vdd vss bias

@@ -30,7 +30,7 @@ Block diagram
 
    trim[4:0] ──► bias: cgm_bias ─ trim_dac ─ bias_dist ──► tails, cascodes, CMFBs, vcm
 
-Every node has a MIM capacitor on each side (11.25 pF on n1 and nl2,
+Every node has a MIM capacitor on each side (12.2 pF on n1 and nl2,
 2.5 pF on nl1 and nc2) and one push-pull CMFB. G1 to G3, G5, G6, G8 and G9
 are unit cells, and G4 and G7 are quad cells of four units. The ideal
 ladder needs 500 uS a unit cell. The trimmed cells give 526 to 624 uS over

@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -100,3 +101,41 @@ def test_card_carries_every_parameter():
     card = cell.card("ifcs_unit")
     assert card.startswith(".model ifcs_unit ifcs_model ")
     assert "gm_p=0.0003 " in card and "gm_n=0.00029 " in card and card.endswith("c_in=1.2e-13")
+
+
+
+# MODEL FILTER
+
+MODEL_FILTER = Path(__file__).resolve().parent.parent / model.MODEL_FILTER
+
+
+def filter_nodes():
+    """Nodes of the devices in the model filter (the first two or three words after the name)."""
+    nodes = set()
+    for line in MODEL_FILTER.read_text().splitlines():
+        words = line.split()
+        if not words or words[0][0].lower() not in "xnrvc":
+            continue
+        nodes.update(word.lower() for word in words[1:4] if "=" not in word)
+    return nodes
+
+
+def test_every_placed_net_is_a_node_of_the_model_filter():
+    nodes = filter_nodes()
+    for names in model.PLACEMENTS:
+        assert set(names) == set(model.DRAWN[1])
+        assert set(names.values()) <= nodes
+
+
+def test_bank_wiring_lands_on_both_banks():
+    extraction = model.Extraction(
+        cells={kind: model.CellModel(3e-4, 3e-4, 3e-5, 3e-5, 2e-6, 2e-6, 5e-14, 5e-14, 1e-13)
+               for kind in model.CELLS},
+        cmfb=model.Load(3e-6, 6e-14), buffer=model.Load(0.0, 2e-14), vcm=0.7)
+    grounded = {net: 0.0 for net in model.DRAWN[1]}
+    grounded["bc_p"] = 1.2e-13
+    lines = model.model_body(extraction, (grounded, {("bc_n", "bc_p"): 5.8e-15}))
+    assert "cwire_bank1p bank1p ref 1.2e-13" in lines
+    assert "cwire_bank2p bank2p ref 1.2e-13" in lines
+    assert "cwire_bank1n_bank1p bank1n bank1p 5.8e-15" in lines
+    assert not any(line.startswith("cwire_bank1n ") for line in lines)
