@@ -42,9 +42,13 @@ def bench_trim(setup):
         result = found.results[found.code]
     else:
         result = ac_response(setup, found.code)
-    return [("code", found.code), ("f0_mhz", result.f0_mhz), ("bw_mhz", result.bw_mhz),
-            ("dip_db", result.dip_db), ("rej10_db", result.rej10_db), ("rej90_db", result.rej90_db),
-            ("gain_db", result.gain_db)]
+    # A band narrower than two steps of the sweep leaves the dip unmeasured, so its row fails while
+    # the other figures still reach theirs.
+    dip = [("dip_db", result.dip_db)] if result.dip_db is not None else []
+    if not dip:
+        note(f"no dip figure: {result.bw_mhz:.4f} MHz of band holds under three points of the sweep")
+    return [("code", found.code), ("f0_mhz", result.f0_mhz), ("bw_mhz", result.bw_mhz), *dip,
+            ("rej10_db", result.rej10_db), ("rej90_db", result.rej90_db), ("gain_db", result.gain_db)]
 
 
 # TRIM RANGE AND SUPPLY

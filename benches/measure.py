@@ -20,7 +20,7 @@ class Response:
     rej90_db: float
     f_low_mhz: float
     f_high_mhz: float
-    dip_db: float
+    dip_db: float | None  # None when the band is too narrow for the sweep to resolve a dip
 
 
 # INPUT CHECKS
@@ -82,8 +82,14 @@ def response(freq_hz, gain_db):
         rej90_db=centre - _interp(90e6, freq, gain, "gain at 90 MHz"),
         f_low_mhz=f_low / 1e6,
         f_high_mhz=f_high / 1e6,
-        dip_db=passband_dip(freq, gain, f_low, f_high),
+        dip_db=passband_dip(freq, gain, f_low, f_high) if resolves_dip(freq, f_low, f_high) else None,
     )
+
+
+def resolves_dip(freq_hz, f_low, f_high):
+    """True when the band holds the three points that a dip between two humps needs."""
+    freq = np.asarray(freq_hz, dtype=float)
+    return int(np.count_nonzero((freq >= f_low) & (freq <= f_high))) >= 3
 
 
 def passband_dip(freq_hz, gain_db, f_low, f_high):

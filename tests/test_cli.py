@@ -108,3 +108,17 @@ def test_failed_simulation_fails(tmp_path):
     assert result.returncode != 0
     assert "error" in result.stderr
     assert result.stdout == ""
+
+
+def test_trim_leaves_out_an_unresolved_dip(monkeypatch, capsys):
+    from benches import __main__ as command
+    from benches import measure, search
+
+    narrow = measure.Response(f0_mhz=30.0, bw_mhz=0.05, gain_db=-13.0, rej10_db=40.0, rej90_db=40.0,
+                              f_low_mhz=29.975, f_high_mhz=30.025, dip_db=None)
+    found = search.Search(code=14, f0_mhz=30.0, results={14: narrow})
+    monkeypatch.setattr(command, "find_code", lambda setup: found)
+    setup = type("Setup", (), {"temp": 27.0})()
+    names = [name for name, _ in command.bench_trim(setup)]
+    assert names == [name for name in FIGURES if name != "dip_db"]
+    assert "no dip figure" in capsys.readouterr().err

@@ -106,6 +106,16 @@ def test_non_finite_gain_fails():
         measure.passband_dip(GRID, np.where(GRID == GRID[250], np.nan, gain), 25e6, 35e6)
 
 
+def test_band_under_the_sweep_step_has_no_dip():
+    # a 60 kHz band on a 100 kHz grid holds one point, too few to show two humps
+    gain = butterworth_bandpass(GRID, 30e6, 60e3)
+    result = measure.response(GRID, gain)
+    assert result.bw_mhz < 0.1
+    assert result.dip_db is None
+    assert not measure.resolves_dip(GRID, 29.97e6, 30.03e6)
+    assert measure.resolves_dip(GRID, 29.9e6, 30.1e6)
+
+
 def test_band_without_points_fails():
     with pytest.raises(measure.MeasureError, match="points"):
         measure.passband_dip(GRID, chebyshev_bandpass(GRID, 30e6, 10e6, 0.5), 30.01e6, 30.09e6)
