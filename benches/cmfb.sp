@@ -3,6 +3,12 @@
 .param code=0
 .param inj1=0 inj2=0 inj3=0 inj4=0
 
+* WIRING OF THE DRAWN GYRATOR
+* The extraction's load on the outer, inner and bank nets, placed once for each of xl1 and xl2.
+.subckt gyrator_wiring a_p a_n b_p b_n bc_p bc_n vdd vss
+.include circuit/wire/gyrator.spice
+.ends gyrator_wiring
+
 * SUPPLY AND BIAS
 vsup vsrc 0 {vdd}
 rsup vsrc vdd 1
@@ -13,40 +19,44 @@ vt1 trim1 0 {vdd*(floor(code/2)%2)}
 vt0 trim0 0 {vdd*(code%2)}
 xbias trim4 trim3 trim2 trim1 trim0 vbn vbp vcn vcp vbc vbs vcm vdd 0 bias
 
-* Each node is rebuilt with the cells that write and read it, its capacitors and its CMFB,
-* because the loop can only be opened outside the filter's hierarchy. Cells that only read the
-* node end in a copy of vcm, so their output current does not load the vcm line.
+* Each node is rebuilt with the cells that write and read it, its capacitors, its CMFB and the
+* drawn gyrator's wiring, because the loop can only be opened outside the filter's hierarchy.
+* Cells that only read the node end in a copy of vcm, so their output current does not load the
+* vcm line.
 edump dump 0 vcm 0 1
 
-* NODE N1
+* NODE N1 (outer node of xl1)
 xg1 vcm vcm n1p n1n vbn vbp vcn vcp vdd 0 ifcs
 xg2 n1p n1n n1n n1p vbn vbp vcn vcp vdd 0 ifcs
 xg4 vcm vcm n1n n1p vbn vbp vcn vcp vdd 0 ifcs4
 xg6 vcm vcm n1n n1p vbn vbp vcn vcp vdd 0 ifcs
 xg3 n1p n1n dump dump vbn vbp vcn vcp vdd 0 ifcs
 xg5 n1p n1n dump dump vbn vbp vcn vcp vdd 0 ifcs
-xc1p n1p 0 sky130_fd_pr__cap_mim_m3_1 w=75 l=75
-xc1n n1n 0 sky130_fd_pr__cap_mim_m3_1 w=75 l=75
+xc1p n1p 0 sky130_fd_pr__cap_mim_m3_1 w=78 l=78
+xc1n n1n 0 sky130_fd_pr__cap_mim_m3_1 w=78 l=78
 vb1p f1p n1p dc 0 ac {inj1}
 vb1n f1n n1n dc 0 ac {inj1}
 xcm1 f1p f1n vcm vbc vdd 0 cmfb
 
-* NODE NL1
+* NODE NL1 (inner node of xl1)
 xg3w vcm vcm l1p l1n vbn vbp vcn vcp vdd 0 ifcs
 xg4r l1p l1n dump dump vbn vbp vcn vcp vdd 0 ifcs4
-xc2p1 l1p 0 sky130_fd_pr__cap_mim_m3_1 w=17.6 l=17.6
-xc2p2 l1p 0 sky130_fd_pr__cap_mim_m3_1 w=17.6 l=17.6
-xc2p3 l1p 0 sky130_fd_pr__cap_mim_m3_1 w=17.6 l=17.6
-xc2p4 l1p 0 sky130_fd_pr__cap_mim_m3_1 w=17.6 l=17.6
-xc2n1 l1n 0 sky130_fd_pr__cap_mim_m3_1 w=17.6 l=17.6
-xc2n2 l1n 0 sky130_fd_pr__cap_mim_m3_1 w=17.6 l=17.6
-xc2n3 l1n 0 sky130_fd_pr__cap_mim_m3_1 w=17.6 l=17.6
-xc2n4 l1n 0 sky130_fd_pr__cap_mim_m3_1 w=17.6 l=17.6
+xr1p l1p k1p 0 sky130_fd_pr__res_high_po w=5.73 l=2.0
+xr1n l1n k1n 0 sky130_fd_pr__res_high_po w=5.73 l=2.0
+xk1p1 k1p 0 sky130_fd_pr__cap_mim_m3_1 w=16.3 l=16.3
+xk1p2 k1p 0 sky130_fd_pr__cap_mim_m3_1 w=16.3 l=16.3
+xk1p3 k1p 0 sky130_fd_pr__cap_mim_m3_1 w=16.3 l=16.3
+xk1p4 k1p 0 sky130_fd_pr__cap_mim_m3_1 w=16.3 l=16.3
+xk1n1 k1n 0 sky130_fd_pr__cap_mim_m3_1 w=16.3 l=16.3
+xk1n2 k1n 0 sky130_fd_pr__cap_mim_m3_1 w=16.3 l=16.3
+xk1n3 k1n 0 sky130_fd_pr__cap_mim_m3_1 w=16.3 l=16.3
+xk1n4 k1n 0 sky130_fd_pr__cap_mim_m3_1 w=16.3 l=16.3
 vb2p f2p l1p dc 0 ac {inj2}
 vb2n f2n l1n dc 0 ac {inj2}
 xcm2 f2p f2n vcm vbc vdd 0 cmfb
+xw1 n1p n1n l1p l1n k1p k1n vdd 0 gyrator_wiring
 
-* NODE NL2
+* NODE NL2 (outer node of xl2)
 xg5w vcm vcm l2p l2n vbn vbp vcn vcp vdd 0 ifcs
 xg7w vcm vcm l2n l2p vbn vbp vcn vcp vdd 0 ifcs4
 xg9 l2p l2n l2n l2p vbn vbp vcn vcp vdd 0 ifcs
@@ -56,29 +66,33 @@ xbp l2p outp vbs vdd 0 sf_buffer
 xbn l2n outn vbs vdd 0 sf_buffer
 cop outp 0 2p
 con outn 0 2p
-xc3p l2p 0 sky130_fd_pr__cap_mim_m3_1 w=75 l=75
-xc3n l2n 0 sky130_fd_pr__cap_mim_m3_1 w=75 l=75
+xc2p l2p 0 sky130_fd_pr__cap_mim_m3_1 w=78 l=78
+xc2n l2n 0 sky130_fd_pr__cap_mim_m3_1 w=78 l=78
 vb3p f3p l2p dc 0 ac {inj3}
 vb3n f3n l2n dc 0 ac {inj3}
 xcm3 f3p f3n vcm vbc vdd 0 cmfb
 
-* NODE NC2
+* NODE NC2 (inner node of xl2)
 xg8w vcm vcm c2p c2n vbn vbp vcn vcp vdd 0 ifcs
 xg7r c2p c2n dump dump vbn vbp vcn vcp vdd 0 ifcs4
-xc4p1 c2p 0 sky130_fd_pr__cap_mim_m3_1 w=17.6 l=17.6
-xc4p2 c2p 0 sky130_fd_pr__cap_mim_m3_1 w=17.6 l=17.6
-xc4p3 c2p 0 sky130_fd_pr__cap_mim_m3_1 w=17.6 l=17.6
-xc4p4 c2p 0 sky130_fd_pr__cap_mim_m3_1 w=17.6 l=17.6
-xc4n1 c2n 0 sky130_fd_pr__cap_mim_m3_1 w=17.6 l=17.6
-xc4n2 c2n 0 sky130_fd_pr__cap_mim_m3_1 w=17.6 l=17.6
-xc4n3 c2n 0 sky130_fd_pr__cap_mim_m3_1 w=17.6 l=17.6
-xc4n4 c2n 0 sky130_fd_pr__cap_mim_m3_1 w=17.6 l=17.6
+xr2p c2p k2p 0 sky130_fd_pr__res_high_po w=5.73 l=2.0
+xr2n c2n k2n 0 sky130_fd_pr__res_high_po w=5.73 l=2.0
+xk2p1 k2p 0 sky130_fd_pr__cap_mim_m3_1 w=16.3 l=16.3
+xk2p2 k2p 0 sky130_fd_pr__cap_mim_m3_1 w=16.3 l=16.3
+xk2p3 k2p 0 sky130_fd_pr__cap_mim_m3_1 w=16.3 l=16.3
+xk2p4 k2p 0 sky130_fd_pr__cap_mim_m3_1 w=16.3 l=16.3
+xk2n1 k2n 0 sky130_fd_pr__cap_mim_m3_1 w=16.3 l=16.3
+xk2n2 k2n 0 sky130_fd_pr__cap_mim_m3_1 w=16.3 l=16.3
+xk2n3 k2n 0 sky130_fd_pr__cap_mim_m3_1 w=16.3 l=16.3
+xk2n4 k2n 0 sky130_fd_pr__cap_mim_m3_1 w=16.3 l=16.3
 vb4p f4p c2p dc 0 ac {inj4}
 vb4n f4n c2n dc 0 ac {inj4}
 xcm4 f4p f4n vcm vbc vdd 0 cmfb
+xw2 l2p l2n c2p c2n k2p k2n vdd 0 gyrator_wiring
 
 * LOOP GAIN
-* a common-mode voltage in series with the CMFB port gives T = -v(node) / v(port)
+* a common-mode voltage in series with each CMFB port gives T = -v(node) / v(port), on the
+* average of the two sides
 .control
 set num_threads=1
 foreach c 0 31
@@ -101,28 +115,72 @@ foreach c 0 31
       alterparam inj4 = 1
     end
     reset
-    ac dec 40 1e3 3e9
+
+    * OPERATING POINT
+    * A node that its CMFB does not hold settles latched near a rail, where the linearised loop
+    * can look stable. The CMFBs hold their nodes within tens of mV of vcm at every corner.
+    op
     if $k = 1
-      let loop = -v(n1p)/v(f1p)
+      let offset_mv = 500*(v(n1p)+v(n1n)) - 1000*v(vcm)
     end
     if $k = 2
-      let loop = -v(l1p)/v(f2p)
+      let offset_mv = 500*(v(l1p)+v(l1n)) - 1000*v(vcm)
     end
     if $k = 3
-      let loop = -v(l2p)/v(f3p)
+      let offset_mv = 500*(v(l2p)+v(l2n)) - 1000*v(vcm)
     end
     if $k = 4
-      let loop = -v(c2p)/v(f4p)
+      let offset_mv = 500*(v(c2p)+v(c2n)) - 1000*v(vcm)
+    end
+    echo "offset_mv_{$k}_{$c} = $&offset_mv"
+    let held = abs(offset_mv) lt 100
+    set held = "$&held"
+    set offset = "$&offset_mv"
+
+    ac dec 40 1 3e9
+    if $k = 1
+      let loop = -(v(n1p)+v(n1n))/(v(f1p)+v(f1n))
+    end
+    if $k = 2
+      let loop = -(v(l1p)+v(l1n))/(v(f2p)+v(f2n))
+    end
+    if $k = 3
+      let loop = -(v(l2p)+v(l2n))/(v(f3p)+v(f3n))
+    end
+    if $k = 4
+      let loop = -(v(c2p)+v(c2n))/(v(f4p)+v(f4n))
     end
     let loop_mag = mag(loop)
     let loop_deg = cph(loop)*180/pi
-    meas ac dc_gain_{$k}_{$c} find loop_mag at=1e3
-    meas ac unity_{$k}_{$c} when loop_mag=1 fall=last
-    meas ac phase_{$k}_{$c} find loop_deg at=unity_{$k}_{$c}
-    * The nl1 and nc2 loops have their first pole under 1 kHz, so cph can start a whole
-    * turn away. Fold the phase at unity into (-360, 0] before taking the margin.
-    let lag = phase_{$k}_{$c} - 360*ceil(phase_{$k}_{$c}/360)
-    let pm_deg = 180 + lag
+
+    * SIGN AT 1 HZ
+    * The sweep starts under every loop's first pole. A CMFB with crossed inputs still gives a
+    * unity crossing whose folded phase can look like a healthy margin, so each loop must first
+    * show a gain above one within 90 degrees of zero phase at 1 Hz.
+    let low_gain = loop_mag[0]
+    let low_deg = loop_deg[0]
+    echo "low_gain_{$k}_{$c} = $&low_gain"
+    echo "low_deg_{$k}_{$c} = $&low_deg"
+    let negative = (low_gain gt 1) & (abs(low_deg) lt 90)
+
+    * MARGIN
+    * The phase of the nl1 and nc2 loops rises by more than a half turn between 100 Hz and 1 MHz,
+    * while their gain is still far above one, and reads about 240 degrees at unity. The phase at
+    * unity is folded into (-360, 0] before the margin is taken. A latched node or a loop of the
+    * wrong sign has no margin, and 0 is printed for it so that the row fails.
+    let pm_deg = 0
+    if $held = 0
+      echo "loop $k at code $c: node latched $offset mV from vcm"
+    else
+      if negative
+        meas ac unity_{$k}_{$c} when loop_mag=1 fall=last
+        meas ac phase_{$k}_{$c} find loop_deg at=unity_{$k}_{$c}
+        let lag = phase_{$k}_{$c} - 360*ceil(phase_{$k}_{$c}/360)
+        let pm_deg = 180 + lag
+      else
+        echo "loop $k at code $c: not negative feedback at 1 Hz"
+      end
+    end
     print pm_deg
     destroy all
   end
