@@ -22,7 +22,7 @@ that read the inductor nodes are quad cells of 2 mS.
      - Read by
    * - n1
      - V(C1)
-     - 11.25 pF
+     - 12.2 pF
      - G1, G2, G4, G6
      - G2, G3, G5
    * - nl1
@@ -32,7 +32,7 @@ that read the inductor nodes are quad cells of 2 mS.
      - G4
    * - nl2
      - I(L2), the output
-     - 11.25 pF
+     - 12.2 pF
      - G5, G7, G9
      - G6, G8, G9, buffers
    * - nc2
@@ -373,10 +373,11 @@ transistor figure also holds the followers and every other nonlinearity.
 Planted faults
 --------------
 
-The configuration plants two faults in the circuit, each a patch in
-``tests/faults`` that the whole run applies to a copy. Both were caught at
-all three corners in the whole run at commit 351ce23. The layout fault
-(shorted input drains) belongs to ``signoff/gyrator_l1.toml``.
+The configuration plants three faults in the circuit, each a patch in
+``tests/faults`` that the whole run applies to a copy. The first two were
+caught at all three corners in the whole run at commit 351ce23, and the
+crossed CMFB inputs in a faults-only run on this branch. The layout fault
+(shorted input drains) belongs to ``signoff/gyrator.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -393,15 +394,26 @@ all three corners in the whole run at commit 351ce23. The layout fault
    * - crossed_load_termination
      - the outputs of the load termination G9 wired in the same sense as
        its inputs, so it is a negative resistor
-     - bandwidth, from the trim bench (2.38 to 3.69 MHz over the corners)
+     - bandwidth, from the trim bench (0.05 to 0.58 MHz over the corners
+       with the lead resistors, 2.38 to 3.69 MHz before them)
+   * - crossed_cmfb_inputs
+     - the gates of the CMFB's error pair swapped in its xschem schematic,
+       so every CMFB that the cmfb bench builds corrects the wrong way
+     - cmfb_phase_margin, because every node latches at a rail and the
+       bench prints 0 for each loop
 
 A CMFB with its error pair's inputs swapped was tried first as the second
-fault. The cmfb bench voided its runs, because the n1 and nl2 loops then
-have a loop gain under one and no unity crossing, and a void is no catch.
-The same run read 116 degrees on the nl1 and nc2 loops, because the bench
-folds the phase at unity for a loop of the normal sign. The bench does not
-check the sign of a loop, so it should not be taken as proof of stability
-for a circuit whose feedback sign is in question.
+fault, before the cmfb bench checked the sign of its loops. The bench
+voided its runs, because the n1 and nl2 loops had no unity crossing, and
+read 116 degrees on the nl1 and nc2 loops. The bench now checks each loop
+before it takes the margin (see Design failures), and the same slip is the
+third fault.
+
+The patch of crossed_load_termination carries the C2 lines as context, so it
+was made again when C1 and C2 changed size. With the lead resistors the
+crossed G9 leaves a band of 0.05 MHz at ss_cold, which holds one point of
+the 0.1 MHz sweep. The trim bench then prints no dip figure, so the dip row
+fails as not measured while the bandwidth row catches the fault.
 
 Layout of gyrator_l1
 --------------------
@@ -483,6 +495,99 @@ fingers of each device merged into one multi-finger instance by
 devices, the capacitors are kept, and the sign-off tool checks that the
 merged netlist matches the schematic before it simulates it. On one
 instance per finger the function bench took about 25 minutes a run.
+
+Passband and compensation
+-------------------------
+
+Both resonators use the drawn gyrator, so the common trim corrects what
+their wiring shares. Each cell's excess phase gives the emulated inductor a
+negative loss, which at the first drawing showed as a Q of -14 to -15.5 and
+a passband dip of 0.59 dB at tt. The gyrator now has a lead resistor in
+series with each inner-node bank (xrlp and xrln, res_high_po W = 5.73 um,
+L = 2 um, about 100 ohm with its heads), which cancels that phase. Its
+inductance and Q are bounded in the gyrator's own configuration.
+
+With lossless inductors the passband is set by the loss on n1 and nl2. The
+cells' outputs and the CMFB put about 23 uS a side on each of them at tt
+(output resistances of 516 kohm for a unit cell and 129 kohm for the quad
+cell, and 104 kohm for a CMFB, from the model bench), beside the
+terminations, and this loss widens the band. C1 and C2 therefore set the
+bandwidth after trim. They were sized in three steps:
+
+.. list-table:: Trimmed bandwidth against the size of C1 and C2
+   :header-rows: 1
+
+   * - C1 and C2
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 75 x 75 um (11.25 pF)
+     - code 13, 10.56 MHz
+     - code 23, 10.18 MHz
+     - not run
+   * - 79 x 79 um (12.5 pF)
+     - code 15, 10.11 MHz
+     - code 25, 9.63 MHz
+     - code 6, 9.96 MHz
+   * - 78 x 78 um (12.2 pF)
+     - code 14, 10.09 MHz
+     - code 25, 9.86 MHz
+     - code 5, 9.85 MHz
+
+The bandwidth follows where the trim lands as much as the capacitors, so
+79 x 79 um left ss_cold 0.13 MHz above the row's 9.5 MHz. We keep
+78 x 78 um, which leaves at least 0.35 MHz to either bound of the passband
+row at the three corners.
+
+The figures below come from ``signoff sim signoff/gmc_bpf.toml trim
+--corner CORNER --samples 10`` at each corner, on the schematic filter
+with the drawn gyrator's extraction (leaf cells from their schematics).
+The dip and bandwidth are taken at the corner's own temperature, f0 after
+trim at 27 C.
+
+.. list-table:: Passband after trim, C1 and C2 of 78 x 78 um
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Code
+     - 14
+     - 25
+     - 5
+   * - f0 at 27 C
+     - 29.91 MHz
+     - 30.24 MHz
+     - 29.66 MHz
+   * - f0 at -40 C and 125 C, code held
+     - 29.09 and 29.75 MHz
+     - 29.13 and 30.34 MHz
+     - 29.02 and 29.24 MHz
+   * - -3 dB bandwidth
+     - 10.09 MHz
+     - 9.86 MHz
+     - 9.85 MHz
+   * - Dip between the humps
+     - 0 dB
+     - 0 dB
+     - 0 dB
+   * - Rejection at 10 and 90 MHz
+     - 35.3 and 36.1 dB
+     - 34.3 and 36.2 dB
+     - 34.7 and 36.7 dB
+   * - f0 at 27 C, 10 mismatch samples
+     - 29.65 to 30.36 MHz
+     - 29.73 to 30.18 MHz
+     - 29.54 to 30.43 MHz
+   * - Bandwidth at 27 C, 10 mismatch samples
+     - 9.98 to 10.24 MHz
+     - 10.06 to 10.20 MHz
+     - 9.88 to 10.22 MHz
+
+The response has a single maximum at every corner, so the dip reads 0. The
+model filter carries the same lead resistors, banks and C1 and C2, and at tt
+its f0 lies 1.39% under the transistors' (29.49 against 29.91 MHz).
 
 Design failures
 ---------------
@@ -574,6 +679,38 @@ Design failures
   gyrator_l1 as a schematic reads 31.21 MHz. The extraction's wiring on n1
   and nl1 was missing. The model filter now takes it from the extracted
   netlist (-0.93% at tt).
+* **Passband widened by the loss on n1 and nl2.** Once the lead resistors
+  cancelled the inductors' negative loss, C1 and C2 at the ladder's
+  75 x 75 um gave 10.56 MHz of bandwidth after trim at tt, over the 10.5 MHz
+  of the passband row. The cells' outputs and the CMFBs load both nodes
+  beside the terminations. C1 and C2 are now 78 x 78 um (see Passband and
+  compensation).
+* **CMFB loops opened without the drawn wiring.** The cmfb bench rebuilt nl1
+  and nc2 with the old 17.6 um banks, no lead resistors and no wiring, and
+  n1 and nl2 with schematic capacitances only. It now places the
+  extraction's wire load of the gyrator on both of its copies, with the lead
+  resistors and the 16.3 um banks. The least margin at tt reads 61.9
+  degrees, against 59.0 from the old deck.
+* **CMFB loops taken without their sign.** The cmfb bench folded the phase
+  at unity into (-360, 0] and took the margin, whatever the loop's sign. With
+  the error pair's gates swapped every node latches at a rail (0.6 to 1.1 V
+  from vcm at tt). The n1 and nl2 loops then have a gain under one and no
+  unity crossing, which voided the old bench's run, while the nl1 and nc2 loops show a
+  gain of 1.2 to 2.5 at zero phase and read 117 and 150 degrees. The bench
+  now requires, before it takes the margin, the node within 100 mV of vcm at
+  its operating point and a loop gain above one within 90 degrees of zero
+  phase at 1 Hz. A loop that fails gets a margin of 0, so the row fails
+  instead of the run being voided. Swept from 1 Hz, the nl1 and nc2 loops
+  start at zero phase and their phase rises by more than half a turn before
+  unity, so the earlier reading that cph started a whole turn away was
+  wrong. The fold is kept for that rise. At codes 0 and 31 the least
+  margins are 61.9 (tt), 67.3 (ss_cold) and 56.8 degrees (ff_hot), all on
+  the nl1 and nc2 loops, with every node within 14 mV of vcm.
+* **Planted fault voided by the dip measurement.** Once the trim bench
+  printed the passband dip, the crossed load termination stopped it at
+  ss_cold with too few points in the band for a dip, so the run gave no
+  figures and the fault was no catch. The trim bench now leaves out only
+  the dip figure when the band holds under three points of the sweep.
 
 Review runs
 -----------
