@@ -799,7 +799,13 @@ Design failures
   unity, so the earlier reading that cph started a whole turn away was
   wrong. The fold is kept for that rise. At codes 0 and 31 the least
   margins are 61.9 (tt), 67.3 (ss_cold) and 56.8 degrees (ff_hot), all on
-  the nl1 and nc2 loops, with every node within 14 mV of vcm.
+  the nl1 and nc2 loops, with every node within 14 mV of vcm. The fold
+  rests on that reading of the phase, which the AC sweep alone does not
+  prove. We therefore stepped the closed loop in a copy of the same deck
+  (tt, code 0, every loop closed): 2 uA of common-mode current into each
+  side of nl1 for 200 ns moves its common mode from 1.23 to 4.22 mV, with a
+  peak of 5.51 mV 15 ns after the edge, and it settles within 1% of the new
+  level about 80 ns after the edge with no ring. This was run at tt only.
 * **Planted fault voided by the dip measurement.** Once the trim bench
   printed the passband dip, the crossed load termination stopped it at
   ss_cold with too few points in the band for a dip, so the run gave no
