@@ -5,7 +5,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from . import couplings, headroom, inductor, measure, model, noise, review, spice
+from . import couplings, headroom, inductor, measure, model, noise, powerdown, review, spice
 from .runs import LIVE_BAND_MHZ, LIVE_GAIN_DB, ac_response, find_code, note, require_live
 
 # THD BENCH
@@ -98,9 +98,10 @@ def transistor_thd(setup, code):
     return measure.thd_percent(time, vout, frequency, THD_SETTLE_S, THD_PERIODS)
 
 
-def selectivity(time, vout):
-    start = FUNCTION_STOP_S - FUNCTION_WINDOW_S
-    grid, samples = measure.resample(time, vout, start, FUNCTION_STOP_S, FUNCTION_POINTS)
+def selectivity(time, vout, stop_s=FUNCTION_STOP_S):
+    """30 MHz tone over the larger of the 10 and 90 MHz tones, in the window that ends at stop_s."""
+    start = stop_s - FUNCTION_WINDOW_S
+    grid, samples = measure.resample(time, vout, start, stop_s, FUNCTION_POINTS)
     low, centre, high = (measure.tone_amplitude(grid, samples, frequency)
                          for frequency, _ in FUNCTION_TONES)
     if min(low, centre, high) <= 0:
@@ -122,6 +123,124 @@ def bench_function(setup):
         waves = list(pool.map(lambda run: transient(setup, run[0], run[1], FUNCTION_STOP_S, start, FUNCTION_STEP_S),
                               runs))
     return [("selectivity_db", selectivity(time, vout)) for time, vout in waves]
+
+
+# OPEN TRIM PINS
+
+OPEN_CODE = 16  # the code that the pulls hold
+PULL_VDD = 1.98  # the pulls' budget holds at the highest supply
+PULL_RAMP_S = 1e-6
+PULL_PD_S = 10e-6  # pd is driven high here, after the trim pulls are read
+PULL_STOP_S = 20e-6
+PULL_READ_S = 0.5e-6  # before each phase ends
+PULL_PINS = ("trim4", "trim3", "trim2", "trim1", "trim0")
+
+
+def pin_response(setup, name, body):
+    """f0 and supply current of the filter, from an operating point and an AC run."""
+    points, start, stop = spice.AC_SWEEP
+    table = setup.run_dir / f"{name}.txt"
+    table.unlink(missing_ok=True)
+    control = ["op", "print i(vsupply)",
+               f"ac lin {points} {start:g} {stop:g}",
+               "let gain = db(v(outp)-v(outn))",
+               f"wrdata {table} gain"]
+    log = spice.run(setup, name, spice.deck(setup, f"gmc_bpf AC response, {name}", body, control), setup.temp)
+    data = spice.read_table(table, 2, rows=points)
+    return measure.response(data[:, 0], data[:, 1]), -spice.read_value(log, "i(vsupply)")
+
+
+def pull_body():
+    """The bias block with every pin driven against its pull: trim pins at once, pd once the trims are read."""
+    lines = [
+        "xbias trim4 trim3 trim2 trim1 trim0 pd vbn vbp vcn vcp vbc vbs vcm vdd vss bias",
+        f"vsupply vdd 0 pwl(0 0 {PULL_RAMP_S:g} {{vdd}})",
+        "vground vss 0 dc 0",
+        "vtrim4 trim4 0 dc 0",
+        *[f"vtrim{bit} trim{bit} 0 pwl(0 0 {PULL_RAMP_S:g} {{vdd}})" for bit in (3, 2, 1, 0)],
+        f"vpd pd 0 pwl(0 0 {PULL_PD_S:g} 0 {PULL_PD_S + 10e-9:g} {{vdd}})",
+    ]
+    return lines
+
+
+def pull_currents(setup):
+    """{pin: current in nA} of each pin driven against its pull at the highest supply."""
+    table = setup.run_dir / "pulls.txt"
+    table.unlink(missing_ok=True)
+    sources = [f"i(v{pin})" for pin in (*PULL_PINS, "pd")]
+    control = ["save " + " ".join(sources),
+               f"tran 10n {PULL_STOP_S:g} 0 20n uic",
+               "set wr_singlescale",
+               f"wrdata {table} " + " ".join(sources)]
+    text = spice.deck(setup, f"bias pins against their pulls at {PULL_VDD:g} V", pull_body(), control, vdd=PULL_VDD)
+    spice.run(setup, "pulls", text, setup.temp)
+    data = spice.read_table(table, 1 + len(sources))
+    time = data[:, 0]
+    currents = {pin: 1e9 * abs(powerdown.value_at(time, data[:, 1 + index], PULL_PD_S - PULL_READ_S))
+                for index, pin in enumerate(PULL_PINS)}
+    currents["pd"] = 1e9 * abs(powerdown.value_at(time, data[:, -1], PULL_STOP_S - PULL_READ_S))
+    return currents
+
+
+def bench_pins_open(setup):
+    """f0 and supply current with the trim pins open against code 16 driven, and the pulls' currents."""
+    driven, driven_amps = pin_response(setup, f"code{OPEN_CODE}", spice.ac_body(setup, OPEN_CODE))
+    opened, open_amps = pin_response(setup, "pins_open", [f".include {setup.fragment(spice.AC_FRAGMENT)}"])
+    step = measure.require_live(driven, opened, LIVE_GAIN_DB, LIVE_BAND_MHZ, "pins_open")
+    note(f"pins open: f0 {opened.f0_mhz:.4f} MHz, centre gain {step:+.2f} dB from code {OPEN_CODE}")
+    pulls = pull_currents(setup)
+    for pin, current in pulls.items():
+        note(f"{pin} against its pull: {current:.2f} nA at {PULL_VDD:g} V")
+    return [("f0_open_mhz", opened.f0_mhz), ("f0_code16_mhz", driven.f0_mhz),
+            ("f0_diff_pct", powerdown.difference_pct(opened.f0_mhz, driven.f0_mhz)),
+            ("idd_open_ma", 1e3 * open_amps), ("idd_code16_ma", 1e3 * driven_amps),
+            ("pull_max_na", max(pulls.values()))]
+
+
+# POWER-DOWN
+
+PD_RAMP_S = 1e-6
+PD_STOP_S = 20e-6
+PD_WINDOW_S = (15e-6, 20e-6)
+PD_STEP_S = 20e-9
+WAKE_RISE_S = 0.1e-6  # pd rises while the latched state still holds
+WAKE_FALL_S = 1.1e-6
+WAKE_S = 10e-6  # selectivity must be there this long after pd falls
+EDGE_S = 10e-9
+
+
+def power_down_current(setup, code):
+    """Mean supply current in power-down, from a run that starts at zero supply with pd high."""
+    table = setup.run_dir / "pd_current.txt"
+    table.unlink(missing_ok=True)
+    body = spice.tran_body(code, [], ramp_s=PD_RAMP_S, power_down=f"pwl(0 0 {PD_RAMP_S:g} {{vdd}})")
+    start, stop = PD_WINDOW_S
+    control = ["save i(vsupply)",
+               f"tran {PD_STEP_S:g} {PD_STOP_S:g} {start - 2 * PD_STEP_S:g} {PD_STEP_S:g} uic",
+               f"wrdata {table} i(vsupply)"]
+    text = spice.deck(setup, f"gmc_bpf supply current in power-down, code {code}", body, control)
+    spice.run(setup, "pd_current", text, setup.temp)
+    data = spice.read_table(table, 2)
+    return -powerdown.mean_over(data[:, 0], data[:, 1], start, stop)
+
+
+def bench_powerdown(setup):
+    code = find_code(setup).code
+    amps = power_down_current(setup, code)
+    note(f"supply current in power-down {amps * 1e6:.4f} uA at code {code}")
+
+    # WAKE-UP FROM BOTH LATCHED STATES
+    # The tones run throughout; pd rises just after the latched start and falls 1 us later.
+    wave = (f"pwl(0 0 {WAKE_RISE_S:g} 0 {WAKE_RISE_S + EDGE_S:g} {{vdd}} "
+            f"{WAKE_FALL_S:g} {{vdd}} {WAKE_FALL_S + EDGE_S:g} 0)")
+    stop = WAKE_FALL_S + EDGE_S + WAKE_S
+    start = stop - FUNCTION_WINDOW_S - 100 * FUNCTION_STEP_S
+    runs = [(f"wake_{state}", spice.tran_body(code, FUNCTION_TONES, initial=nodes, power_down=wave))
+            for state, nodes in LATCHED_STATES.items()]
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        waves = list(pool.map(lambda run: transient(setup, run[0], run[1], stop, start, FUNCTION_STEP_S), runs))
+    return [("code", code), ("idd_pd_ua", 1e6 * amps)] + \
+        [("wake_selectivity_db", selectivity(time, vout, stop)) for time, vout in waves]
 
 
 # NOISE BENCH
@@ -203,7 +322,8 @@ BENCHES = {"trim": bench_trim, "thd": bench_thd, "noise": bench_noise, "function
            "supply": bench_supply, "model": model.bench_model, "model_curve": model.bench_model_curve,
            "model_thd": lambda setup: model.bench_model_thd(setup, transistor_thd,
                                                              THD_SETTLE_S, THD_PERIODS, THD_STEP_S),
-           "temperature": bench_temperature, "inductor": inductor.bench_inductor, **review.BENCHES}
+           "temperature": bench_temperature, "inductor": inductor.bench_inductor,
+           "pins_open": bench_pins_open, "powerdown": bench_powerdown, **review.BENCHES}
 # benches that read files only, with no corner and no simulation
 PLAIN = {"couplings": couplings.bench_couplings}
 

@@ -11,7 +11,7 @@ vt3 trim3 0 {vdd*(floor(code/8)%2)}
 vt2 trim2 0 {vdd*(floor(code/4)%2)}
 vt1 trim1 0 {vdd*(floor(code/2)%2)}
 vt0 trim0 0 {vdd*(code%2)}
-xbias trim4 trim3 trim2 trim1 trim0 vbn vbp vcn vcp vbc vbs vcm vdd 0 bias
+xbias trim4 trim3 trim2 trim1 trim0 0 vbn vbp vcn vcp vbc vbs vcm vdd 0 bias
 
 * Each node is rebuilt with the cells that write and read it, its capacitors and its CMFB,
 * because the loop can only be opened outside the filter's hierarchy. Cells that only read the
@@ -52,8 +52,8 @@ xg7w vcm vcm l2n l2p vbn vbp vcn vcp vdd 0 ifcs4
 xg9 l2p l2n l2n l2p vbn vbp vcn vcp vdd 0 ifcs
 xg6r l2p l2n dump dump vbn vbp vcn vcp vdd 0 ifcs
 xg8r l2p l2n dump dump vbn vbp vcn vcp vdd 0 ifcs
-xbp l2p outp vbs vdd 0 sf_buffer
-xbn l2n outn vbs vdd 0 sf_buffer
+xbp l2p outp vbs 0 vdd 0 sf_buffer
+xbn l2n outn vbs 0 vdd 0 sf_buffer
 cop outp 0 2p
 con outn 0 2p
 xc3p l2p 0 sky130_fd_pr__cap_mim_m3_1 w=75 l=75

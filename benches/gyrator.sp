@@ -20,7 +20,7 @@ vt1 t1 0 {vdd*(floor(code/2)%2)}
 rt1 t1 trim1 1k
 vt0 t0 0 {vdd*(code%2)}
 rt0 t0 trim0 1k
-xbias trim4 trim3 trim2 trim1 trim0 vbn vbp vcn vcp vbc vbs vcm vdd vss bias
+xbias trim4 trim3 trim2 trim1 trim0 vss vbn vbp vcn vcp vbc vbs vcm vdd vss bias
 
 * One ampere into a_p and out of a_n, so v(a_p, a_n) is the impedance in ohms. The CMFB of a
 * inside the block holds the common mode.

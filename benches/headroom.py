@@ -11,9 +11,11 @@ SETTLE = "tran 10n 20u uic"  # from zero state; the values read are those of the
 
 # Devices that work as switches or logic sit in triode by design; every other device must keep its margin.
 SWITCHES = {
-    "trim_dac": re.compile(r"^x(sw|inv)", re.I),
+    "trim_dac": re.compile(r"^x(sw|inv|pull|keep|pd)", re.I),
     # The start-up pull-up bleeds up to 0.14 uA at 125 C and the detector holds start near vss against it.
-    "cgm_bias": re.compile(r"^x(pullup|detect)\d*$", re.I),
+    "cgm_bias": re.compile(r"^x(pullup|detect|pd)", re.I),
+    "bias_dist": re.compile(r"^xpd", re.I),
+    "sf_buffer": re.compile(r"^x(enable|clamp)$", re.I),
 }
 
 KIT_MOS = re.compile(r"^sky130_fd_pr__[np]fet_\w+$", re.I)
@@ -74,7 +76,7 @@ def devices(cells, top="gmc_bpf", path="xdut"):
 # BENCH
 
 def op_deck(setup, code, found):
-    body = spice.trim_params(code) + [f".include {setup.fragment(spice.AC_FRAGMENT)}"]
+    body = spice.ac_body(setup, code)
     # The whole filter's DC solution does not converge at every code, and ngspice's quiet
     # fallback could leave the bias in a false state, so the operating point is the end of a start-up.
     control = [SETTLE] + [f"print {vector}[vds] {vector}[vdsat] {vector}[id]" for vector, _, _ in found]

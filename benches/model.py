@@ -100,7 +100,9 @@ def characterisation_body(code):
         "vsupply vdd 0 dc {vdd}",
         "vground vss 0 dc 0",
         *[f"vtrim{bit} trim{bit} 0 dc {{trim{bit}}}" for bit in reversed(range(5))],
-        "xbias trim4 trim3 trim2 trim1 trim0 vbn vbp vcn vcp vbc vbs vcm vdd vss bias",
+        "vpd pdsrc 0 dc 0",
+        "rpd pdsrc pd 1k",
+        "xbias trim4 trim3 trim2 trim1 trim0 pd vbn vbp vcn vcp vbc vbs vcm vdd vss bias",
         # the copies work on a copy of vcm, so their currents do not load the bias block
         "ecopy ref 0 vcm 0 1",
     ]
@@ -124,7 +126,7 @@ def characterisation_body(code):
         "xcmfb cmp cmn vcm vbc vdd vss cmfb",
         # one output buffer into its 2 pF load
         "vbuf bin ref dc 0 ac 1",
-        "xbuffer bin bout vbs vdd vss sf_buffer",
+        "xbuffer bin bout vbs pd vdd vss sf_buffer",
         "cbuffer bout 0 2p",
     ]
     return lines

@@ -21,7 +21,9 @@ rin sn inn 100
 cop outp 0 2p
 con outn 0 2p
 
-xdut inp inn outp outn trim4 trim3 trim2 trim1 trim0 vdd 0 gmc_bpf
+vpd pdsrc 0 dc 0
+rpd pdsrc pd 1k
+xdut inp inn outp outn trim4 trim3 trim2 trim1 trim0 pd vdd 0 gmc_bpf
 
 .csparam vdd_run={vdd}
 .option method=gear

@@ -43,7 +43,9 @@ def cell_body(code, cell):
         "vsupply vdd 0 dc {vdd}",
         "vground vss 0 dc 0",
         *[f"vtrim{bit} trim{bit} 0 dc {{trim{bit}}}" for bit in reversed(range(5))],
-        "xbias trim4 trim3 trim2 trim1 trim0 vbn vbp vcn vcp vbc vbs vcm vdd vss bias",
+        "vpd pdsrc 0 dc 0",
+        "rpd pdsrc pd 1k",
+        "xbias trim4 trim3 trim2 trim1 trim0 pd vbn vbp vcn vcp vbc vbs vcm vdd vss bias",
         # the cell works on a copy of vcm, so its output currents do not load the bias block
         "ecopy ref 0 vcm 0 1",
         "vdiff diff 0 dc 0",
@@ -145,7 +147,7 @@ def tail_devices(setup, hierarchy=None):
 def operating_point(setup, code, name, hierarchy=None):
     """{figure: value} of every tail current and node common mode after the start-up."""
     tails = tail_devices(setup, hierarchy)
-    body = spice.trim_params(code) + [f".include {setup.fragment(spice.AC_FRAGMENT)}"]
+    body = spice.ac_body(setup, code)
     control = [headroom.SETTLE, "let last = length(time) - 1"]
     control += [f"print {vector}[id]" for vector, _ in tails]
     for node, (plus, minus) in NODES.items():
@@ -288,7 +290,7 @@ def bench_buffer_gain(setup):
     points, start, stop = BUFFER_SWEEP
     table = setup.run_dir / "buffer.txt"
     table.unlink(missing_ok=True)
-    body = spice.trim_params(found.code) + [f".include {setup.fragment(spice.AC_FRAGMENT)}"]
+    body = spice.ac_body(setup, found.code)
     ratio = "(v(outp)-v(outn))/(v(xdut.nl2p)-v(xdut.nl2n))"
     control = [f"ac lin 1 {BUFFER_FREQUENCY:g} {BUFFER_FREQUENCY:g}",
                f"let buffer_db = db({ratio})",

@@ -9,6 +9,7 @@ import numpy as np
 
 HIERARCHY = ("circuit/gyrator.spice", "circuit/bias.spice", "circuit/gmc_bpf.spice")
 AC_FRAGMENT = "benches/tb/filter_ac.spice"
+TRIM_FRAGMENT = "benches/tb/trim_drive.spice"
 AC_SWEEP = (951, 5e6, 100e6)  # points, start, stop (0.1 MHz steps)
 SEARCH_TEMP = 27.0
 
@@ -114,9 +115,15 @@ def deck(setup, title, body, control, temp=None, vdd=None, hierarchy=None):
     return "\n".join(lines) + "\n"
 
 
+def ac_body(setup, code):
+    """The filter with its AC stimulus and loads, and the trim pins driven to code."""
+    return trim_params(code) + [f".include {setup.fragment(AC_FRAGMENT)}",
+                                f".include {setup.fragment(TRIM_FRAGMENT)}"]
+
+
 def ac_deck(setup, code, table, temp=None, vdd=None, hierarchy=None):
     points, start, stop = AC_SWEEP
-    body = trim_params(code) + [f".include {setup.fragment(AC_FRAGMENT)}"]
+    body = ac_body(setup, code)
     control = [f"ac lin {points} {start:g} {stop:g}",
                "let gain = db(v(outp)-v(outn))",
                f"wrdata {table} gain"]
@@ -203,19 +210,22 @@ def _level(name, plus, minus, value, ramp_s):
     return f"{name} {plus} {minus} dc {value}"
 
 
-def tran_body(code, tones, ramp_s=None, initial=()):
+def tran_body(code, tones, ramp_s=None, initial=(), power_down="dc 0"):
     """Filter with summed input tones, 2 pF loads and 1 ohm supply feed.
 
     tones are (frequency, peak amplitude per side) pairs, applied in
     anti-phase. With ramp_s set, the supply, the input common mode and the
     trim levels all rise from 0 V together, so no pin sits above the supply
-    during start-up. initial holds (node, value) pairs for .ic.
+    during start-up. initial holds (node, value) pairs for .ic. power_down
+    is the waveform of the source that drives pd through 1 kohm.
     """
     lines = trim_params(code) + [
-        "xdut inp inn outp outn trim4 trim3 trim2 trim1 trim0 vdd vss gmc_bpf",
+        "xdut inp inn outp outn trim4 trim3 trim2 trim1 trim0 pd vdd vss gmc_bpf",
         _level("vsupply", "supply", "0", "{vdd}", ramp_s),
         "rsupply supply vdd 1",
         "vground vss 0 dc 0",
+        f"vpd pdsrc 0 {power_down}",
+        "rpd pdsrc pd 1k",
         "cloadp outp 0 2p",
         "cloadn outn 0 2p",
     ]
@@ -255,7 +265,7 @@ def noise_deck(setup, code, table, points, start_hz, stop_hz, contributions=None
     The inn source stays in place with its 100 ohm resistor. With
     contributions set, the integrated noise of every device is written there.
     """
-    body = trim_params(code) + [f".include {setup.fragment(AC_FRAGMENT)}"]
+    body = ac_body(setup, code)
     # a summary every point makes ngspice keep each device's integrated noise in noise2
     summary = " 1" if contributions else ""
     control = [f"noise v(outp,outn) vinp lin {points} {start_hz:g} {stop_hz:g}{summary}",

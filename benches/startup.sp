@@ -3,7 +3,7 @@
 .include circuit/gyrator.spice
 .include circuit/gmc_bpf.spice
 
-.param vdd=1.8 ramp=100u code=12
+.param vdd=1.8 ramp=100u code=12 kick=0
 .csparam ramp_end={ramp}
 
 * SUPPLY
@@ -34,9 +34,17 @@ cop outp 0 2p
 con outn 0 2p
 
 * the whole filter is the bias block's load
-xdut inp inn outp outn trim4 trim3 trim2 trim1 trim0 vdd vss gmc_bpf
+vpd pdsrc 0 dc 0
+rpd pdsrc pd 1k
+xdut inp inn outp outn trim4 trim3 trim2 trim1 trim0 pd vdd vss gmc_bpf
 
-* The run starts from zero supply with uic, so no operating point can hand it
+* REFERENCE START
+* The second run pulls 20 uA out of vpref for 2 us after the ramp, as the injector does,
+* so the core runs whatever the start-up circuit does. Its final supply current is the
+* started current against which the first run is judged.
+ikick xdut.xbias.vpref 0 pwl(0 0 {ramp} 0 {ramp+10n} {20u*kick} {ramp+2u} {20u*kick} {ramp+2.01u} 0)
+
+* The runs start from zero supply with uic, so no operating point can hand them
 * the started state. Gear is used because the step-to-step ringing of trap
 * would read as an output that never settles.
 .option method=gear
@@ -44,23 +52,37 @@ xdut inp inn outp outn trim4 trim3 trim2 trim1 trim0 vdd vss gmc_bpf
 
 .control
 set num_threads=1
-save i(vsup) xdut.vbn
-run
+save i(vsup)
 
-* SETTLING OF THE SUPPLY CURRENT
-* Every bias current of the filter flows in vsup, so it settles last. The figure is
-* the last time outside 1% of the final value, counted from the end of the ramp.
+* START-UP ALONE
+run
 let last = length(time) - 1
 let final = i(vsup)[last]
 let outside = abs(i(vsup) - final) gt 0.01*abs(final)
 let late = vecmax(time*outside) - ramp_end
-
-* A bias that never started would show a flat current and meet the row, so that run is voided.
-if abs(final) lt 0.5m
-  echo "Error: supply current below 0.5 mA at the end, the bias has not started"
-end
 * adding 0 turns the -0 of an early settle into 0
 let settle_us = 1e6*late*(late gt 0) + 0
+let self_started = final
+set first = $curplot
+
+* STARTED BY THE BENCH
+alterparam kick=1
+reset
+run
+let last = length(time) - 1
+let started = i(vsup)[last]
+if length(time) lt 2
+  echo "Error: the reference run returned no points"
+end
+
+* A bias that starts only partly would settle flat and meet the row, so the run is voided
+* unless its current reaches 90 % of the current that the bench start gives.
+let ratio = {$first}.self_started/started
+echo "started_ratio = $&ratio"
+if ratio lt 0.9
+  echo "Error: supply current $&{$first}.self_started A is under 90 % of the started $&started A"
+end
+setplot $first
 echo "settle_us = $&settle_us"
 .endc
 .end

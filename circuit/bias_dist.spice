@@ -1,5 +1,5 @@
 * Bias distribution: tail gates from the trimmed current, vcm and cascode gates from replicas
-.subckt bias_dist itrim vnref vbn vbp vcn vcp vbc vbs vcm vdd vss
+.subckt bias_dist itrim vnref pd pdb vbn vbp vcn vcp vbc vbs vcm vdd vss
 
 * NMOS TAIL GATE
 xnref itrim itrim vss vss sky130_fd_pr__nfet_01v8 w=32 l=2 nf=8 ad=4.64 as=4.64 pd=36.64 ps=36.64  ; 4 um fingers, the unit of every NMOS tail
@@ -62,6 +62,21 @@ xps vbs pu vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ad=2.32 as=2.32 pd=18.3
 xns vbs vbs vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16  ; reference of the buffer sinks, 17 uA at tt
 xcvbc vbc vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10  ; 0.2 pF
 xcvbs vbs vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* POWER-DOWN
+* The tail, CMFB and sink gates go to the rail that turns them off: vbn, vbc and vbs to vss,
+* vbp and the untrimmed mirror to vdd. The NMOS cascode gate and vcm go to vss. vcp goes to
+* vss too, because at vdd the lvt replica xcr would sit at zero Vsg across the whole supply
+* and leak 8 uA at ff 125 C through vy1 into vcm. With every tail off the cell cascodes
+* carry nothing either way. The switches carry no current, so minimum devices do.
+xpdvbn vbn pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpdvcn vcn pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpdvbc vbc pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpdvbs vbs pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpdvcm vcm pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpdvcp vcp pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpdvbp vbp pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpdpu pu pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .include circuit/wire/bias_dist.spice
 .ends bias_dist

@@ -1,4 +1,4 @@
-.subckt cgm_bias vpref vnref vdd vss
+.subckt cgm_bias vpref vnref pd pdb vdd vss
 
 * CORE
 * In weak inversion the gm of xndiode is ln(4)/R of xres, and the cells' input pairs,
@@ -75,10 +75,12 @@ xres degen vss vss sky130_fd_pr__res_high_po w=1.41 l=23.7
 
 * START-UP
 * The pull-up is a high-Vt PMOS, two of the longest modelled length in series,
-* with its gate on vnref. It is then nearly off once the core runs (58 nA at
-* most, ff 1.98 V 125 C), yet pulls start high while vnref is low.
-xpullup0 pullmid vnref vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpullup1 start vnref pullmid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* with its gate on vnref. It is nearly off once the core runs, yet pulls start
+* high while vnref is low. W = 0.55 puts it in the bin above the narrowest, whose
+* Pclm turns negative at L = 20 and -40 C.
+xpdpull pullsup pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; opens the pull-up in power-down
+xpullup0 pullmid vnref pullsup vdd sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+xpullup1 start vnref pullmid vdd sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
 
 * detector, far stronger than the pull-up
 xdetect start vnref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -86,6 +88,14 @@ xdetect start vnref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2
 * The injector pulls vpref to vss, not into vnref, because its source would
 * then ride on vnref and leave it too weak to turn on at ss and -40 C.
 xinject vpref start vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* POWER-DOWN
+* Both core gates go to their off rails, and start is held low so that the
+* injector cannot fight the vpref switch. Wake-up starts from the zero-current
+* state, which the start-up leaves within a few microseconds.
+xpdvpref vpref pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpdvnref vnref pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpdstart start pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .include circuit/wire/cgm_bias.spice
 .ends cgm_bias

@@ -1,5 +1,5 @@
 * 30 MHz fourth-order Gm-C band-pass filter
-.subckt gmc_bpf inp inn outp outn trim4 trim3 trim2 trim1 trim0 vdd vss
+.subckt gmc_bpf inp inn outp outn trim4 trim3 trim2 trim1 trim0 pd vdd vss
 
 * INPUT
 xin inp inn y1 y2 vcm vss input_net
@@ -22,7 +22,7 @@ xc2p nl2p vss sky130_fd_pr__cap_mim_m3_1 w=75 l=75  ; 11.25 pF, L2 scaled to 2 k
 xc2n nl2n vss sky130_fd_pr__cap_mim_m3_1 w=75 l=75
 
 * BIAS AND OUTPUT
-xbias trim4 trim3 trim2 trim1 trim0 vbn vbp vcn vcp vbc vbs vcm vdd vss bias
-xbp nl2p outp vbs vdd vss sf_buffer
-xbn nl2n outn vbs vdd vss sf_buffer
+xbias trim4 trim3 trim2 trim1 trim0 pd vbn vbp vcn vcp vbc vbs vcm vdd vss bias
+xbp nl2p outp vbs pd vdd vss sf_buffer
+xbn nl2n outn vbs pd vdd vss sf_buffer
 .ends gmc_bpf

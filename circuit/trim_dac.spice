@@ -1,4 +1,4 @@
-.subckt trim_dac vpref trim4 trim3 trim2 trim1 trim0 itrim vdd vss
+.subckt trim_dac vpref vnref trim4 trim3 trim2 trim1 trim0 pd pdb itrim vdd vss
 
 * Every weight is made of whole units, the cgm_bias mirror device (lvt, W=4
 * L=8, 0.42 uA at tt).
@@ -89,6 +89,30 @@ xunit4_15 unit4 vpref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.1
 xswitch4 itrim off4 unit4 vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=8 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22
 xinvp4 off4 trim4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xinvn4 off4 trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* PIN PULLS
+* Open pins read code 16. Each pin has a pull mirrored from the core, about 20 nA,
+* which only runs with the bias, and a keeper from its own inverter, which holds
+* the pin in power-down and draws nothing once the pin is driven the other way.
+* A driven pin therefore sees the mirrored pull alone, well under 0.1 uA at ff 125 C,
+* and a 1 kohm driver overcomes a keeper with a drop of a few millivolts.
+xpull4 trim4 vpref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; a twentieth of a unit
+xkeep4 trim4 off4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpull3 trim3 vnref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; 1/570 of the core diode
+xkeep3 trim3 off3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpull2 trim2 vnref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xkeep2 trim2 off2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpull1 trim1 vnref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xkeep1 trim1 off1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpull0 trim0 vnref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xkeep0 trim0 off0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* POWER-DOWN INPUT
+* The pd keeper is the pin's pull-down. It holds an open pin low from power-up and
+* is off while pd is driven high, so power-down draws only its leakage.
+xpdinvp pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpdinvn pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpdkeep pd pdb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .include circuit/wire/trim_dac.spice
 .ends trim_dac

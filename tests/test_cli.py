@@ -25,7 +25,8 @@ def project(tmp_path, temp, header_lines=(".param vdd=1.8",)):
     shutil.copy(STAND_IN, root / "circuit" / "gmc_bpf.spice")
     for name in ("gyrator.spice", "bias.spice"):
         (root / "circuit" / name).write_text("* test stand-in: empty level\n")
-    shutil.copy(ROOT / "benches" / "tb" / "filter_ac.spice", root / "benches" / "tb")
+    for fragment in ("filter_ac.spice", "trim_drive.spice"):
+        shutil.copy(ROOT / "benches" / "tb" / fragment, root / "benches" / "tb")
 
     header = tmp_path / "header.spice"
     header.write_text("\n".join([*header_lines, f".temp {temp}"]) + "\n")

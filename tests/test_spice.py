@@ -8,7 +8,7 @@ def setup(tmp_path, monkeypatch):
     root = tmp_path / "root"
     (root / "circuit").mkdir(parents=True)
     (root / "benches" / "tb").mkdir(parents=True)
-    for name in spice.HIERARCHY + (spice.AC_FRAGMENT,):
+    for name in spice.HIERARCHY + (spice.AC_FRAGMENT, spice.TRIM_FRAGMENT):
         (root / name).write_text("* test stand-in\n")
     header, netlist = tmp_path / "header.spice", tmp_path / "leaf.spice"
     header.write_text(".param vdd=1.8\n.temp 85\n")

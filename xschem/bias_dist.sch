@@ -88,6 +88,14 @@ value of 0.29/W would add source and drain resistance.} 0 725 0 0 0.25 0.25 {}
 T {WIRE LOAD} 1200 700 0 0 0.3 0.3 {}
 T {Estimated wire capacitance to vss until the cell is drawn.
 The path is relative to the project root.} 1200 725 0 0 0.25 0.25 {}
+T {POWER-DOWN} 9400 -140 0 0 0.3 0.3 {}
+T {The tail, CMFB and sink gates go to the rail that turns them off:
+vbn, vbc and vbs to vss, vbp and the untrimmed mirror to vdd.
+The NMOS cascode gate and vcm go to vss. vcp goes to vss too,
+because at vdd the lvt replica cr would sit at zero Vsg across
+the whole supply and leak 8 uA at ff 125 C through vy1 into vcm.
+With every tail off the cell cascodes carry nothing either way.
+The switches carry no current, so minimum devices do.} 9400 -115 0 0 0.25 0.25 {}
 N 520 70 520 40 {lab=itrim}
 N 520 40 520 0 {lab=itrim}
 N 480 100 460 100 {lab=itrim}
@@ -210,17 +218,51 @@ N 8720 250 8780 250 {lab=vss}
 N 8720 280 8720 310 {lab=vss}
 N 8720 390 8720 420 {lab=vbs}
 N 8720 480 8720 510 {lab=vss}
+N 9380 250 9360 250 {lab=pd}
+N 9420 220 9420 200 {lab=vbn}
+N 9420 280 9420 300 {lab=vss}
+N 9420 250 9520 250 {lab=vss}
+N 9680 250 9660 250 {lab=pd}
+N 9720 220 9720 200 {lab=vcn}
+N 9720 280 9720 300 {lab=vss}
+N 9720 250 9820 250 {lab=vss}
+N 9980 250 9960 250 {lab=pd}
+N 10020 220 10020 200 {lab=vbc}
+N 10020 280 10020 300 {lab=vss}
+N 10020 250 10120 250 {lab=vss}
+N 10280 250 10260 250 {lab=pd}
+N 10320 220 10320 200 {lab=vbs}
+N 10320 280 10320 300 {lab=vss}
+N 10320 250 10420 250 {lab=vss}
+N 10580 250 10560 250 {lab=pd}
+N 10620 220 10620 200 {lab=vcm}
+N 10620 280 10620 300 {lab=vss}
+N 10620 250 10720 250 {lab=vss}
+N 10880 250 10860 250 {lab=pd}
+N 10920 220 10920 200 {lab=vcp}
+N 10920 280 10920 300 {lab=vss}
+N 10920 250 11020 250 {lab=vss}
+N 9380 500 9360 500 {lab=pdb}
+N 9420 470 9420 450 {lab=vdd}
+N 9420 530 9420 550 {lab=vbp}
+N 9420 500 9520 500 {lab=vdd}
+N 9680 500 9660 500 {lab=pdb}
+N 9720 470 9720 450 {lab=vdd}
+N 9720 530 9720 550 {lab=pu}
+N 9720 500 9820 500 {lab=vdd}
 C {ipin.sym} -560 -400 0 0 {name=p1 lab=itrim}
 C {ipin.sym} -560 -370 0 0 {name=p2 lab=vnref}
-C {opin.sym} -560 -340 0 0 {name=p3 lab=vbn}
-C {opin.sym} -560 -310 0 0 {name=p4 lab=vbp}
-C {opin.sym} -560 -280 0 0 {name=p5 lab=vcn}
-C {opin.sym} -560 -250 0 0 {name=p6 lab=vcp}
-C {opin.sym} -560 -220 0 0 {name=p7 lab=vbc}
-C {opin.sym} -560 -190 0 0 {name=p8 lab=vbs}
-C {opin.sym} -560 -160 0 0 {name=p9 lab=vcm}
-C {iopin.sym} -560 -130 0 0 {name=p10 lab=vdd}
-C {iopin.sym} -560 -100 0 0 {name=p11 lab=vss}
+C {ipin.sym} -560 -340 0 0 {name=p12 lab=pd}
+C {ipin.sym} -560 -310 0 0 {name=p13 lab=pdb}
+C {opin.sym} -560 -280 0 0 {name=p3 lab=vbn}
+C {opin.sym} -560 -250 0 0 {name=p4 lab=vbp}
+C {opin.sym} -560 -220 0 0 {name=p5 lab=vcn}
+C {opin.sym} -560 -190 0 0 {name=p6 lab=vcp}
+C {opin.sym} -560 -160 0 0 {name=p7 lab=vbc}
+C {opin.sym} -560 -130 0 0 {name=p8 lab=vbs}
+C {opin.sym} -560 -100 0 0 {name=p9 lab=vcm}
+C {iopin.sym} -560 -70 0 0 {name=p10 lab=vdd}
+C {iopin.sym} -560 -40 0 0 {name=p11 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 500 100 0 0 {name=nref
 W=32 L=2 nf=8 ad=4.64 as=4.64 pd=36.64 ps=36.64
 nrd='0.14/W' nrs='0.14/W'
@@ -539,6 +581,94 @@ C {lab_pin.sym} 8720 310 0 0 {name=l89 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 8780 250 0 1 {name=l90 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 8720 390 0 0 {name=l91 sig_type=std_logic lab=vbs}
 C {lab_pin.sym} 8720 510 0 0 {name=l92 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 9400 250 0 0 {name=pdvbn
+W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+nrd='0.14/W' nrs='0.14/W'
+sa=0 sb=0 sd=0 mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 9360 250 0 0 {name=l93 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 9420 200 0 1 {name=l94 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 9420 300 0 1 {name=l95 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 9520 250 0 1 {name=l96 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 9700 250 0 0 {name=pdvcn
+W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+nrd='0.14/W' nrs='0.14/W'
+sa=0 sb=0 sd=0 mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 9660 250 0 0 {name=l97 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 9720 200 0 1 {name=l98 sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 9720 300 0 1 {name=l99 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 9820 250 0 1 {name=l100 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 10000 250 0 0 {name=pdvbc
+W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+nrd='0.14/W' nrs='0.14/W'
+sa=0 sb=0 sd=0 mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 9960 250 0 0 {name=l101 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 10020 200 0 1 {name=l102 sig_type=std_logic lab=vbc}
+C {lab_pin.sym} 10020 300 0 1 {name=l103 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 10120 250 0 1 {name=l104 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 10300 250 0 0 {name=pdvbs
+W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+nrd='0.14/W' nrs='0.14/W'
+sa=0 sb=0 sd=0 mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 10260 250 0 0 {name=l105 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 10320 200 0 1 {name=l106 sig_type=std_logic lab=vbs}
+C {lab_pin.sym} 10320 300 0 1 {name=l107 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 10420 250 0 1 {name=l108 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 10600 250 0 0 {name=pdvcm
+W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+nrd='0.14/W' nrs='0.14/W'
+sa=0 sb=0 sd=0 mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 10560 250 0 0 {name=l109 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 10620 200 0 1 {name=l110 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 10620 300 0 1 {name=l111 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 10720 250 0 1 {name=l112 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 10900 250 0 0 {name=pdvcp
+W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+nrd='0.14/W' nrs='0.14/W'
+sa=0 sb=0 sd=0 mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 10860 250 0 0 {name=l113 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 10920 200 0 1 {name=l114 sig_type=std_logic lab=vcp}
+C {lab_pin.sym} 10920 300 0 1 {name=l115 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 11020 250 0 1 {name=l116 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 9400 500 0 0 {name=pdvbp
+W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+nrd='0.14/W' nrs='0.14/W'
+sa=0 sb=0 sd=0 mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 9360 500 0 0 {name=l117 sig_type=std_logic lab=pdb}
+C {lab_pin.sym} 9420 450 0 1 {name=l118 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 9420 550 0 1 {name=l119 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 9520 500 0 1 {name=l120 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 9700 500 0 0 {name=pdpu
+W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+nrd='0.14/W' nrs='0.14/W'
+sa=0 sb=0 sd=0 mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 9660 500 0 0 {name=l121 sig_type=std_logic lab=pdb}
+C {lab_pin.sym} 9720 450 0 1 {name=l122 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 9720 550 0 1 {name=l123 sig_type=std_logic lab=pu}
+C {lab_pin.sym} 9820 500 0 1 {name=l124 sig_type=std_logic lab=vdd}
 C {code_shown.sym} 1200 820 0 0 {name=wire_load
 only_toplevel=false
 value=".include circuit/wire/bias_dist.spice"}

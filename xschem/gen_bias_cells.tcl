@@ -114,7 +114,7 @@ set unit {4 8 1 1.16 1.16 8.58 8.58}
 set core {96 4 8 13.92 13.92 100.64 100.64}
 
 # CGM_BIAS
-begin cgm_bias {opin vpref opin vnref iopin vdd iopin vss}
+begin cgm_bias {opin vpref opin vnref ipin pd ipin pdb iopin vdd iopin vss}
 note -1000 -300 CORE "In weak inversion the gm of ndiode is ln(4)/R of res, and the input\npairs of the cells, also in weak inversion, follow it. Only res and\nthe 4:1 ratio of the nratio devices to ndiode set it. The mirrors\nonly carry it over."
 
 note 0 -250 "PMOS MIRROR" "20 units per branch, each the trim_dac unit (lvt, W = 4, L = 8) with a twentieth of the core current (0.42 uA at tt).\nThe lvt type leaves 0.8 V of vdd - vpref at ss -40 C. The copies' Vsd follows vdd while the diode's does not,\nand L = 8 keeps the share of the reference in the f0 drift from 1.62 to 1.98 V within 0.5 %."
@@ -137,17 +137,24 @@ units nfet_01v8 nratio 4 400 1750 ar vnref degen vss $core
 resistor res 1800 1750 degen vss vss 1.41 23.7
 remark 1940 1740 "about 5.5 kohm at the standard 1.41 um width,\nwhich centres the trim range between ss and ff"
 
-note 3200 900 START-UP "The pull-up is a high-Vt PMOS, two of the longest modelled length in series,\nwith its gate on vnref. It is nearly off once the core runs (58 nA at most,\nff 1.98 V 125 C), yet pulls start high while vnref is low."
-mos pfet_01v8 pullup0 3200 1100 pullmid vnref vdd vdd {0.42 20 1 0.1218 0.1218 1.42 1.42}
-mos pfet_01v8 pullup1 3200 1300 start vnref pullmid vdd {0.42 20 1 0.1218 0.1218 1.42 1.42}
-mos nfet_01v8 detect 3200 1550 start vnref vss vss {1 1 1 0.29 0.29 2.58 2.58}
-remark 3380 1540 "detector, far stronger than the pull-up"
-mos nfet_01v8 inject 3200 1800 vpref start vss vss {1 1 1 0.29 0.29 2.58 2.58}
-remark 3380 1790 "pulls vpref to vss, not into vnref, because its source\nwould then ride on vnref and leave it too weak to turn\non at ss -40 C"
+note 3200 900 START-UP "The pull-up is a high-Vt PMOS, two of the longest modelled length in series,\nwith its gate on vnref. It is nearly off once the core runs, yet pulls start\nhigh while vnref is low. W = 0.55 puts it in the bin above the narrowest,\nwhose Pclm turns negative at L = 20 and -40 C."
+mos pfet_01v8 pdpull 3200 1100 pullsup pd vdd vdd {0.42 0.5 1 0.1218 0.1218 1.42 1.42}
+remark 3380 1090 "opens the pull-up in power-down"
+mos pfet_01v8 pullup0 3200 1300 pullmid vnref pullsup vdd {0.55 20 1 0.1595 0.1595 1.68 1.68}
+mos pfet_01v8 pullup1 3200 1500 start vnref pullmid vdd {0.55 20 1 0.1595 0.1595 1.68 1.68}
+mos nfet_01v8 detect 3200 1750 start vnref vss vss {1 1 1 0.29 0.29 2.58 2.58}
+remark 3380 1740 "detector, far stronger than the pull-up"
+mos nfet_01v8 inject 3200 2000 vpref start vss vss {1 1 1 0.29 0.29 2.58 2.58}
+remark 3380 1990 "pulls vpref to vss, not into vnref, because its source\nwould then ride on vnref and leave it too weak to turn\non at ss -40 C"
+
+note 4400 900 POWER-DOWN "Both core gates go to their off rails, and start is held low so that the\ninjector cannot fight the vpref switch. Wake-up starts from the zero-current\nstate, which the start-up leaves within a few microseconds."
+mos pfet_01v8 pdvpref 4400 1100 vpref pdb vdd vdd {1 0.5 1 0.29 0.29 2.58 2.58}
+mos nfet_01v8 pdvnref 4400 1300 vnref pd vss vss {1 0.5 1 0.29 0.29 2.58 2.58}
+mos nfet_01v8 pdstart 4400 1500 start pd vss vss {0.42 0.5 1 0.1218 0.1218 1.42 1.42}
 finish cgm_bias [file join $folder cgm_bias.sch]
 
 # TRIM_DAC
-begin trim_dac {ipin vpref ipin trim4 ipin trim3 ipin trim2 ipin trim1 ipin trim0 opin itrim iopin vdd iopin vss}
+begin trim_dac {ipin vpref ipin vnref ipin trim4 ipin trim3 ipin trim2 ipin trim1 ipin trim0 ipin pd opin pdb opin itrim iopin vdd iopin vss}
 note -1000 -300 WEIGHTS "Every weight is made of whole units, the mirror device\nof cgm_bias (lvt, W = 4, L = 8, 0.42 uA at tt)."
 note -1000 -130 SWITCHES "The switches are lvt so that they conduct with the gate at vss\nand the source near itrim (0.6 V). Each has one 2 um finger per\nunit, so every weight sees the same drop. L = 8 keeps the leakage\nof the off switches at 125 C small against a unit."
 note -1000 80 INVERTERS "Inverters are minimum size, since the trim code is static."
@@ -176,4 +183,21 @@ for {set bit 0} {$bit < 5} {incr bit} {
     mos nfet_01v8 invn$bit 3900 [expr {$row + 200}] off$bit trim$bit vss vss {0.42 0.15 1 0.1218 0.1218 1.42 1.42}
     set y [expr {$row + 400 + 200 * (($count - 1) / 10)}]
 }
+
+note 5000 -250 "PIN PULLS" "Open pins read code 16. Each pin has a pull mirrored from the core, about 20 nA,\nwhich only runs with the bias, and a keeper from its own inverter, which holds\nthe pin in power-down and draws nothing once the pin is driven the other way.\nA driven pin therefore sees the mirrored pull alone, well under 0.1 uA at ff 125 C,\nand a 1 kohm driver overcomes a keeper with a drop of a few millivolts."
+mos pfet_01v8_lvt pull4 5000 100 trim4 vpref vdd vdd {0.42 16 1 0.1218 0.1218 1.42 1.42}
+remark 5180 90 "a twentieth of a unit"
+mos pfet_01v8 keep4 5000 300 trim4 off4 vdd vdd {0.42 8 1 0.1218 0.1218 1.42 1.42}
+set y 500
+for {set bit 3} {$bit >= 0} {incr bit -1} {
+    mos nfet_01v8 pull$bit 5000 $y trim$bit vnref vss vss {0.42 10 1 0.1218 0.1218 1.42 1.42}
+    mos nfet_01v8 keep$bit 5000 [expr {$y + 200}] trim$bit off$bit vss vss {0.42 10 1 0.1218 0.1218 1.42 1.42}
+    set y [expr {$y + 400}]
+}
+remark 5180 490 "1/570 of the core diode"
+
+note 5000 2200 "POWER-DOWN INPUT" "The pd keeper is the pin's pull-down. It holds an open pin low from power-up and\nis off while pd is driven high, so power-down draws only its leakage."
+mos pfet_01v8 pdinvp 5000 2450 pdb pd vdd vdd {1 0.5 1 0.29 0.29 2.58 2.58}
+mos nfet_01v8 pdinvn 5000 2650 pdb pd vss vss {0.42 0.5 1 0.1218 0.1218 1.42 1.42}
+mos nfet_01v8 pdkeep 5000 2850 pd pdb vss vss {0.42 10 1 0.1218 0.1218 1.42 1.42}
 finish trim_dac [file join $folder trim_dac.sch]

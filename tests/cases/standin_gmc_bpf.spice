@@ -13,7 +13,7 @@ bbackn an 0 i = v(gm)*v(nl1n)
 rleakn nl1n 0 1g
 .ends
 
-.subckt gmc_bpf inp inn outp outn trim4 trim3 trim2 trim1 trim0 vdd vss
+.subckt gmc_bpf inp inn outp outn trim4 trim3 trim2 trim1 trim0 pd vdd vss
 
 * TRIM DECODE
 bcode code 0 v = 16*u(v(trim4,vss)-v(vdd,vss)/2) + 8*u(v(trim3,vss)-v(vdd,vss)/2)
