@@ -128,6 +128,7 @@ def bench_function(setup):
 # OPEN TRIM PINS
 
 OPEN_CODE = 16  # the code that the pulls hold
+OPEN_BAND_MHZ = (20.0, 50.0)  # code 16 sits near 41 MHz at ff 125 C
 PULL_VDD = 1.98  # the pulls' budget holds at the highest supply
 PULL_RAMP_S = 1e-6
 PULL_PD_S = 10e-6  # pd is driven high here, after the trim pulls are read
@@ -150,29 +151,28 @@ def pin_response(setup, name, body):
     return measure.response(data[:, 0], data[:, 1]), -spice.read_value(log, "i(vsupply)")
 
 
-def pull_body():
-    """The bias block with every pin driven against its pull: trim pins at once, pd once the trims are read."""
-    lines = [
-        "xbias trim4 trim3 trim2 trim1 trim0 pd vbn vbp vcn vcp vbc vbs vcm vdd vss bias",
-        f"vsupply vdd 0 pwl(0 0 {PULL_RAMP_S:g} {{vdd}})",
-        "vground vss 0 dc 0",
-        "vtrim4 trim4 0 dc 0",
-        *[f"vtrim{bit} trim{bit} 0 pwl(0 0 {PULL_RAMP_S:g} {{vdd}})" for bit in (3, 2, 1, 0)],
-        f"vpd pd 0 pwl(0 0 {PULL_PD_S:g} 0 {PULL_PD_S + 10e-9:g} {{vdd}})",
-    ]
-    return lines
+def bias_supply(lines):
+    return ["xbias trim4 trim3 trim2 trim1 trim0 pd vbn vbp vcn vcp vbc vbs vcm vdd vss bias",
+            f"vsupply vdd 0 pwl(0 0 {PULL_RAMP_S:g} {{vdd}})",
+            "vground vss 0 dc 0",
+            *lines]
 
 
 def pull_currents(setup):
     """{pin: current in nA} of each pin driven against its pull at the highest supply."""
     table = setup.run_dir / "pulls.txt"
     table.unlink(missing_ok=True)
+    body = bias_supply([
+        "vtrim4 trim4 0 dc 0",
+        *[f"vtrim{bit} trim{bit} 0 pwl(0 0 {PULL_RAMP_S:g} {{vdd}})" for bit in (3, 2, 1, 0)],
+        f"vpd pd 0 pwl(0 0 {PULL_PD_S:g} 0 {PULL_PD_S + 10e-9:g} {{vdd}})",
+    ])
     sources = [f"i(v{pin})" for pin in (*PULL_PINS, "pd")]
     control = ["save " + " ".join(sources),
                f"tran 10n {PULL_STOP_S:g} 0 20n uic",
                "set wr_singlescale",
                f"wrdata {table} " + " ".join(sources)]
-    text = spice.deck(setup, f"bias pins against their pulls at {PULL_VDD:g} V", pull_body(), control, vdd=PULL_VDD)
+    text = spice.deck(setup, f"bias pins against their pulls at {PULL_VDD:g} V", body, control, vdd=PULL_VDD)
     spice.run(setup, "pulls", text, setup.temp)
     data = spice.read_table(table, 1 + len(sources))
     time = data[:, 0]
@@ -182,12 +182,42 @@ def pull_currents(setup):
     return currents
 
 
+def open_levels(setup):
+    """{pin: volts} at the end of a start-up from zero supply with every pin of the bias open."""
+    table = setup.run_dir / "open_start.txt"
+    table.unlink(missing_ok=True)
+    pins = (*PULL_PINS, "pd")
+    control = ["save " + " ".join(pins) + " vdd",
+               f"tran 10n {PULL_PD_S:g} 0 20n uic",
+               "set wr_singlescale",
+               f"wrdata {table} vdd " + " ".join(pins)]
+    text = spice.deck(setup, "bias start-up with every pin open", bias_supply([]), control)
+    spice.run(setup, "open_start", text, setup.temp)
+    data = spice.read_table(table, 2 + len(pins))
+    at = PULL_PD_S - PULL_READ_S
+    supply = powerdown.value_at(data[:, 0], data[:, 1], at)
+    levels = {pin: powerdown.value_at(data[:, 0], data[:, 2 + index], at) for index, pin in enumerate(pins)}
+    return supply, levels
+
+
 def bench_pins_open(setup):
     """f0 and supply current with the trim pins open against code 16 driven, and the pulls' currents."""
+    supply, levels = open_levels(setup)
+    note("open pins after start-up: " + ", ".join(f"{pin} {volts:.3f} V" for pin, volts in levels.items()))
+    read = powerdown.read_code([levels[pin] for pin in PULL_PINS], supply)
+    if read != OPEN_CODE or powerdown.read_code([levels["pd"]], supply) != 0:
+        raise measure.MeasureError(f"pins_open: open pins read code {read} and pd "
+                                   f"{levels['pd']:.3f} V, not code {OPEN_CODE} and running")
+
+    # The reference at code 16 is judged against the trimmed filter's centre gain at 27 C,
+    # because code 16 is far off 30 MHz at the fast corners.
+    found = find_code(setup)
     driven, driven_amps = pin_response(setup, f"code{OPEN_CODE}", spice.ac_body(setup, OPEN_CODE))
+    measure.require_live(found.results[found.code], driven, LIVE_GAIN_DB, OPEN_BAND_MHZ, f"code {OPEN_CODE}")
     opened, open_amps = pin_response(setup, "pins_open", [f".include {setup.fragment(spice.AC_FRAGMENT)}"])
-    step = measure.require_live(driven, opened, LIVE_GAIN_DB, LIVE_BAND_MHZ, "pins_open")
+    step = measure.require_live(driven, opened, LIVE_GAIN_DB, OPEN_BAND_MHZ, "pins_open")
     note(f"pins open: f0 {opened.f0_mhz:.4f} MHz, centre gain {step:+.2f} dB from code {OPEN_CODE}")
+
     pulls = pull_currents(setup)
     for pin, current in pulls.items():
         note(f"{pin} against its pull: {current:.2f} nA at {PULL_VDD:g} V")
@@ -210,18 +240,24 @@ EDGE_S = 10e-9
 
 
 def power_down_current(setup, code):
-    """Mean supply current in power-down, from a run that starts at zero supply with pd high."""
+    """Mean current drawn from the supply and from every pin driven high, in power-down.
+
+    The run starts at zero supply with pd rising alongside it.
+    """
     table = setup.run_dir / "pd_current.txt"
     table.unlink(missing_ok=True)
     body = spice.tran_body(code, [], ramp_s=PD_RAMP_S, power_down=f"pwl(0 0 {PD_RAMP_S:g} {{vdd}})")
+    sources = ["vsupply", "vpd"] + [f"vtrim{bit}" for bit in reversed(range(5)) if code >> bit & 1]
+    drawn = " + ".join(f"i({source})" for source in sources)
     start, stop = PD_WINDOW_S
-    control = ["save i(vsupply)",
+    control = ["save " + " ".join(f"i({source})" for source in sources),
                f"tran {PD_STEP_S:g} {PD_STOP_S:g} {start - 2 * PD_STEP_S:g} {PD_STEP_S:g} uic",
-               f"wrdata {table} i(vsupply)"]
+               f"let drawn = -({drawn})",
+               f"wrdata {table} drawn"]
     text = spice.deck(setup, f"gmc_bpf supply current in power-down, code {code}", body, control)
     spice.run(setup, "pd_current", text, setup.temp)
     data = spice.read_table(table, 2)
-    return -powerdown.mean_over(data[:, 0], data[:, 1], start, stop)
+    return powerdown.mean_over(data[:, 0], data[:, 1], start, stop)
 
 
 def bench_powerdown(setup):

@@ -47,3 +47,18 @@ def difference_pct(value, reference):
     if not (math.isfinite(value) and math.isfinite(reference)) or reference <= 0 or value <= 0:
         raise MeasureError(f"difference: {value:g} against {reference:g} is not a pair of positive numbers")
     return abs(100 * (value / reference - 1))
+
+
+def read_code(levels, supply):
+    """Binary code of logic levels, most significant first, each judged against half the supply.
+
+    A level within a tenth of the supply of the threshold reads as no code at all.
+    """
+    if not (math.isfinite(supply) and supply > 0):
+        raise MeasureError(f"code: supply {supply:g} V is not positive")
+    code = 0
+    for level in levels:
+        if not math.isfinite(level) or abs(level - supply / 2) < 0.1 * supply:
+            raise MeasureError(f"code: level {level:g} V is undecided at a {supply:g} V supply")
+        code = 2 * code + (level > supply / 2)
+    return code

@@ -1,0 +1,95 @@
+import numpy as np
+import pytest
+
+from benches import powerdown
+from benches.measure import MeasureError
+
+
+def uneven_time(stop, seed=0, points=400):
+    steps = np.random.default_rng(seed).uniform(0.2, 1.0, points)
+    return np.concatenate([[0.0], np.cumsum(steps)]) * stop / np.sum(steps)
+
+
+# MEAN OVER A WINDOW
+
+def test_mean_of_a_ramp():
+    time = uneven_time(20e-6)
+    current = 1e-6 * time / 20e-6
+    assert powerdown.mean_over(time, current, 15e-6, 20e-6) == pytest.approx(0.875e-6, rel=1e-9)
+
+
+def test_mean_of_a_step_counts_only_the_window():
+    time = np.linspace(0, 20e-6, 2001)
+    current = np.where(time < 10e-6, 2e-3, 0.5e-6)
+    assert powerdown.mean_over(time, current, 15e-6, 20e-6) == pytest.approx(0.5e-6, rel=1e-9)
+    assert powerdown.mean_over(time, current, 5e-6, 15e-6) == pytest.approx(1.00025e-3, rel=1e-3)
+
+
+def test_mean_window_between_points():
+    time = np.array([0.0, 1.0, 3.0])
+    values = np.array([0.0, 2.0, 2.0])
+    assert powerdown.mean_over(time, values, 0.5, 2.0) == pytest.approx(2.75 / 1.5)
+
+
+@pytest.mark.parametrize("start, stop", [(0.0, 25e-6), (-1e-6, 5e-6), (10e-6, 10e-6), (12e-6, 11e-6)])
+def test_mean_window_outside_or_empty(start, stop):
+    time = np.linspace(0, 20e-6, 101)
+    with pytest.raises(MeasureError):
+        powerdown.mean_over(time, np.ones_like(time), start, stop)
+
+
+def test_mean_garbled_input():
+    time = np.linspace(0, 20e-6, 101)
+    values = np.ones_like(time)
+    with pytest.raises(MeasureError):
+        powerdown.mean_over(time[::-1], values, 15e-6, 20e-6)
+    with pytest.raises(MeasureError):
+        powerdown.mean_over(time, values[:-1], 15e-6, 20e-6)
+    values[50] = np.nan
+    with pytest.raises(MeasureError):
+        powerdown.mean_over(time, values, 5e-6, 20e-6)
+    with pytest.raises(MeasureError):
+        powerdown.mean_over([0.0], [1.0], 0.0, 1.0)
+
+
+# VALUE AT A TIME
+
+def test_value_interpolated():
+    assert powerdown.value_at([0.0, 1.0, 2.0], [0.0, 10.0, 30.0], 1.5) == pytest.approx(20.0)
+
+
+def test_value_outside_or_garbled():
+    with pytest.raises(MeasureError):
+        powerdown.value_at([0.0, 1.0], [0.0, 1.0], 1.5)
+    with pytest.raises(MeasureError):
+        powerdown.value_at([0.0, 1.0], [0.0, np.inf], 0.9)
+    with pytest.raises(MeasureError):
+        powerdown.value_at([0.0, 1.0, 2.0], [0.0, 1.0], 0.5)
+
+
+# DIFFERENCE
+
+def test_difference_both_orders():
+    assert powerdown.difference_pct(30.3, 30.0) == pytest.approx(1.0)
+    assert powerdown.difference_pct(29.7, 30.0) == pytest.approx(1.0)
+    assert powerdown.difference_pct(60.0, 30.0) == pytest.approx(100.0)
+
+
+@pytest.mark.parametrize("value, reference", [(0.0, 30.0), (30.0, 0.0), (-30.0, 30.0), (float("nan"), 30.0)])
+def test_difference_rejects(value, reference):
+    with pytest.raises(MeasureError):
+        powerdown.difference_pct(value, reference)
+
+
+# LOGIC LEVELS
+
+def test_code_most_significant_first():
+    assert powerdown.read_code([1.97, 0.01, 0.0, 0.02, 0.0], 1.98) == 16
+    assert powerdown.read_code([0.0, 0.01, 0.0, 0.02, 1.8], 1.8) == 1
+    assert powerdown.read_code([0.02], 1.62) == 0
+
+
+@pytest.mark.parametrize("levels, supply", [([1.97, 0.9], 1.8), ([float("nan")], 1.8), ([1.8], 0.0)])
+def test_code_undecided(levels, supply):
+    with pytest.raises(MeasureError):
+        powerdown.read_code(levels, supply)
