@@ -240,7 +240,7 @@ EDGE_S = 10e-9
 
 
 def power_down_current(setup, code):
-    """Mean current drawn from the supply and from every pin driven high, in power-down.
+    """Mean current drawn from the supply and from every pin driven high in power-down, and the largest output level.
 
     The run starts at zero supply with pd rising alongside it.
     """
@@ -250,20 +250,23 @@ def power_down_current(setup, code):
     sources = ["vsupply", "vpd"] + [f"vtrim{bit}" for bit in reversed(range(5)) if code >> bit & 1]
     drawn = " + ".join(f"i({source})" for source in sources)
     start, stop = PD_WINDOW_S
-    control = ["save " + " ".join(f"i({source})" for source in sources),
+    control = ["save outp outn " + " ".join(f"i({source})" for source in sources),
                f"tran {PD_STEP_S:g} {PD_STOP_S:g} {start - 2 * PD_STEP_S:g} {PD_STEP_S:g} uic",
                f"let drawn = -({drawn})",
-               f"wrdata {table} drawn"]
+               "set wr_singlescale",
+               f"wrdata {table} drawn outp outn"]
     text = spice.deck(setup, f"gmc_bpf supply current in power-down, code {code}", body, control)
     spice.run(setup, "pd_current", text, setup.temp)
-    data = spice.read_table(table, 2)
-    return powerdown.mean_over(data[:, 0], data[:, 1], start, stop)
+    data = spice.read_table(table, 4)
+    inside = (data[:, 0] >= start) & (data[:, 0] <= stop)
+    return (powerdown.mean_over(data[:, 0], data[:, 1], start, stop),
+            float(np.max(np.abs(data[inside, 2:]))))
 
 
 def bench_powerdown(setup):
     code = find_code(setup).code
-    amps = power_down_current(setup, code)
-    note(f"supply current in power-down {amps * 1e6:.4f} uA at code {code}")
+    amps, output = power_down_current(setup, code)
+    note(f"supply current in power-down {amps * 1e6:.4f} uA at code {code}, outputs within {output * 1e3:.2f} mV of vss")
 
     # WAKE-UP FROM BOTH LATCHED STATES
     # The tones run throughout; pd rises just after the latched start and falls 1 us later.
@@ -275,7 +278,7 @@ def bench_powerdown(setup):
             for state, nodes in LATCHED_STATES.items()]
     with ThreadPoolExecutor(max_workers=2) as pool:
         waves = list(pool.map(lambda run: transient(setup, run[0], run[1], stop, start, FUNCTION_STEP_S), runs))
-    return [("code", code), ("idd_pd_ua", 1e6 * amps)] + \
+    return [("code", code), ("idd_pd_ua", 1e6 * amps), ("out_pd_mv", 1e3 * output)] + \
         [("wake_selectivity_db", selectivity(time, vout, stop)) for time, vout in waves]
 
 

@@ -58,7 +58,12 @@ Pins
        vcm - 0.1 V
    * - trim4 to trim0
      - input
-     - trim code, static CMOS levels (vss or vdd), trim4 the MSB
+     - trim code, static CMOS levels (vss or vdd), trim4 the MSB. Weak
+       pulls inside the IP read code 16 when the pins are open.
+   * - pd
+     - input
+     - power-down, CMOS level. High turns every bias current off and holds
+       the outputs near vss. A weak pull-down keeps an open pin running.
    * - vdd
      - supply
      - 1.62 to 1.98 V

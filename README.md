@@ -64,7 +64,8 @@ The gyrator of L1 is drawn in Magic and signed off alone by `signoff/gyrator_l1.
 |---|---|---|
 | inp, inn | input | differential signal, AC-coupled on chip, 400 mVpp differential full scale, any common mode inside the supply |
 | outp, outn | output | source-follower outputs, each for a load of 2 pF |
-| trim4 to trim0 | input | trim code, static CMOS levels, trim4 the MSB |
+| trim4 to trim0 | input | trim code, static CMOS levels, trim4 the MSB. Weak pulls inside the IP read code 16 when the pins are open |
+| pd | input | power-down, active high. A weak pull-down keeps an open pin running |
 | vdd, vss | supply | 1.62 to 1.98 V |
 
 ## Trim
