@@ -282,6 +282,127 @@ The reference's share is now -0.5% and +0.5%, and the whole drift is at
 most 1.72% (ss_cold). See the attempts below for the cascoded mirror that
 was tried first.
 
+Open pins and power-down
+------------------------
+
+The trim pins and pd have a defined state when they are left open, and pd
+high turns the whole filter off.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Open
+     - Pull and keeper
+   * - trim4
+     - high
+     - xpull4, a pfet_01v8_lvt at W = 0.42 and L = 16 on vpref (about a
+       twentieth of a DAC unit), and xkeep4, a PMOS gated by the pin's own
+       inverter
+   * - trim3 to trim0
+     - low
+     - xpull3 to xpull0, nfet_01v8 at W = 0.42 and L = 10 on vnref, and
+       the NMOS keepers xkeep3 to xkeep0
+   * - pd
+     - low (running)
+     - xpdkeep, an NMOS gated by pdb
+
+The mirrored pulls run only while the bias runs. Each keeper holds only
+the open state, so a pin driven the other way sees the mirrored pull alone
+once its inverter has switched, and the keepers hold open pins while the
+mirrored pulls are off in power-down. The pd keeper is off while pd is
+driven high.
+
+With pd high:
+
+- cgm_bias pulls vpref to vdd and vnref to vss, holds start low, and
+  opens the start-up pull-up's supply (xpdpull), so the core sits in its
+  zero-current state.
+- bias_dist pulls vbn, vcn, vbc, vbs, vcm and vcp to vss and vbp and the
+  untrimmed mirror's gate to vdd. vcp goes to vss because at vdd the lvt
+  replica under it would conduct into vcm.
+- Each sf_buffer opens its follower's drain with xenable, a pfet_01v8 of
+  W = 40 um, and xclamp holds the output at vss. The native follower
+  conducts with its gate at vss (0.87 mA a side at tt), so turning the sink
+  off is not enough.
+- When pd falls, the injector restarts the core from its zero-current
+  state, as after a supply ramp.
+
+The filter has no clk_ref yet, so the power-down current below holds no
+clock.
+
+Two benches cover the pins. ``pins_open`` first starts the bias block from
+zero supply with every pin open and requires the pins to read code 16 and
+pd to read low. It then compares the AC response with the trim pins open
+against code 16 driven, at the corner's temperature, and drives every pin
+against its pull at 1.98 V. ``powerdown`` takes the mean current drawn
+from vdd and from every pin driven high over 15 to 20 us of a transient
+that starts at zero supply with pd high and the trim pins at the corner's
+27 C code. It then starts the filter from both latched states with the
+function bench's three tones, raises pd from 0.1 to 1.1 us, and reads the
+selectivity in the 1 us window that ends 10 us after pd falls.
+
+.. list-table:: Open pins and power-down (schematic filter with the drawn gyrator's extraction, circuit at 8890e03)
+   :header-rows: 1
+
+   * - Corner
+     - f0, trim pins open and code 16
+     - Largest pull at 1.98 V
+     - Current in power-down
+     - Selectivity 10 us after pd falls
+   * - tt
+     - 32.591 MHz, both
+     - 24.9 nA (trim4)
+     - @TT_PD@
+     - 34.74 dB
+   * - ss_cold
+     - 24.883 MHz, both
+     - 15.1 nA (trim4)
+     - 0.0058 uA
+     - 33.45 dB
+   * - ff_hot
+     - 41.024 MHz, both
+     - 41.7 nA (trim4)
+     - 2.16 uA
+     - 34.21 dB
+
+The figures come from ``signoff sim signoff/gmc_bpf.toml pins_open
+--corner CORNER`` and ``signoff sim signoff/gmc_bpf.toml powerdown --corner
+CORNER``. The open and driven responses agree to within 3e-6 %, and the
+supply current with the pins open is that of code 16 (1.75 mA at tt,
+1.20 mA at ss_cold, 2.67 mA at ff_hot). Both latched starts give the same
+selectivity, because power-down clears the latched state. The outputs
+stay within 1 uV of vss in power-down at ff_hot.
+
+The follower's switch drops 75 mV at 235 uA at ss_cold. The follower
+then keeps 0.82 V of Vds over its Vdsat and the sink 0.51 V, and the
+least margin of the filter is still that of the cells (53.8 mV at code 31,
+``headroom`` at ss_cold).
+
+Start-up check
+~~~~~~~~~~~~~~
+
+The start-up deck runs each ramp twice. The second run pulls 20 uA out of
+vpref for 2 us after the ramp, so its bias runs whatever the start-up
+circuit does, and the first run is voided when its final supply current is
+under 90% of the second's. The first runs reached exactly the current of
+the second at the three corners, and settled in 2.77 us (tt), 3.81 us
+(ss_cold) and 2.25 us (ff_hot) after the 1 us ramp.
+
+The start-up pull-up (two pfet_01v8 of L = 20 in series) is W = 0.55 um.
+At W = 0.42 um it falls in a bin whose Pclm is negative at -40 C. The
+ss_cold start-up deck (1 us ramp) was run once more by hand with
+ngspice's model check on, that is, with the run folder's ``.spiceinit``
+less ``set ng_nomodcheck``:
+
+- With W = 0.55 um ngspice printed no warning for the pull-up. Its only
+  warnings were ``Eta0 = -0.0286127 is negative`` for the five NMOS of the
+  DAC's pin inverters (nfet_01v8, W = 0.42, L = 0.15), once for each of the
+  two runs. The deck printed started_ratio = 1 and settle_us = 3.8148, as
+  in the sign-off run.
+- The same deck with the pull-up at W = 0.42 um stopped at parse time
+  with ``Fatal: Pclm = -0.00102272 is not positive`` for xpullup1.
+
 Attempts on the own rows
 ------------------------
 
@@ -574,6 +695,25 @@ Design failures
   gyrator_l1 as a schematic reads 31.21 MHz. The extraction's wiring on n1
   and nl1 was missing. The model filter now takes it from the extracted
   netlist (-0.93% at tt).
+* **Open trim pins.** The design review found that trim pins left at
+  0.9 V turn on both halves of every DAC inverter, so the filter ran at
+  42.1 MHz (tt). Each pin now has a mirrored pull and a one-sided keeper
+  (see Open pins and power-down).
+* **Native follower on in power-down.** With its gate and output at vss
+  the nfet_03v3_nvt follower still carries about 0.9 mA a side, so turning
+  the bias off cannot bring the current near 1 uA. A PMOS switch now opens
+  each follower's drain.
+* **Pull-up in a bin with negative Pclm.** With the model check on, the
+  start-up pull-up at W = 0.42 um stops ngspice at ss_cold with a fatal
+  Pclm error. It is now W = 0.55 um, which gives no warning.
+* **Code 16 outside the live band.** The first ``pins_open`` bench voided
+  its ff_hot run, because code 16 sits at 41.0 MHz there and the live check
+  took the 20 to 40 MHz noise band. Code 16 is now judged against the
+  trimmed filter's centre gain at 27 C, with a band of 20 to 50 MHz.
+* **Power-down current read as a missing prefix.** At ss_cold the
+  power-down current is 0.0058 uA, which the sign-off tool took for a
+  figure printed in the wrong unit against the 20 uA row. The powerdown
+  bench now lists ``idd_pd_ua`` in ``as_printed``.
 
 Review runs
 -----------
