@@ -98,17 +98,22 @@ def transistor_thd(setup, code):
     return measure.thd_percent(time, vout, frequency, THD_SETTLE_S, THD_PERIODS)
 
 
-def selectivity(time, vout, stop_s=FUNCTION_STOP_S):
-    """30 MHz tone over the larger of the 10 and 90 MHz tones, in the window that ends at stop_s."""
-    start = stop_s - FUNCTION_WINDOW_S
-    grid, samples = measure.resample(time, vout, start, stop_s, FUNCTION_POINTS)
-    low, centre, high = (measure.tone_amplitude(grid, samples, frequency)
-                         for frequency, _ in FUNCTION_TONES)
-    if min(low, centre, high) <= 0:
-        raise measure.MeasureError("selectivity: a tone amplitude is zero")
-    note(f"tones at the output: {low * 1e3:.3f}, {centre * 1e3:.3f}, {high * 1e3:.3f} mV peak")
+def selectivity(time, vout):
+    """30 MHz tone over the larger of the 10 and 90 MHz tones, in the last window of the run."""
+    low, centre, high = output_tones(time, vout, FUNCTION_STOP_S)
     measure.require_signal(centre, 2 * FUNCTION_TONES[1][1], "function")
     return 20 * math.log10(centre / max(low, high))
+
+
+def output_tones(time, vout, stop_s):
+    """Peak output of each function tone in the window that ends at stop_s."""
+    start = stop_s - FUNCTION_WINDOW_S
+    grid, samples = measure.resample(time, vout, start, stop_s, FUNCTION_POINTS)
+    tones = [measure.tone_amplitude(grid, samples, frequency) for frequency, _ in FUNCTION_TONES]
+    if min(tones) <= 0:
+        raise measure.MeasureError("selectivity: a tone amplitude is zero")
+    note("tones at the output: " + ", ".join(f"{tone * 1e3:.4f}" for tone in tones) + " mV peak")
+    return tones
 
 
 def bench_function(setup):
@@ -236,6 +241,10 @@ PD_STEP_S = 20e-9
 WAKE_RISE_S = 0.1e-6  # pd rises while the latched state still holds
 WAKE_FALL_S = 1.1e-6
 WAKE_S = 10e-6  # selectivity must be there this long after pd falls
+# A filter that has not woken passes no tone, and the ratio of what leaks through means nothing.
+# The rejected tones are therefore read as no lower than this far under the input, so a dead
+# filter gives a failing figure. A live one rejects to about 49 dB under the input (tt).
+WAKE_FLOOR_DB = 60
 EDGE_S = 10e-9
 
 
@@ -278,8 +287,12 @@ def bench_powerdown(setup):
             for state, nodes in LATCHED_STATES.items()]
     with ThreadPoolExecutor(max_workers=2) as pool:
         waves = list(pool.map(lambda run: transient(setup, run[0], run[1], stop, start, FUNCTION_STEP_S), runs))
-    return [("code", code), ("idd_pd_ua", 1e6 * amps), ("out_pd_mv", 1e3 * output)] + \
-        [("wake_selectivity_db", selectivity(time, vout, stop)) for time, vout in waves]
+    floor = 2 * FUNCTION_TONES[1][1] * 10 ** (-WAKE_FLOOR_DB / 20)
+    figures = []
+    for time, vout in waves:
+        low, centre, high = output_tones(time, vout, stop)
+        figures.append(("wake_selectivity_db", powerdown.selectivity_db(centre, (low, high), floor)))
+    return [("code", code), ("idd_pd_ua", 1e6 * amps), ("out_pd_mv", 1e3 * output)] + figures
 
 
 # NOISE BENCH

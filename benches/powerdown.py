@@ -62,3 +62,11 @@ def read_code(levels, supply):
             raise MeasureError(f"code: level {level:g} V is undecided at a {supply:g} V supply")
         code = 2 * code + (level > supply / 2)
     return code
+
+
+def selectivity_db(centre, rejected, floor):
+    """Centre tone over the larger of the rejected tones and a floor, in dB."""
+    levels = (centre, *rejected, floor)
+    if not all(math.isfinite(level) and level > 0 for level in levels):
+        raise MeasureError(f"selectivity: levels {levels} are not all positive")
+    return 20 * math.log10(centre / max(*rejected, floor))

@@ -14,7 +14,7 @@ xsink out vbs vss vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=40 ad=11.6 as=12.18 pd
 
 * POWER-DOWN
 * A native follower conducts with its gate at vss, so its drain is opened by xenable.
-* W = 40 um drops about 40 mV at 340 uA (tt) and L = 0.5 keeps its leakage at ff 125 C low.
+* W = 40 um drops 75 mV at 235 uA at ss_cold, and L = 0.5 keeps its leakage at ff 125 C low.
 * xclamp holds the output at vss while the sink is off.
 xenable rail pd vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=6.38 pd=45.8 ps=50.38
 xclamp out pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -340,7 +340,11 @@ from vdd and from every pin driven high over 15 to 20 us of a transient
 that starts at zero supply with pd high and the trim pins at the corner's
 27 C code. It then starts the filter from both latched states with the
 function bench's three tones, raises pd from 0.1 to 1.1 us, and reads the
-selectivity in the 1 us window that ends 10 us after pd falls.
+selectivity in the 1 us window that ends 10 us after pd falls. A filter
+that has not woken passes no tone, so the rejected tones are read as no
+lower than 60 dB under the input, and a dead filter gives a failing figure
+rather than a void. A live filter rejects them to about 49 dB under the
+input at tt, so the floor does not touch its figure.
 
 .. list-table:: Open pins and power-down (schematic filter with the drawn gyrator's extraction, circuit at 8890e03)
    :header-rows: 1
@@ -710,6 +714,13 @@ Design failures
   its ff_hot run, because code 16 sits at 41.0 MHz there and the live check
   took the 20 to 40 MHz noise band. Code 16 is now judged against the
   trimmed filter's centre gain at 27 C, with a band of 20 to 50 MHz.
+* **Wake-up row voided by a dead filter.** The first wake-up figure reused
+  the function bench's selectivity, which voids a run whose output is more
+  than 40 dB under the input. With the start-up injector left out, the
+  filter stays off after pd falls and the bench stopped with that error,
+  and a void catches no fault. The wake-up figure now reads the rejected
+  tones against a floor 60 dB under the input, so a filter that never wakes
+  reads about -32 dB.
 * **Power-down current read as a missing prefix.** At ss_cold the
   power-down current is 0.0058 uA, which the sign-off tool took for a
   figure printed in the wrong unit against the 20 uA row. The powerdown

@@ -93,3 +93,22 @@ def test_code_most_significant_first():
 def test_code_undecided(levels, supply):
     with pytest.raises(MeasureError):
         powerdown.read_code(levels, supply)
+
+
+# SELECTIVITY WITH A FLOOR
+
+@pytest.mark.parametrize("rejected", [(0.1, 0.05), (0.05, 0.1)])
+def test_selectivity_takes_the_larger_tone(rejected):
+    assert powerdown.selectivity_db(10.0, rejected, 1e-3) == pytest.approx(40.0)
+
+
+def test_selectivity_floor_fails_a_dead_filter():
+    assert powerdown.selectivity_db(1.65e-6, (1e-6, 2e-7), 65e-6) == pytest.approx(-31.9, abs=0.05)
+    assert powerdown.selectivity_db(12.7e-3, (0.233e-3, 0.212e-3), 65e-6) == pytest.approx(34.73, abs=0.01)
+
+
+@pytest.mark.parametrize("centre, rejected, floor", [(0.0, (0.1, 0.1), 1e-3), (1.0, (float("nan"), 0.1), 1e-3),
+                                                     (1.0, (0.1, 0.1), 0.0), (1.0, (-0.1, 0.1), 1e-3)])
+def test_selectivity_rejects(centre, rejected, floor):
+    with pytest.raises(MeasureError):
+        powerdown.selectivity_db(centre, rejected, floor)

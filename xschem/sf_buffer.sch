@@ -28,7 +28,7 @@ T {Estimated wire capacitance to vss until the cell is drawn.
 The path is relative to the project root.} 600 405 0 0 0.25 0.25 {}
 T {POWER-DOWN} 1100 -240 0 0 0.3 0.3 {}
 T {A native follower conducts with its gate at vss, so its drain
-is opened by enable. W = 40 um drops about 40 mV at 340 uA (tt)
+is opened by enable. W = 40 um drops 75 mV at 235 uA at ss_cold,
 and L = 0.5 keeps its leakage at ff 125 C low.
 clamp holds the output at vss while the sink is off.} 1100 -215 0 0 0.25 0.25 {}
 N 320 -30 320 -60 {lab=rail}
