@@ -323,8 +323,8 @@ With pd high:
   replica under it would conduct into vcm.
 - Each sf_buffer opens its follower's drain with xenable, a pfet_01v8 of
   W = 40 um, and xclamp holds the output at vss. The native follower
-  conducts with its gate at vss (0.87 mA a side at tt), so turning the sink
-  off is not enough.
+  conducts with its gate at vss (0.87 mA a side at tt in the design
+  review), so turning the sink off is not enough.
 - When pd falls, the injector restarts the core from its zero-current
   state, as after a supply ramp.
 
@@ -357,7 +357,7 @@ input at tt, so the floor does not touch its figure.
    * - tt
      - 32.591 MHz, both
      - 24.9 nA (trim4)
-     - @TT_PD@
+     - 0.031 uA
      - 34.74 dB
    * - ss_cold
      - 24.883 MHz, both
@@ -376,7 +376,8 @@ CORNER``. The open and driven responses agree to within 3e-6 %, and the
 supply current with the pins open is that of code 16 (1.75 mA at tt,
 1.20 mA at ss_cold, 2.67 mA at ff_hot). Both latched starts give the same
 selectivity, because power-down clears the latched state. The outputs
-stay within 1 uV of vss in power-down at ff_hot.
+stay within 1 uV of vss in power-down at ff_hot, and pd draws 0.14 to
+4.1 nA against its pull-down.
 
 The follower's switch drops 75 mV at 235 uA at ss_cold. The follower
 then keeps 0.82 V of Vds over its Vdsat and the sink 0.51 V, and the
@@ -389,15 +390,15 @@ Start-up check
 The start-up deck runs each ramp twice. The second run pulls 20 uA out of
 vpref for 2 us after the ramp, so its bias runs whatever the start-up
 circuit does, and the first run is voided when its final supply current is
-under 90% of the second's. The first runs reached exactly the current of
-the second at the three corners, and settled in 2.77 us (tt), 3.81 us
+under 90% of the second's. The deck printed started_ratio = 1 at the
+three corners, and the first runs settled in 2.77 us (tt), 3.81 us
 (ss_cold) and 2.25 us (ff_hot) after the 1 us ramp.
 
 The start-up pull-up (two pfet_01v8 of L = 20 in series) is W = 0.55 um.
 At W = 0.42 um it falls in a bin whose Pclm is negative at -40 C. The
-ss_cold start-up deck (1 us ramp) was run once more by hand with
-ngspice's model check on, that is, with the run folder's ``.spiceinit``
-less ``set ng_nomodcheck``:
+ss_cold start-up deck (1 us ramp, circuit at 8890e03) was run once more
+outside the sign-off tool with ngspice's model check on, that is, with the
+run folder's ``.spiceinit`` less ``set ng_nomodcheck``:
 
 - With W = 0.55 um ngspice printed no warning for the pull-up. Its only
   warnings were ``Eta0 = -0.0286127 is negative`` for the five NMOS of the
@@ -498,9 +499,13 @@ transistor figure also holds the followers and every other nonlinearity.
 Planted faults
 --------------
 
-The configuration plants two faults in the circuit, each a patch in
-``tests/faults`` that the whole run applies to a copy. Both were caught at
-all three corners in the whole run at commit 351ce23. The layout fault
+The configuration plants three faults in the circuit, each a patch in
+``tests/faults`` that the whole run applies to a copy. The first two were
+caught at all three corners in the whole run at commit 351ce23. The
+missing start-up injector was checked at tt only, with ``signoff sim
+signoff/gmc_bpf.toml powerdown --corner tt`` on a patched copy of
+commit 6cb4630. The faults check of ``signoff run`` has not been run on it,
+because it reruns the whole specification first. The layout fault
 (shorted input drains) belongs to ``signoff/gyrator_l1.toml``.
 
 .. list-table::
@@ -519,6 +524,13 @@ all three corners in the whole run at commit 351ce23. The layout fault
      - the outputs of the load termination G9 wired in the same sense as
        its inputs, so it is a negative resistor
      - bandwidth, from the trim bench (2.38 to 3.69 MHz over the corners)
+   * - missing_startup_injector
+     - the start-up injector of cgm_bias left out, so nothing draws current
+       out of vpref when pd falls
+     - wake_selectivity, from the powerdown bench (-31.9 and -52.5 dB at tt
+       after the two latched starts, against 34.7 dB without the fault).
+       The trim search still finds code 13 (30.24 MHz) at tt, because the
+       operating point of its AC runs lands in the running state.
 
 A CMFB with its error pair's inputs swapped was tried first as the second
 fault. The cmfb bench voided its runs, because the n1 and nl2 loops then
