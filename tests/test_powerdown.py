@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+from benches import __main__ as bench
 from benches import powerdown
 from benches.measure import MeasureError
 
@@ -112,3 +113,31 @@ def test_selectivity_floor_fails_a_dead_filter():
 def test_selectivity_rejects(centre, rejected, floor):
     with pytest.raises(MeasureError):
         powerdown.selectivity_db(centre, rejected, floor)
+
+
+# FUNCTION TONES AT THE OUTPUT
+
+def three_tones(time, amplitudes):
+    return sum(amplitude * np.sin(2 * np.pi * frequency * time + 0.2 * index)
+               for index, ((frequency, _), amplitude) in enumerate(zip(bench.FUNCTION_TONES, amplitudes)))
+
+
+def test_function_selectivity_known_tones():
+    time = np.linspace(0, bench.FUNCTION_STOP_S, 240001)
+    vout = three_tones(time, (0.1e-3, 10e-3, 0.05e-3))
+    assert bench.output_tones(time, vout, bench.FUNCTION_STOP_S) == pytest.approx([0.1e-3, 10e-3, 0.05e-3], rel=1e-3)
+    assert bench.selectivity(time, vout) == pytest.approx(40.0, abs=0.01)
+    swapped = three_tones(time, (0.05e-3, 10e-3, 0.1e-3))
+    assert bench.selectivity(time, swapped) == pytest.approx(40.0, abs=0.01)
+
+
+def test_function_selectivity_voids_a_dead_filter():
+    time = np.linspace(0, bench.FUNCTION_STOP_S, 240001)
+    with pytest.raises(MeasureError):
+        bench.selectivity(time, three_tones(time, (1e-7, 2e-6, 1e-7)))
+
+
+def test_output_tones_window_outside_the_run():
+    time = np.linspace(0, 5e-6, 1001)
+    with pytest.raises(MeasureError):
+        bench.output_tones(time, np.sin(time), bench.FUNCTION_STOP_S)
