@@ -278,7 +278,7 @@ def bench_powerdown(setup):
     note(f"supply current in power-down {amps * 1e6:.4f} uA at code {code}, outputs within {output * 1e3:.2f} mV of vss")
 
     # WAKE-UP FROM BOTH LATCHED STATES
-    # The tones run throughout; pd rises just after the latched start and falls 1 us later.
+    # The tones run throughout. pd rises just after the latched start and falls 1 us later.
     wave = (f"pwl(0 0 {WAKE_RISE_S:g} 0 {WAKE_RISE_S + EDGE_S:g} {{vdd}} "
             f"{WAKE_FALL_S:g} {{vdd}} {WAKE_FALL_S + EDGE_S:g} 0)")
     stop = WAKE_FALL_S + EDGE_S + WAKE_S

@@ -502,8 +502,8 @@ Planted faults
 The configuration plants three faults in the circuit, each a patch in
 ``tests/faults`` that the whole run applies to a copy. The first two were
 caught at all three corners in the whole run at commit 351ce23. The
-missing start-up injector was checked at tt only, with ``signoff sim
-signoff/gmc_bpf.toml powerdown --corner tt`` on a patched copy of
+missing start-up injector was checked at tt and ff_hot, with ``signoff
+sim signoff/gmc_bpf.toml powerdown --corner CORNER`` on a patched copy of
 commit 6cb4630. The faults check of ``signoff run`` has not been run on it,
 because it reruns the whole specification first. The layout fault
 (shorted input drains) belongs to ``signoff/gyrator_l1.toml``.
@@ -528,7 +528,8 @@ because it reruns the whole specification first. The layout fault
      - the start-up injector of cgm_bias left out, so nothing draws current
        out of vpref when pd falls
      - wake_selectivity, from the powerdown bench (-31.9 and -52.5 dB at tt
-       after the two latched starts, against 34.7 dB without the fault).
+       and -47.2 and -85.6 dB at ff_hot after the two latched starts,
+       against 34.7 and 34.2 dB without the fault).
        The trim search still finds code 13 (30.24 MHz) at tt, because the
        operating point of its AC runs lands in the running state.
 
