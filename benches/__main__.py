@@ -5,7 +5,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from . import couplings, headroom, inductor, measure, model, noise, review, spice
+from . import couplings, headroom, inductor, measure, model, noise, powerdown, review, spice
 from .runs import LIVE_BAND_MHZ, LIVE_GAIN_DB, ac_response, find_code, note, require_live
 
 # THD BENCH
@@ -103,15 +103,21 @@ def transistor_thd(setup, code):
 
 
 def selectivity(time, vout):
-    start = FUNCTION_STOP_S - FUNCTION_WINDOW_S
-    grid, samples = measure.resample(time, vout, start, FUNCTION_STOP_S, FUNCTION_POINTS)
-    low, centre, high = (measure.tone_amplitude(grid, samples, frequency)
-                         for frequency, _ in FUNCTION_TONES)
-    if min(low, centre, high) <= 0:
-        raise measure.MeasureError("selectivity: a tone amplitude is zero")
-    note(f"tones at the output: {low * 1e3:.3f}, {centre * 1e3:.3f}, {high * 1e3:.3f} mV peak")
+    """30 MHz tone over the larger of the 10 and 90 MHz tones, in the last window of the run."""
+    low, centre, high = output_tones(time, vout, FUNCTION_STOP_S)
     measure.require_signal(centre, 2 * FUNCTION_TONES[1][1], "function")
     return 20 * math.log10(centre / max(low, high))
+
+
+def output_tones(time, vout, stop_s):
+    """Peak output of each function tone in the window that ends at stop_s."""
+    start = stop_s - FUNCTION_WINDOW_S
+    grid, samples = measure.resample(time, vout, start, stop_s, FUNCTION_POINTS)
+    tones = [measure.tone_amplitude(grid, samples, frequency) for frequency, _ in FUNCTION_TONES]
+    if min(tones) <= 0:
+        raise measure.MeasureError("selectivity: a tone amplitude is zero")
+    note("tones at the output: " + ", ".join(f"{tone * 1e3:.4f}" for tone in tones) + " mV peak")
+    return tones
 
 
 def bench_function(setup):
@@ -126,6 +132,171 @@ def bench_function(setup):
         waves = list(pool.map(lambda run: transient(setup, run[0], run[1], FUNCTION_STOP_S, start, FUNCTION_STEP_S),
                               runs))
     return [("selectivity_db", selectivity(time, vout)) for time, vout in waves]
+
+
+# OPEN TRIM PINS
+
+OPEN_CODE = 16  # the code that the pulls hold
+OPEN_BAND_MHZ = (20.0, 50.0)  # code 16 sits near 41 MHz at ff 125 C
+PULL_VDD = 1.98  # the pulls' budget holds at the highest supply
+PULL_RAMP_S = 1e-6
+PULL_PD_S = 10e-6  # pd is driven high here, after the trim pulls are read
+PULL_STOP_S = 20e-6
+PULL_READ_S = 0.5e-6  # before each phase ends
+PULL_PINS = ("trim4", "trim3", "trim2", "trim1", "trim0")
+
+
+def pin_response(setup, name, body):
+    """f0 and supply current of the filter, from an operating point and an AC run."""
+    points, start, stop = spice.AC_SWEEP
+    table = setup.run_dir / f"{name}.txt"
+    table.unlink(missing_ok=True)
+    control = ["op", "print i(vsupply)",
+               f"ac lin {points} {start:g} {stop:g}",
+               "let gain = db(v(outp)-v(outn))",
+               f"wrdata {table} gain"]
+    log = spice.run(setup, name, spice.deck(setup, f"gmc_bpf AC response, {name}", body, control), setup.temp)
+    data = spice.read_table(table, 2, rows=points)
+    return measure.response(data[:, 0], data[:, 1]), -spice.read_value(log, "i(vsupply)")
+
+
+def bias_supply(lines):
+    return ["xbias trim4 trim3 trim2 trim1 trim0 pd vbn vbp vcn vcp vbc vbs vcm vdd vss bias",
+            f"vsupply vdd 0 pwl(0 0 {PULL_RAMP_S:g} {{vdd}})",
+            "vground vss 0 dc 0",
+            *lines]
+
+
+def pull_currents(setup):
+    """{pin: current in nA} of each pin driven against its pull at the highest supply."""
+    table = setup.run_dir / "pulls.txt"
+    table.unlink(missing_ok=True)
+    body = bias_supply([
+        "vtrim4 trim4 0 dc 0",
+        *[f"vtrim{bit} trim{bit} 0 pwl(0 0 {PULL_RAMP_S:g} {{vdd}})" for bit in (3, 2, 1, 0)],
+        f"vpd pd 0 pwl(0 0 {PULL_PD_S:g} 0 {PULL_PD_S + 10e-9:g} {{vdd}})",
+    ])
+    sources = [f"i(v{pin})" for pin in (*PULL_PINS, "pd")]
+    control = ["save " + " ".join(sources),
+               f"tran 10n {PULL_STOP_S:g} 0 20n uic",
+               "set wr_singlescale",
+               f"wrdata {table} " + " ".join(sources)]
+    text = spice.deck(setup, f"bias pins against their pulls at {PULL_VDD:g} V", body, control, vdd=PULL_VDD)
+    spice.run(setup, "pulls", text, setup.temp)
+    data = spice.read_table(table, 1 + len(sources))
+    time = data[:, 0]
+    currents = {pin: 1e9 * abs(powerdown.value_at(time, data[:, 1 + index], PULL_PD_S - PULL_READ_S))
+                for index, pin in enumerate(PULL_PINS)}
+    currents["pd"] = 1e9 * abs(powerdown.value_at(time, data[:, -1], PULL_STOP_S - PULL_READ_S))
+    return currents
+
+
+def open_levels(setup):
+    """{pin: volts} at the end of a start-up from zero supply with every pin of the bias open."""
+    table = setup.run_dir / "open_start.txt"
+    table.unlink(missing_ok=True)
+    pins = (*PULL_PINS, "pd")
+    control = ["save " + " ".join(pins) + " vdd",
+               f"tran 10n {PULL_PD_S:g} 0 20n uic",
+               "set wr_singlescale",
+               f"wrdata {table} vdd " + " ".join(pins)]
+    text = spice.deck(setup, "bias start-up with every pin open", bias_supply([]), control)
+    spice.run(setup, "open_start", text, setup.temp)
+    data = spice.read_table(table, 2 + len(pins))
+    at = PULL_PD_S - PULL_READ_S
+    supply = powerdown.value_at(data[:, 0], data[:, 1], at)
+    levels = {pin: powerdown.value_at(data[:, 0], data[:, 2 + index], at) for index, pin in enumerate(pins)}
+    return supply, levels
+
+
+def bench_pins_open(setup):
+    """f0 and supply current with the trim pins open against code 16 driven, and the pulls' currents."""
+    supply, levels = open_levels(setup)
+    note("open pins after start-up: " + ", ".join(f"{pin} {volts:.3f} V" for pin, volts in levels.items()))
+    read = powerdown.read_code([levels[pin] for pin in PULL_PINS], supply)
+    if read != OPEN_CODE or powerdown.read_code([levels["pd"]], supply) != 0:
+        raise measure.MeasureError(f"pins_open: open pins read code {read} and pd "
+                                   f"{levels['pd']:.3f} V, not code {OPEN_CODE} and running")
+
+    # The reference at code 16 is judged against the trimmed filter's centre gain at 27 C,
+    # because code 16 is far off 30 MHz at the fast corners.
+    found = find_code(setup)
+    driven, driven_amps = pin_response(setup, f"code{OPEN_CODE}", spice.ac_body(setup, OPEN_CODE))
+    measure.require_live(found.results[found.code], driven, LIVE_GAIN_DB, OPEN_BAND_MHZ, f"code {OPEN_CODE}")
+    opened, open_amps = pin_response(setup, "pins_open", [f".include {setup.fragment(spice.AC_FRAGMENT)}"])
+    step = measure.require_live(driven, opened, LIVE_GAIN_DB, OPEN_BAND_MHZ, "pins_open")
+    note(f"pins open: f0 {opened.f0_mhz:.4f} MHz, centre gain {step:+.2f} dB from code {OPEN_CODE}")
+
+    pulls = pull_currents(setup)
+    for pin, current in pulls.items():
+        note(f"{pin} against its pull: {current:.2f} nA at {PULL_VDD:g} V")
+    return [("f0_open_mhz", opened.f0_mhz), ("f0_code16_mhz", driven.f0_mhz),
+            ("f0_diff_pct", powerdown.difference_pct(opened.f0_mhz, driven.f0_mhz)),
+            ("idd_open_ma", 1e3 * open_amps), ("idd_code16_ma", 1e3 * driven_amps),
+            ("pull_max_na", max(pulls.values()))]
+
+
+# POWER-DOWN
+
+PD_RAMP_S = 1e-6
+PD_STOP_S = 20e-6
+PD_WINDOW_S = (15e-6, 20e-6)
+PD_STEP_S = 20e-9
+WAKE_RISE_S = 0.1e-6  # pd rises while the latched state still holds
+WAKE_FALL_S = 1.1e-6
+WAKE_S = 10e-6  # selectivity must be there this long after pd falls
+# A filter that has not woken passes no tone, and the ratio of what leaks through means nothing.
+# The rejected tones are therefore read as no lower than this far under the input, so a dead
+# filter gives a failing figure. A live one rejects to about 49 dB under the input (tt).
+WAKE_FLOOR_DB = 60
+EDGE_S = 10e-9
+
+
+def power_down_current(setup, code):
+    """Mean current drawn from the supply and from every pin driven high in power-down, and the largest output level.
+
+    The run starts at zero supply with pd rising alongside it.
+    """
+    table = setup.run_dir / "pd_current.txt"
+    table.unlink(missing_ok=True)
+    body = spice.tran_body(code, [], ramp_s=PD_RAMP_S, power_down=f"pwl(0 0 {PD_RAMP_S:g} {{vdd}})")
+    sources = ["vsupply", "vpd"] + [f"vtrim{bit}" for bit in reversed(range(5)) if code >> bit & 1]
+    drawn = " + ".join(f"i({source})" for source in sources)
+    start, stop = PD_WINDOW_S
+    control = ["save outp outn " + " ".join(f"i({source})" for source in sources),
+               f"tran {PD_STEP_S:g} {PD_STOP_S:g} {start - 2 * PD_STEP_S:g} {PD_STEP_S:g} uic",
+               f"let drawn = -({drawn})",
+               "set wr_singlescale",
+               f"wrdata {table} drawn outp outn"]
+    text = spice.deck(setup, f"gmc_bpf supply current in power-down, code {code}", body, control)
+    spice.run(setup, "pd_current", text, setup.temp)
+    data = spice.read_table(table, 4)
+    inside = (data[:, 0] >= start) & (data[:, 0] <= stop)
+    return (powerdown.mean_over(data[:, 0], data[:, 1], start, stop),
+            float(np.max(np.abs(data[inside, 2:]))))
+
+
+def bench_powerdown(setup):
+    code = find_code(setup).code
+    amps, output = power_down_current(setup, code)
+    note(f"supply current in power-down {amps * 1e6:.4f} uA at code {code}, outputs within {output * 1e3:.2f} mV of vss")
+
+    # WAKE-UP FROM BOTH LATCHED STATES
+    # The tones run throughout. pd rises just after the latched start and falls 1 us later.
+    wave = (f"pwl(0 0 {WAKE_RISE_S:g} 0 {WAKE_RISE_S + EDGE_S:g} {{vdd}} "
+            f"{WAKE_FALL_S:g} {{vdd}} {WAKE_FALL_S + EDGE_S:g} 0)")
+    stop = WAKE_FALL_S + EDGE_S + WAKE_S
+    start = stop - FUNCTION_WINDOW_S - 100 * FUNCTION_STEP_S
+    runs = [(f"wake_{state}", spice.tran_body(code, FUNCTION_TONES, initial=nodes, power_down=wave))
+            for state, nodes in LATCHED_STATES.items()]
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        waves = list(pool.map(lambda run: transient(setup, run[0], run[1], stop, start, FUNCTION_STEP_S), runs))
+    floor = 2 * FUNCTION_TONES[1][1] * 10 ** (-WAKE_FLOOR_DB / 20)
+    figures = []
+    for time, vout in waves:
+        low, centre, high = output_tones(time, vout, stop)
+        figures.append(("wake_selectivity_db", powerdown.selectivity_db(centre, (low, high), floor)))
+    return [("code", code), ("idd_pd_ua", 1e6 * amps), ("out_pd_mv", 1e3 * output)] + figures
 
 
 # NOISE BENCH
@@ -207,7 +378,8 @@ BENCHES = {"trim": bench_trim, "thd": bench_thd, "noise": bench_noise, "function
            "supply": bench_supply, "model": model.bench_model, "model_curve": model.bench_model_curve,
            "model_thd": lambda setup: model.bench_model_thd(setup, transistor_thd,
                                                              THD_SETTLE_S, THD_PERIODS, THD_STEP_S),
-           "temperature": bench_temperature, "inductor": inductor.bench_inductor, **review.BENCHES}
+           "temperature": bench_temperature, "inductor": inductor.bench_inductor,
+           "pins_open": bench_pins_open, "powerdown": bench_powerdown, **review.BENCHES}
 # benches that read files only, with no corner and no simulation
 PLAIN = {"couplings": couplings.bench_couplings}
 
