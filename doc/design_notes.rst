@@ -562,7 +562,7 @@ the kit's generators, the resistors and capacitors are the generators'
 arrays, and every wire is painted by the script. The sizes of all devices
 stand in variables at the top of the script, together with the folding of
 the long devices. The cell is 111 by 266 um (29 532 um^2). Two copies and
-the four 12.5 pF outer-node capacitors take about 0.085 mm^2 of the plan's
+the four 12.2 pF outer-node capacitors take about 0.084 mm^2 of the plan's
 0.20 mm^2.
 
 From the bottom, the cell holds the inner-node bank, the two lead
@@ -994,8 +994,9 @@ corner's temperature.
 * R4 (``tails``, ``vcm_offset``): every NMOS and PMOS tail current and the
   common mode of each node against vcm, taken at the end of a 20 us start-up
   from zero state. ``vcm_offset`` repeats this and the AC response with
-  5 mV in series with the vcm input of the n1 CMFB, in a copy of
-  ``gyrator_l1`` made in the run folder.
+  5 mV in series with the vcm input of the outer node's CMFB, in a copy of
+  ``gyrator`` made in the run folder. Both resonators carry the copy, so
+  the CMFBs of n1 and nl2 both take the offset.
 * R5 (``buffer_gain``): the gain from nl2 to the outputs in the whole
   filter, into the 2 pF loads at the real bias, at 30 MHz, and the
   frequency where it falls 3 dB under its 1 MHz value.
@@ -1008,7 +1009,7 @@ corner's temperature.
   outputs sit at vcm, while in the filter n1 sits a few mV under it and
   swings by +-25 mV a side.
 
-.. list-table:: Review runs (circuit at c0646a3; R4 with gyrator_l1 as schematic, R5 and R9 with it extracted)
+.. list-table:: Review runs (make review-runs at commit 0d0affb, the drawn gyrator's extraction in both resonators)
    :header-rows: 1
 
    * - Finding
@@ -1019,83 +1020,89 @@ corner's temperature.
    * - R3
      - HD3 of one IFCS at +-50 mV
      - 1.58 %
-     - 2.14 %
+     - 2.13 %
      - 1.02 %
    * - R3
      - Gm at zero input
      - 594 uS
-     - 625 uS
+     - 637 uS
      - 527 uS
    * - R4
      - tail currents, 10 samples: unit NMOS and PMOS (G3), quad NMOS and PMOS (G4)
-     - 32.0 to 32.8, 31.1 to 32.0, 127.4 to 131.5, 125.1 to 127.6 uA
+     - 33.5 to 34.6, 32.8 to 33.7, 134.8 to 138.4, 131.6 to 134.9 uA
      - -
      - -
    * - R4
      - PMOS over NMOS tail of each position, 10 samples
-     - 0.955 to 1.002
+     - 0.955 to 0.983
      - -
      - -
    * - R4
      - node common mode against vcm, 10 samples
-     - -10.8 to +6.8 mV
+     - -11.2 to +7.1 mV
      - -
      - -
    * - R4
-     - 5 mV at the n1 CMFB's vcm input: largest tail change, f0 change
+     - 5 mV at the vcm input of the n1 and nl2 CMFBs: largest tail change, f0 change
      - +0.14 %, -0.001 %
      - -
      - -
    * - R5
      - buffer gain at 30 MHz, and its -3 dB frequency
      - -
-     - -1.23 dB (0.868), -5.3 deg, 318 MHz
+     - -1.29 dB (0.862), -6.0 deg, 281 MHz
      - -
    * - R10
      - least Vds - Vdsat of G1 over +-100 mV
      - -
-     - 34.0 mV (NMOS input at +100 mV)
+     - 33.7 mV (NMOS input at +100 mV)
      - 36.0 mV (PMOS input at -100 mV)
 
-One CMFB per node answers R4. A 5 mV offset at one CMFB leaves the tails
-and f0 where they were. R10 misses the 50 mV of the headroom row at the
-peaks of a full-scale input, with the outputs held at vcm, while the row
-itself holds at rest. THD at full scale is 0.19 to 0.32% at the three
-corners.
+One CMFB per node answers R4. A 5 mV offset at two CMFBs leaves the tails
+and f0 where they were. The follower's -3 dB frequency fell from 318 to
+281 MHz at ss_cold with the power-down switch in its drain. R10 misses the
+50 mV of the headroom row at the peaks of a full-scale input, with the
+outputs held at vcm, while the row itself holds at rest. THD at full scale
+is given in the datasheet.
 
-.. list-table:: Share of the output noise power (R9, gyrator_l1 extracted)
+.. list-table:: Share of the output noise power (R9)
    :header-rows: 1
 
    * - Position
      - tt
      - ss_cold
      - ff_hot
-   * - CMFB of nc2 (xcm3)
-     - 32.1 %
-     - 31.3 %
-     - 34.4 %
-   * - gyrator_l1 (G3, G4 and the CMFBs of n1 and nl1)
-     - 30.5 %
-     - 30.5 %
-     - 29.2 %
-   * - G8
-     - 22.1 %
-     - 22.4 %
-     - 21.1 %
-   * - G7
-     - 5.6 %
-     - 5.8 %
-     - 5.5 %
+   * - gyrator on nl2 (G7, G8 and the CMFBs of nl2 and nc2)
+     - 63.4 %
+     - 64.7 %
+     - 62.9 %
+   * - gyrator on n1 (G3, G4 and the CMFBs of n1 and nl1)
+     - 28.9 %
+     - 27.1 %
+     - 29.6 %
+   * - followers (both)
+     - 3.2 %
+     - 3.7 %
+     - 3.1 %
+   * - G5 and G9
+     - 2.6 %
+     - 2.7 %
+     - 2.6 %
+   * - G1, G2 and G6
+     - 1.8 %
+     - 1.7 %
+     - 1.8 %
    * - Total output noise
-     - 150.7 uVrms
-     - 120.7 uVrms
-     - 185.7 uVrms
+     - 138.8 uVrms
+     - 107.3 uVrms
+     - 176.0 uVrms
 
-The review expected G3 and G8 to give three quarters of the noise. The
-CMFB of nc2 alone gives about a third, because its correction pairs feed
-nc2 directly, and current into nc2 reaches the output through 8.5 kohm as
-G8's does. An extracted block is one position, since its devices are
-renumbered.
+The review expected G3 and G8 to give three quarters of the noise. Both
+sit inside a drawn gyrator now, with the CMFBs that feed the inner nodes,
+so the extraction makes each gyrator one position. The one on nl2 gives
+about two thirds, because current into nc2 reaches the output through
+8.5 kohm, and the CMFB of nc2 alone gave a third of the noise when it was
+a position of its own (circuit at c0646a3).
 
 Crossings
 ---------
@@ -1107,7 +1114,7 @@ headroom bench, the start-up deck at codes 0 and 31 with both ramps, and the
 trim bench at the corner's temperature and at 27 C, and writes
 ``doc/records/crossings.csv``.
 
-.. list-table:: Crossings (gyrator_l1 as schematic, circuit at c0646a3)
+.. list-table:: Crossings (make crossings at commit 0d0affb, the drawn gyrator's extraction in both resonators)
    :header-rows: 1
 
    * - Corner
@@ -1116,42 +1123,42 @@ trim bench at the corner's temperature and at 27 C, and writes
      - Least Vds - Vdsat, codes 0 and 31
      - Settling, 1 us ramp, codes 0 and 31
    * - ss, 1.62 V, -40 C, low R and C
-     - 4, 29.66 MHz
-     - 28.58 MHz
+     - 6, 30.20 MHz
+     - 29.13 MHz
      - 52.1 and 19.0 mV (PMOS tail of G1)
-     - 3.14 and 2.53 us
+     - 3.25 and 2.57 us
    * - ss, 1.62 V, 27 C, low R and C
-     - 4, 29.66 MHz
-     - 29.66 MHz
+     - 6, 30.20 MHz
+     - 30.20 MHz
      - 52.5 and 58.9 mV
-     - 2.81 and 2.42 us
+     - 2.85 and 2.43 us
    * - ff, 1.62 V, 125 C, low R and C
-     - 5, 30.32 MHz
-     - 29.57 MHz
+     - 6, 29.79 MHz
+     - 29.02 MHz
      - 53.0 and 33.2 mV (PMOS input of G3)
-     - 2.56 and 2.38 us
+     - 2.59 and 2.41 us
    * - ff, 1.98 V, 125 C, high R and C
-     - 22, 30.08 MHz
-     - 29.57 MHz
+     - 24, 30.22 MHz
+     - 29.67 MHz
      - 82.1 and 74.3 mV
-     - 2.77 and 2.63 us
+     - 2.79 and 2.65 us
 
-Every crossing trims, starts within 3.2 us and settles before the end of
-the 100 us ramps. The latched state that ss with low R and C showed at
-code 31 and -40 C is gone, because vcm no longer depends on R. Two
-crossings miss the own 50 mV row at code 31, a code that neither of them
-trims to:
+Every crossing trims, starts within 3.3 us with its current at the level
+of a bench-started run, and settles before the end of the 100 us ramps.
+The passband keeps a single maximum in every crossing, with 9.73 to
+10.28 MHz of bandwidth. Two crossings miss the own 50 mV row at code 31, a
+code that neither of them trims to:
 
-- At ss, -40 C, 1.62 V with low R and C, code 31 carries 2.6 times the
-  current of the trimmed code 4 and the PMOS tail of G1 keeps 19.0 mV.
+- At ss, -40 C, 1.62 V with low R and C, code 31 carries several times the
+  current of the trimmed code 6 and the PMOS tail of G1 keeps 19.0 mV.
 - At ff, 125 C and 1.62 V the PMOS wells see 0.36 V less reverse bias than
   at the 1.98 V corner, and the PMOS inputs keep 33.2 mV at code 31.
 
-With the extraction of the drawn gyrator in both resonators (circuit at
-64cdd1a) the headroom bench gives the same figures, 52.1 and 19.0 mV at
-ss_cold_low_rc and 53.0 and 33.2 mV at ff_hot_low_vdd. Both crossings now
-trim to code 5 (29.19 MHz at -40 C and 29.13 MHz at 125 C). Both misses
-stay listed as open in the pending list.
+The figures at codes 0 and 31 are those that the schematic gyrator gave
+(circuit at c0646a3), since the drawn cell's wiring does not change the
+DC stack. The headroom bench runs codes 0 and 31 only, so the trimmed
+code 6 has no figure of its own. Both misses stay listed as open in the
+pending list.
 
 Attempts on the headroom crossings
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
