@@ -68,7 +68,7 @@ def body(cell):
     for bit in reversed(range(5)):
         lines += [f"vt{bit} t{bit} 0 {{vdd*(floor(code/{2 ** bit})%2)}}", f"rt{bit} t{bit} trim{bit} 1k"]
     lines += [
-        "xbias trim4 trim3 trim2 trim1 trim0 vbn vbp vcn vcp vbc vbs vcm vdd vss bias",
+        "xbias trim4 trim3 trim2 trim1 trim0 vss vbn vbp vcn vcp vbc vbs vcm vdd vss bias",  # pd low, running
         # one ampere into a_p and out of a_n, so v(a_p, a_n) is the impedance in ohms
         f"xdut a_p a_n vbn vbp vcn vcp vbc vcm vdd vss {cell}",
         "iinp 0 a_p dc 0 ac 1",
