@@ -346,7 +346,7 @@ lower than 60 dB under the input, and a dead filter gives a failing figure
 rather than a void. A live filter rejects them to about 49 dB under the
 input at tt, so the floor does not touch its figure.
 
-.. list-table:: Open pins and power-down (schematic filter with the drawn gyrator's extraction, circuit at 8890e03)
+.. list-table:: Open pins and power-down (run A of the datasheet at commit 5d385cb, schematic filter with the drawn gyrator's extraction)
    :header-rows: 1
 
    * - Corner
@@ -355,29 +355,30 @@ input at tt, so the floor does not touch its figure.
      - Current in power-down
      - Selectivity 10 us after pd falls
    * - tt
-     - 32.591 MHz, both
+     - 31.41 MHz, both
      - 24.9 nA (trim4)
      - 0.031 uA
-     - 34.74 dB
+     - 35.09 dB
    * - ss_cold
-     - 24.883 MHz, both
+     - 23.98 MHz, both
      - 15.1 nA (trim4)
      - 0.0058 uA
-     - 33.45 dB
+     - 34.01 dB
    * - ff_hot
-     - 41.024 MHz, both
+     - 39.55 MHz, both
      - 41.7 nA (trim4)
-     - 2.16 uA
-     - 34.21 dB
+     - 2.31 uA
+     - 34.72 dB
 
-The figures come from ``signoff sim signoff/gmc_bpf.toml pins_open
---corner CORNER`` and ``signoff sim signoff/gmc_bpf.toml powerdown --corner
-CORNER``. The open and driven responses agree to within 3e-6 %, and the
-supply current with the pins open is that of code 16 (1.75 mA at tt,
-1.20 mA at ss_cold, 2.67 mA at ff_hot). Both latched starts give the same
-selectivity, because power-down clears the latched state. The outputs
-stay within 1 uV of vss in power-down at ff_hot, and pd draws 0.14 to
-4.1 nA against its pull-down.
+The benches were first run with ``signoff sim`` at each corner while the
+circuit was built, and the figures above are those of the whole run. The
+open and driven responses agree to within 3e-6 %, and the supply current
+with the pins open is that of code 16 (1.75 mA at tt, 1.20 mA at ss_cold,
+2.67 mA at ff_hot). Both latched starts give the same selectivity, because
+power-down clears the latched state. The outputs stay within 1 uV of vss
+in power-down at ff_hot. In the runs made while the circuit was built
+(commit 8890e03, C1 and C2 still at 75 um), pd drew 0.14 to 4.1 nA against
+its pull-down.
 
 The follower's switch drops 75 mV at 235 uA at ss_cold. The follower
 then keeps 0.82 V of Vds over its Vdsat and the sink 0.51 V, and the
@@ -461,13 +462,13 @@ block, with every terminal held by a source from a copy of vcm.
 
 The model filter (``benches/tb/model_filter.spice``) places the nine
 positions on the kit's MIM capacitors and the real input network, drives
-it from 100 ohm each side and reads v(nl2p, nl2n). It also takes every
-capacitor that the extraction of gyrator_l1 puts on n1 and nl1. A capacitor
-to any other net counts as a capacitor to the reference, and one between
-two of those four nets is kept as it is. At tt this wiring is 164 to 168 fF
-per side on n1 and 263 to 274 fF on nl1, with 45 fF and 54 fF across each
-pair. In a run where gyrator_l1 is a schematic, the bench says so and adds
-no wiring.
+it from 100 ohm each side and reads v(nl2p, nl2n). Each gyrator of the
+model filter carries the drawn cell's lead resistors and 16.3 um banks, and
+every capacitor that the extraction of the gyrator puts on its a, b and bc
+nets, at both of its places (n1 with nl1, nl2 with nc2). A capacitor to any
+other net counts as a capacitor to the reference, and one between two of
+the cell's signal nets is kept as it is. In a run where the gyrator is a
+schematic, the bench says so and adds no wiring.
 
 The bench prints the model's f0 against the transistor filter's at the
 same code and temperature, every extracted parameter, and the Gm of the
@@ -476,34 +477,31 @@ ratio guards the dynamic-range scaling of nl1 and nc2, since a quad cell
 that is not four units detunes one resonator against the other and the
 common trim cannot correct it.
 
-The model's f0 is 0.86 to 1.10% under the transistors' over the three
-corners (``signoff sim signoff/gmc_bpf.toml model`` at each corner). It is
-also 0.86% under the transistor filter with gyrator_l1 as a schematic at
-tt, so the wiring is carried over and the rest is the cells. We did not
-split that rest further. A model with real Gm has no excess phase, and its
-bandwidth reads 0.3 to 0.5 MHz wider than the transistors'. Its centre
-gain is 1.2 dB lower at tt (-13.5 against -12.3 dB). In a copy of the tt
-model deck, taking out the CMFB loads raised it by 0.6 dB and taking out
-the cells' output conductance by 0.3 dB. The unit cell's Gm at 30 MHz has
-an imaginary part of -10 uS against 297 uS (2 degrees of excess phase),
-which lifts the Q of the transistor filter and offsets that loss, and the
-model does not carry it.
+The model's f0 is 1.33 to 1.52% under the transistors' over the three
+corners (run A of the datasheet, ``signoff run signoff/gmc_bpf.toml
+--release`` at commit 5d385cb). Its bandwidth reads 2.6 to 4.1% wider and
+its centre gain 1.5 to 1.8 dB lower. Before the lead resistors, with the
+first drawn gyrator on n1 only, the model stood 0.86 to 1.10% under the
+transistors and 1.2 dB lower at tt. The model has no excess phase, so the
+lead resistors that cancel the cells' phase in the transistor filter leave
+the model's inductors a small positive loss. We did not split the rest of
+the difference.
 
-Over all 32 codes at 27 C (``make model-curve``) the model stays 0.89 to
-1.01% under the transistors at every corner, with its parameters taken
-again at each code. Its THD at 400 mVpp (``make model-thd``) is 0.28%
-against 0.32% at tt and 0.16% against 0.19% at ff_hot, but 0.06% against
-0.21% at ss_cold. The model has only the cells' odd-order limiting, and the
-transistor figure also holds the followers and every other nonlinearity.
+Over all 32 codes at 27 C (``make model-curve`` at commit 0d0affb) the
+model stays 1.31 to 1.55% under the transistors at every corner, with its
+parameters taken again at each code. Its THD at 400 mVpp (``make
+model-thd``) is 0.18% against 0.16% from the transistors at tt, 0.18%
+against 0.03% at ss_cold and 0.09% against 0.07% at ff_hot. The model has
+only the cells' odd-order limiting, and it reads above the transistors at
+all three corners.
 
 Planted faults
 --------------
 
 The configuration plants four faults in the circuit, each a patch in
-``tests/faults`` that the whole run applies to a copy. The first two were
-caught at all three corners in the whole run at commit 351ce23. The
-crossed CMFB inputs and the missing start-up injector were first checked
-with ``signoff sim`` on patched copies, the injector at tt and ff_hot only.
+``tests/faults`` that the whole run applies to a copy. All four were
+caught at all three corners in run A of the datasheet (``signoff run
+signoff/gmc_bpf.toml --release`` at commit 5d385cb).
 The layout fault (shorted input drains) belongs to ``signoff/gyrator.toml``.
 
 .. list-table::
@@ -521,7 +519,7 @@ The layout fault (shorted input drains) belongs to ``signoff/gyrator.toml``.
    * - crossed_load_termination
      - the outputs of the load termination G9 wired in the same sense as
        its inputs, so it is a negative resistor
-     - bandwidth, from the trim bench (0.05 to 0.58 MHz over the corners
+     - bandwidth, from the trim bench (0.06 to 0.58 MHz over the corners
        with the lead resistors, 2.38 to 3.69 MHz before them)
    * - crossed_cmfb_inputs
      - the gates of the CMFB's error pair swapped in its xschem schematic,
@@ -531,9 +529,9 @@ The layout fault (shorted input drains) belongs to ``signoff/gyrator.toml``.
    * - missing_startup_injector
      - the start-up injector of cgm_bias left out, so nothing draws current
        out of vpref when pd falls
-     - wake_selectivity, from the powerdown bench (-31.9 and -52.5 dB at tt
-       and -47.2 and -85.6 dB at ff_hot after the two latched starts,
-       against 34.7 and 34.2 dB without the fault).
+     - wake_selectivity, from the powerdown bench (-81.7 to -32.4 dB over
+       the corners and the two latched starts, against 34.0 to 35.1 dB
+       without the fault).
        The trim search still finds code 13 (30.24 MHz) at tt, because the
        operating point of its AC runs lands in the running state.
 
@@ -637,7 +635,7 @@ against the schematic's (at most 3%), the magnitude of Q (at least 40, sign
 printed), the largest coupling between the two nodes (5 fF) and the side
 imbalance (1 fF).
 
-.. list-table:: The extracted gyrator (signoff run signoff/gyrator.toml, codes 14, 24, 5)
+.. list-table:: The extracted gyrator (signoff run signoff/gyrator.toml at commit 6bb72e3, codes 14, 25, 5)
    :header-rows: 1
 
    * - Figure
@@ -646,24 +644,24 @@ imbalance (1 fF).
      - ff_hot
    * - L extracted (uH)
      - 4.62
-     - 4.68
+     - 4.49
      - 5.37
    * - L schematic (uH)
      - 4.66
-     - 4.59
+     - 4.40
      - 5.53
    * - L error
      - 0.93 %
-     - 2.07 %
+     - 2.12 %
      - 2.89 %
    * - Q extracted
      - -446
-     - +73.2
+     - +66.7
      - -91.2
    * - Q schematic
      - +51.2
-     - +27.7
-     - +95.1
+     - +27.1
+     - +95.2
 
 The sign of Q changes between the corners because the lead nearly cancels
 the cells' phase, and a Q in the hundreds is a loss close to zero. The
@@ -768,11 +766,12 @@ The bandwidth follows where the trim lands as much as the capacitors, so
 78 x 78 um, which leaves at least 0.35 MHz to either bound of the passband
 row at the three corners.
 
-The figures below come from ``signoff sim signoff/gmc_bpf.toml trim
---corner CORNER --samples 10`` at each corner, on the schematic filter
-with the drawn gyrator's extraction (leaf cells from their schematics).
-The dip and bandwidth are taken at the corner's own temperature, f0 after
-trim at 27 C.
+The figures below come from run A of the datasheet (``signoff run
+signoff/gmc_bpf.toml --release`` at commit 5d385cb), on the schematic
+filter with the drawn gyrator's extraction in both places. The trim bench
+gave the same codes and, within 0.02 MHz, the same nominal figures when C1 and C2
+were sized with ``signoff sim``. The dip and bandwidth are taken at the
+corner's own temperature, f0 after trim at 27 C.
 
 .. list-table:: Passband after trim, C1 and C2 of 78 x 78 um
    :header-rows: 1
@@ -786,11 +785,11 @@ trim at 27 C.
      - 25
      - 5
    * - f0 at 27 C
-     - 29.91 MHz
+     - 29.90 MHz
      - 30.24 MHz
      - 29.66 MHz
    * - f0 at -40 C and 125 C, code held
-     - 29.09 and 29.75 MHz
+     - 29.08 and 29.75 MHz
      - 29.13 and 30.34 MHz
      - 29.02 and 29.24 MHz
    * - -3 dB bandwidth
@@ -802,21 +801,21 @@ trim at 27 C.
      - 0 dB
      - 0 dB
    * - Rejection at 10 and 90 MHz
-     - 35.3 and 36.1 dB
+     - 35.3 and 36.2 dB
      - 34.3 and 36.2 dB
-     - 34.7 and 36.7 dB
+     - 34.7 and 36.8 dB
    * - f0 at 27 C, 10 mismatch samples
-     - 29.65 to 30.36 MHz
-     - 29.73 to 30.18 MHz
-     - 29.54 to 30.43 MHz
+     - 29.63 to 30.34 MHz
+     - 29.77 to 30.25 MHz
+     - 29.51 to 30.40 MHz
    * - Bandwidth at 27 C, 10 mismatch samples
-     - 9.98 to 10.24 MHz
-     - 10.06 to 10.20 MHz
-     - 9.88 to 10.22 MHz
+     - 9.96 to 10.22 MHz
+     - 10.10 to 10.25 MHz
+     - 9.91 to 10.21 MHz
 
 The response has a single maximum at every corner, so the dip reads 0. The
 model filter carries the same lead resistors, banks and C1 and C2, and at tt
-its f0 lies 1.39% under the transistors' (29.49 against 29.91 MHz).
+its f0 lies 1.38% under the transistors' (29.49 against 29.90 MHz).
 
 Design failures
 ---------------

@@ -272,3 +272,148 @@ way, and the fixes went into the revision that closed the corners.
      - Noise bench
      - built, with unit tests; not
        tried on a dead filter
+
+Review of the signed-off design
+-------------------------------
+
+The filter signed off at the three corners with the gyrator of L1 drawn
+was read and simulated again, with the project's benches and copies of its
+decks. The fixes below went into the revision that places one drawn
+gyrator on both resonators.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 17 8
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - V1
+     - The drawn wiring put 335 fF on each side of nl1, so the extracted L1
+       was 5.22 uH against 4.56 uH on the schematic, while the series
+       resonator stayed a schematic. The two resonators sat about 6% apart,
+       which the common trim cannot correct, and the passband showed a
+       0.59 dB dip and 10.94 MHz of bandwidth at tt.
+     - Costs every passband margin
+     - One drawn gyrator on both resonators. The inner node's bank is
+       reduced by its extracted wiring. The cells' excess phase is
+       cancelled by a lead resistor in series with each bank.
+     - Gyrator row (extracted L within 3% of the schematic's at every
+       corner), own passband rows (dip, bandwidth 9.5 to 10.5 MHz) at
+       every corner
+     - met: both resonators drawn,
+       L within 2.9% of the
+       schematic's, dip 0 dB and
+       bandwidth 9.85 to 10.09 MHz
+   * - V2
+     - The extracted L1 had a Q of -14 to -15.5 at every corner, because
+       n1n ran beside nl1p in the m4 channel (16.7 fF) and n1p beside nl1n
+       (9.8 fF). The negative loss raised the source termination to about
+       2.8 kohm.
+     - Unequal terminations
+     - The outer and inner nodes' lines are kept apart by shields in the
+       channel, and the lead resistors cancel the remaining phase.
+     - Gyrator rows: magnitude of Q at least 40, coupling between the
+       nodes at most 5 fF
+     - met: |Q| at least 73 extracted,
+       1.26 fF between the nodes
+   * - V3
+     - With every trim pin at 0.9 V the filter ran at 42.1 MHz and drew
+       2.05 mA, since open pins had no defined state.
+     - An open pad runs the filter 40% high
+     - Weak pulls hold code 16 on open pins.
+     - pins_open bench at every corner (own rows: f0 within 1% of code 16,
+       pull current at most 0.1 uA at 1.98 V)
+     - met: open pins read code 16,
+       f0 equal to code 16's, pulls
+       at most 41.7 nA
+   * - V4
+     - The crossings and review records were made on the schematic gyrator
+       before it was drawn, and the pending row's reason rested on
+       pre-layout codes.
+     - A pending reason not true of the circuit
+     - The crossings configuration simulates the drawn gyrator. Both
+       records were made again on this revision.
+     - ``make crossings`` and ``make review-runs``
+     - records made again at
+       0d0affb; two code 31 misses
+       stay in pending after three
+       attempts
+   * - V5
+     - On a fresh clone ``make`` stopped at once, because the trim target
+       did not build the schematics, layout, extraction and model that it
+       simulates.
+     - A first command that fails
+     - The trim, record, review and crossings targets depend on what they
+       simulate.
+     - ``make`` on the clean checkout in CI, before the tests
+     - built; ``make`` runs on the
+       clean checkout in CI
+   * - V6
+     - The cmfb bench folded the loop phase without checking the loop's
+       sign, so a CMFB with crossed inputs read 116 degrees, and it rebuilt
+       n1 and nl1 without the drawn wiring.
+     - A bench that can pass an unstable loop
+     - The bench checks that each loop is negative feedback at low
+       frequency before it takes the margin, and opens the drawn nodes'
+       loops with their extracted wiring.
+     - Planted fault with one CMFB's inputs crossed, caught by the phase
+       margin row
+     - built; crossed CMFB inputs
+       caught (0 degrees), least
+       margin 56.8 degrees
+   * - V7
+     - The start-up bench voided a run only below 0.5 mA against about
+       2 mA in use, and the start-up pull-up (W = 0.42, L = 20) sat in a
+       model bin whose Pclm is negative.
+     - A bench that can pass a broken start-up
+     - A run is voided when its bias current stays under 90% of the
+       settled current of a bench-started run. The pull-up moves to
+       W = 0.55.
+     - Start-up bench at every corner, one run with the model check on
+     - built; every start-up run
+       reaches the started current,
+       no model warning for the
+       pull-up
+   * - V8
+     - With 1 V of ripple on vdd and no mismatch the differential output
+       was -50 dB at 30 MHz, because the p and n sides of n1 and nl1 coupled
+       unequally to vdd, vss and the bias lines (up to 7.3 fF apart).
+     - Supply ripple reaches the output
+     - The p and n lines of each node mirror each other.
+     - Gyrator row: p and n couplings of a node to vdd, vss and every bias
+       line within 1 fF
+     - met: largest p to n
+       difference 0.90 fF
+
+Review of the plan beyond the specification
+-------------------------------------------
+
+Of the cases found in the plan for the work beyond the specification, B2
+belongs to this revision. B1 and B3 to B5 belong to automatic tuning.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 17 8
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - B2
+     - With pd high and the follower's gate and output at vss, the native
+       follower still carries 0.87 mA a side at tt and 1.43 mA at ff
+       125 C.
+     - Power-down misses by 1000 times
+     - A PMOS switch in each follower's drain, every bias line to its off
+       rail, the start-up disabled, and pulls of at most 0.1 uA.
+     - powerdown bench at every corner (own rows: at most 1 uA at tt,
+       20 uA at ff_hot, wake-up selectivity)
+     - met: 0.031 uA at tt,
+       2.31 uA at ff_hot, wake-up
+       at least 34.0 dB

@@ -84,7 +84,7 @@ def plot_response():
     axes.set_xticklabels(["5", "10", "20", "30", "50", "90"])
     axes.set_xlabel("frequency (MHz)")
     axes.set_ylabel("gain (dB)")
-    axes.set_title("Trimmed response, gyrator_l1 extracted")
+    axes.set_title("Trimmed response, both gyrators extracted")
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=8)
     save(figure, "doc/response.png")

@@ -1,62 +1,72 @@
 # gmc_bpf: 30 MHz fourth-order Gm-C band-pass filter
 
-gmc_bpf is a fully differential fourth-order Gm-C band-pass filter for the IF strip of an automotive tuner, on SKY130 with one supply of 1.62 to 1.98 V from -40 to 125 C. It is centred on 30 MHz with a 10 MHz bandwidth and emulates a doubly terminated Butterworth ladder, scaled to 2 kohm, with improved floating current sources (IFCS). A constant-gm bias sets Gm against one poly resistor, and a 5-bit current DAC on the trim pins centres the filter at test.
+gmc_bpf is a fully differential fourth-order Gm-C band-pass filter for the IF strip of an automotive tuner, on SKY130 with one supply of 1.62 to 1.98 V from -40 to 125 C. It is centred on 30 MHz with a 10 MHz bandwidth and emulates a doubly terminated Butterworth ladder, scaled to 2 kohm, with improved floating current sources (IFCS). A constant-gm bias sets Gm against one poly resistor, and a 5-bit current DAC on the trim pins centres the filter at test. Both resonators are one drawn gyrator cell, placed twice. Open trim pins read code 16, and pd turns the filter off.
 
 ```
 inp, inn ──► input_net ──► G1 ──► [n1] ◄── G2 (source termination)
                                    │ ▲
-            gyrator_l1:      G3 ◄──┤ └── G4 ◄── [nl1] ◄── G3
+            gyrator xl1:     G3 ◄──┤ └── G4 ◄── [nl1] ◄── G3
                                    │ ▲
                              G5 ◄──┘ └── G6 ◄──┐
                               │                │
                               └──► [nl2] ──────┴──► sf_buffer x2 ──► outp, outn
                                     │ ▲  ◄── G9 (load termination)
-                             G8 ◄───┘ └── G7 ◄── [nc2] ◄── G8
+            gyrator xl2:     G8 ◄───┘ └── G7 ◄── [nc2] ◄── G8
 
-trim[4:0] ──► bias: cgm_bias ─ trim_dac ─ bias_dist ──► tails, cascodes, CMFBs, vcm
+trim[4:0], pd ──► bias: cgm_bias ─ trim_dac ─ bias_dist ──► tails, cascodes, CMFBs, vcm
 Every node [ ] has its MIM capacitor pair and one push-pull CMFB.
 ```
 
 ## Results
 
-From the whole `signoff run` of `signoff/gmc_bpf.toml` at commit 351ce23 (run A of the datasheet), which ends SIGNOFF PASS. gyrator_l1 (G3, G4, the nl1 capacitors and the CMFBs of n1 and nl1) is simulated from its extracted layout in every bench that holds the whole filter, and the other blocks from their schematics with estimated wire loads. The CMFB bench rebuilds each node from the cells' schematics, because a loop can only be opened outside the hierarchy. The tool labels every row "on the schematic" because most blocks are schematics. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 125 C, low R and C), each trimmed at 27 C with its own code.
+From `signoff run signoff/gmc_bpf.toml --release` at commit 5d385cb (run A of the datasheet), which ends SIGNOFF PASS. The gyrator (G3 and G4 on n1, G8 and G7 on nl2, each with its inner node's capacitors and lead resistors and the CMFBs of both its nodes) is simulated from its extracted layout, in both places, in every bench that holds the whole filter, and the other blocks from their schematics with estimated wire loads. The CMFB bench rebuilds each node with the gyrator's extracted wire load, because a loop can only be opened outside the hierarchy. The tool labels every row "on the schematic" because most blocks are schematics. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 125 C, low R and C), each trimmed at 27 C with its own code.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| f0 after trim at 27 C | 29.25 to 30.75 MHz | 30.18 (code 14) | 29.80 (code 24) | 30.08 (code 5) |
-| f0 at -40 and 125 C, 27 C code held | 26.4 to 33.6 MHz | 29.35 to 30.03 | 28.71 to 29.92 | 29.42 to 29.67 |
-| f0 after trim, 10 mismatch samples | 29.25 to 30.75 MHz | 29.66 to 30.37 | 29.74 to 30.27 (own row) | 29.57 to 30.38 (own row) |
-| -3 dB bandwidth | 8 to 12 MHz | 10.94 | 10.38 | 10.83 |
-| -3 dB bandwidth, 10 mismatch samples | 8 to 12 MHz | 10.69 to 10.98 | 10.71 to 10.91 (own row) | 10.74 to 11.11 (own row) |
-| rejection at 10 MHz | at least 27 dB | 35.6 | 34.6 | 34.7 |
-| rejection at 90 MHz | at least 27 dB | 36.1 | 37.2 | 36.1 |
-| THD, 400 mVpp at 30 MHz | at most 3 % | 0.32 | 0.21 | 0.19 |
-| output noise, 20 to 40 MHz | at most 300 uVrms | 151 | 121 | 186 |
+| f0 after trim at 27 C | 29.25 to 30.75 MHz | 29.90 (code 14) | 30.24 (code 25) | 29.66 (code 5) |
+| f0 at -40 and 125 C, 27 C code held | 26.4 to 33.6 MHz | 29.08 to 29.75 | 29.13 to 30.34 | 29.02 to 29.24 |
+| f0 after trim, 10 mismatch samples | 29.25 to 30.75 MHz | 29.63 to 30.34 | 29.77 to 30.25 (own row) | 29.51 to 30.40 (own row) |
+| -3 dB bandwidth | 8 to 12 MHz | 10.09 | 9.86 | 9.85 |
+| -3 dB bandwidth, 10 mismatch samples | 8 to 12 MHz | 9.96 to 10.22 | 10.10 to 10.25 (own row) | 9.91 to 10.21 (own row) |
+| passband bandwidth (own row) | 9.5 to 10.5 MHz | 10.09 | 9.86 | 9.85 |
+| passband dip between the humps (own row) | at most 0.3 dB | 0 | 0 | 0 |
+| rejection at 10 MHz | at least 27 dB | 35.3 | 34.3 | 34.7 |
+| rejection at 90 MHz | at least 27 dB | 36.2 | 36.2 | 36.8 |
+| THD, 400 mVpp at 30 MHz | at most 3 % | 0.16 | 0.03 | 0.07 |
+| output noise, 20 to 40 MHz | at most 300 uVrms | 139 | 107 | 176 |
 | power at code 31 | at most 12 mW (tt) | 3.60 | - | - |
-| selectivity from power-up and latched starts | at least 20 dB | 35.4 | 34.6 | 34.6 |
-| CMFB phase margin, codes 0 and 31 | at least 45 deg | 59.0 to 73.9 | 64.5 to 80.3 | 53.9 to 69.0 |
-| bias settling, 1 and 100 us ramps | at most 10 us | 0 to 2.76 | 0 to 3.75 | 0 to 2.25 |
-| least Vds - Vdsat, codes 0 and 31 (own row) | at least 50 mV | 67.0 to 78.2 | 53.8 to 60.9 | 67.1 to 73.2 |
-| f0 at code 0 at 27 C (own row) | at most 28.5 MHz | 18.93 | 14.93 | 24.73 |
-| f0 at code 31 at 27 C (own row) | at least 31.5 MHz | 42.45 | 33.73 | 54.70 |
-| step from code 0 to 1 (own row) | at most 4.5 % | 4.45 | 4.48 | 4.40 |
-| f0 at 1.62 and 1.98 V, 1.8 V code held (own row) | at most 2 % | 1.59 | 1.72 | 1.52 |
-| model f0 against transistors, same code | at most 3 % | 0.93 | 0.86 | 1.10 |
+| selectivity from power-up and latched starts | at least 20 dB | 35.1 | 34.0 | 34.7 |
+| CMFB phase margin, codes 0 and 31 | at least 45 deg | 61.9 to 74.5 | 67.3 to 80.8 | 56.8 to 69.7 |
+| bias settling, 1 and 100 us ramps | at most 10 us | 0 to 2.78 | 0 to 3.82 | 0 to 2.26 |
+| least Vds - Vdsat, codes 0 and 31 (own row) | at least 50 mV | 66.9 to 78.2 | 53.8 to 60.9 | 67.1 to 73.2 |
+| f0 at code 0 at 27 C (own row) | at most 28.5 MHz | 18.74 | 14.84 | 24.38 |
+| f0 at code 31 at 27 C (own row) | at least 31.5 MHz | 42.12 | 33.59 | 54.04 |
+| step from code 0 to 1 (own row) | at most 4.5 % | 4.46 | 4.49 | 4.40 |
+| f0 at 1.62 and 1.98 V, 1.8 V code held (own row) | at most 2 % | 1.61 | 1.81 | 1.55 |
+| model f0 against transistors, same code | at most 3 % | 1.38 | 1.33 | 1.52 |
 | quad cell Gm over unit cell Gm (own row) | 3.9 to 4.1 | 4.000 | 4.002 | 3.999 |
+| f0 with the trim pins open against code 16 (own row) | at most 1 % | 6e-8 | 7e-8 | 3e-6 |
+| pin current against its pull at 1.98 V (own row) | at most 100 nA | 24.9 | 15.1 | 41.7 |
+| supply current in power-down (own rows) | at most 1 uA (tt), 20 uA (ff_hot) | 0.031 | 0.0058 (printed) | 2.31 |
+| selectivity 10 us after pd falls, from both latched states (own row) | at least 20 dB | 35.1 | 34.0 | 34.7 |
 
-The locked mismatch rows run at tt, and the own rows marked so repeat them at ss_cold and ff_hot. The centre gain is -12.3 dB at tt. Bandwidth, rejection and THD are taken at each corner's own temperature. The model's f0 lies under the transistors' at every corner. Both planted circuit faults are caught in the same run: the quad cell's NMOS input pair left at the unit size (quad_ratio 3.50 to 3.64) and the load termination wired as a negative resistor (bandwidth 2.38 to 3.69 MHz). The datasheet, `doc/datasheet.rst`, gives the same figures with min, typical and max, the production trim procedure, the temperature drift, THD against amplitude, noise, power and the model's parameters.
+The locked mismatch rows run at tt, and the own rows marked so repeat them at ss_cold and ff_hot. The centre gain is -13.7 dB at tt. Bandwidth, rejection, THD and the passband rows are taken at each corner's own temperature. The passband has a single maximum at every corner, so its dip reads 0. The model's f0 lies under the transistors' at every corner. All four planted circuit faults are caught in the same run at every corner: the quad cell's NMOS input pair left at the unit size (quad_ratio 3.50 to 3.64), the load termination wired as a negative resistor (bandwidth 0.06 to 0.58 MHz), the CMFB's error pair crossed (phase margin 0) and the start-up injector left out (selectivity after power-down -81.7 to -32.4 dB). The datasheet, `doc/datasheet.rst`, gives the same figures with min, typical and max, the production trim procedure, power-down and the open pins, the temperature drift, THD against amplitude, noise, power and the model's parameters.
 
-Items still open, with their figures and reasons, are listed in `signoff/pending`, which `make test` prints. Only the crossings' headroom miss is left there. The design notes in `doc/design_notes.rst` hold the changes from the 0.18 um original, the headroom inequalities, the trim range, the supply drift, the layout, the review runs, the crossings and the design failures, and `doc/design_review.rst` the reviews with their status.
+Items still open, with their figures and reasons, are listed in `signoff/pending`, which `make test` prints. Only the crossings' headroom miss at code 31 is left there, after three recorded attempts. The design notes in `doc/design_notes.rst` hold the changes from the 0.18 um original, the headroom inequalities, the trim range, the supply drift, the pulls and power-down, the layout, the passband and its compensation, the review runs, the crossings and the design failures, and `doc/design_review.rst` the reviews with their status.
 
-### Drawn gyrator_l1
+### Drawn gyrator
 
-The gyrator of L1 is drawn in Magic and signed off alone by `signoff/gyrator_l1.toml` (SIGNOFF PASS), at the same three corners with each corner's 27 C trim code. The layout is clean in the kit's KLayout deck and in Magic's full rules, its 58 devices and 10 ports match the schematic, and a planted layout fault is caught by LVS.
+The gyrator (a unit cell, a quad cell, the inner node's capacitors with a lead resistor on each side, and the CMFBs of both its nodes) is drawn in Magic and signed off alone by `signoff/gyrator.toml` (SIGNOFF PASS at commit 6bb72e3, run B of the datasheet). The filter places it on n1 and on nl2, and every bench that holds the whole filter simulates its extraction in both places. The layout is clean in the kit's KLayout deck and in Magic's full rules, matches the schematic, and a planted layout fault is caught by LVS. Each corner runs at the filter's 27 C trim code.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| L1 at 30 MHz, differential, extracted | 3 to 7 uH | 5.22 | 5.31 | 6.04 |
+| L at 30 MHz, differential, extracted | 3 to 7 uH | 4.62 | 4.49 | 5.37 |
+| L against the schematic's at the same code | at most 3 % | 0.93 | 2.12 | 2.89 |
+| Q at 30 MHz, extracted (magnitude) | at least 40 | -446 | +66.7 | -91.2 |
+| largest coupling between the outer and inner node | at most 5 fF | 1.26 | 1.26 | 1.26 |
+| largest p and n difference of a node's couplings | at most 1 fF | 0.90 | 0.90 | 0.90 |
 
-![gyrator_l1 layout](doc/gyrator_l1_layout.png)
+![gyrator layout](doc/gyrator_layout.png)
 
 ## Pins
 
@@ -81,24 +91,24 @@ python3 -m pip install pytest
 make test
 ```
 
-`make test` runs the unit tests, netlists the xschem schematics and compares them with their SPICE subcircuits, draws gyrator_l1 (`make layout`) and merges the fingers of its extraction (`make pex`), then runs `signoff run` on every configuration in `signoff/`, and prints the pending list. `.ci/run` does the same on a clean clone.
+`make test` runs the unit tests, netlists the xschem schematics and compares them with their SPICE subcircuits, draws the gyrator (`make layout`) and merges the fingers of its extraction (`make pex`), then runs `signoff run` on every configuration in `signoff/`, and prints the pending list. `.ci/run` does the same on a clean clone.
 
 Every leaf cell is also drawn in xschem. `make schematics` netlists them into `build/xschem/` with the kit's xschemrc, and the benches simulate those netlists. `make schematic-compare` checks each netlist against its SPICE subcircuit with netgen, and `make schematic-op` compares their operating points once, outside CI. The results are recorded in the schematic notes ("Schematics of the leaf cells"). `make model` compiles the Verilog-A model of the IFCS with OpenVAF.
 
 | Block | xschem schematic | Layout | Extracted netlist | Model |
 |---|---|---|---|---|
-| ifcs | drawn, matches its subcircuit | inside gyrator_l1 (G3) | inside gyrator_l1 | `model/ifcs.va`, unit parameters |
-| ifcs4 | drawn, matches | inside gyrator_l1 (G4) | inside gyrator_l1 | `model/ifcs.va`, quad parameters |
-| cmfb | drawn, matches | inside gyrator_l1 (two) | inside gyrator_l1 | resistor and capacitor per side in the model filter |
+| ifcs | drawn, matches its subcircuit | inside the gyrator (G3, G8) | inside the gyrator | `model/ifcs.va`, unit parameters |
+| ifcs4 | drawn, matches | inside the gyrator (G4, G7) | inside the gyrator | `model/ifcs.va`, quad parameters |
+| cmfb | drawn, matches | inside the gyrator (two a copy) | inside the gyrator | resistor and capacitor per side in the model filter |
 | cgm_bias | generated by `xschem/gen_bias_cells.tcl`, matches | not drawn | none | none |
 | trim_dac | generated by `xschem/gen_bias_cells.tcl`, matches | not drawn | none | none |
 | bias_dist | drawn, matches | not drawn | none | none |
 | sf_buffer | drawn, matches | not drawn | none | input capacitance in the model filter |
 | input_net | drawn, matches | not drawn | none | its own kit devices in the model filter |
-| gyrator_l1 | SPICE level (`circuit/gyrator_l1.spice`) | drawn in Magic, DRC clean, LVS match | simulated in every filter bench | model cells and the extracted wiring |
+| gyrator | SPICE level (`circuit/gyrator.spice`) | drawn in Magic, DRC clean, LVS match | simulated in both places in every filter bench | model cells and the extracted wiring |
 | bias, gmc_bpf | SPICE levels | not drawn | none | the model filter, `benches/tb/model_filter.spice` |
 
-The IP has no logic. The trim pins drive transistor inverters in trim_dac and are static in use, so there is no logic bench, flow or fault.
+The IP has no logic. The trim pins and pd drive transistor inverters in the bias block and are static in use, so there is no logic bench, flow or fault.
 
 Records too long for CI are make targets that write a small CSV file under `doc/records/` with the command and commit of each run, failed runs included: `make trim-curve` (f0 at all 32 codes from the transistors), `make model-curve` (the same from the model, beside the transistors), `make model-thd` (THD against amplitude from the model, with the transistors at 400 mVpp) and `make temperature-sweep` (f0 from -40 to 125 C with the 27 C code held). `make plots` draws the datasheet's plots from them and installs matplotlib for that alone.
 
@@ -111,7 +121,7 @@ Records too long for CI are make targets that write a small CSV file under `doc/
 | `model/` | the Verilog-A model of the IFCS |
 | `benches/` | every bench: the ngspice decks, the AC testbench fragment, and the command benches as one Python package (`python3 -m benches BENCH`), the trim search among them |
 | `tests/` | unit tests, with their own inputs in `tests/cases/` |
-| `layout/` | the Magic script of gyrator_l1 and the script that renders its picture |
+| `layout/` | the Magic script of the gyrator and the script that renders its picture |
 | `signoff/` | the sign-off configurations, the filter's locked limits and the pending list |
 | `crossings/` | a configuration with the crossed corners, judged by no row |
 | `doc/` | the datasheet, design notes, the design review, the schematic notes, and `plots.py`, which draws the datasheet's plots |
