@@ -149,26 +149,26 @@ def test_change_of_a_missing_tail_fails():
 
 
 GYRATOR = """\
-.subckt gyrator_l1 n1p n1n vbn vbp vcn vcp vbc vcm vdd vss
-xcm1 n1p n1n vcm vbc vdd vss cmfb  ; node n1
-xcml1 nl1p nl1n vcm vbc vdd vss cmfb
-.ends gyrator_l1
+.subckt gyrator a_p a_n vbn vbp vcn vcp vbc vcm vdd vss
+xcma a_p a_n vcm vbc vdd vss cmfb  ; outer node
+xcmb b_p b_n vcm vbc vdd vss cmfb
+.ends gyrator
 """
 
 
 def test_offset_copy():
-    lines = review.offset_copy(GYRATOR, "xcm1", 2, 5e-3).splitlines()
-    assert lines[1] == "xcm1 n1p n1n vcm_offset vbc vdd vss cmfb"
-    assert lines[2] == "voffset_xcm1 vcm_offset vcm dc 0.005"
-    assert lines[3] == "xcml1 nl1p nl1n vcm vbc vdd vss cmfb"
+    lines = review.offset_copy(GYRATOR, "xcma", 2, 5e-3).splitlines()
+    assert lines[1] == "xcma a_p a_n vcm_offset vbc vdd vss cmfb"
+    assert lines[2] == "voffset_xcma vcm_offset vcm dc 0.005"
+    assert lines[3] == "xcmb b_p b_n vcm vbc vdd vss cmfb"
     assert len(lines) == 5
 
 
-@pytest.mark.parametrize("text", [GYRATOR.replace("xcm1 ", "xcm9 "), GYRATOR + "xcm1 a b vcm c d e cmfb\n",
-                                  GYRATOR.replace("cmfb  ; node n1", "\n+ cmfb"), ""])
+@pytest.mark.parametrize("text", [GYRATOR.replace("xcma ", "xcm9 "), GYRATOR + "xcma a b vcm c d e cmfb\n",
+                                  GYRATOR.replace("cmfb  ; outer node", "\n+ cmfb"), ""])
 def test_offset_copy_needs_one_plain_instance(text):
     with pytest.raises(headroom.NetlistError):
-        review.offset_copy(text, "xcm1", 2, 5e-3)
+        review.offset_copy(text, "xcma", 2, 5e-3)
 
 
 def test_extracted_gyrator_gives_way_to_its_schematic(setup_with):

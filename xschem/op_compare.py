@@ -22,13 +22,14 @@ HOOKUP = {
     "ifcs": ("y1 y2 {p} {n} vbn vbp vcn vcp vdd 0", {"p": ("cm", "0"), "n": ("cm", "0")}, (), ()),
     "ifcs4": ("y1 y2 {p} {n} vbn vbp vcn vcp vdd 0", {"p": ("cm", "0"), "n": ("cm", "0")}, (), ()),
     "cmfb": ("{p} {n} vcm vbc vdd 0", {"p": ("cm", "20m"), "n": ("cm", "-30m")}, (), ()),
-    "cgm_bias": ("{vpref} {vnref} {vdd} 0", {"vdd": ("vdd", "0")}, (), ()),
-    "trim_dac": ("vpref trim4 trim3 trim2 trim1 trim0 {itrim} {vdd} 0",
+    "cgm_bias": ("{vpref} {vnref} 0 vdd {vdd} 0", {"vdd": ("vdd", "0")}, (), ()),
+    "trim_dac": ("vpref vnref trim4 trim3 trim2 trim1 trim0 0 {pdb} {itrim} {vdd} 0",
                  {"itrim": ("itrim_level", "0"), "vdd": ("vdd", "0")}, (), ()),
-    "bias_dist": ("{itrim} vnref_dist {vbn} {vbp} {vcn} {vcp} {vbc} {vbs} {vcm} vdd 0", {},
-                  ("xref_dist vpref_dist vnref_dist vdd 0 cgm_bias",),
-                  ("xdac_{tag} vpref_dist trim4 trim3 trim2 trim1 trim0 {tag}_itrim vdd 0 trim_dac",)),
-    "sf_buffer": ("{in} {out} vbs vdd 0", {"in": ("cm", "10m")}, (), ()),
+    "bias_dist": ("{itrim} vnref_dist 0 vdd {vbn} {vbp} {vcn} {vcp} {vbc} {vbs} {vcm} vdd 0", {},
+                  ("xref_dist vpref_dist vnref_dist 0 vdd vdd 0 cgm_bias",),
+                  ("xdac_{tag} vpref_dist vnref_dist trim4 trim3 trim2 trim1 trim0 0 {tag}_pdb {tag}_itrim vdd 0 "
+                   "trim_dac",)),
+    "sf_buffer": ("{in} {out} vbs 0 vdd 0", {"in": ("cm", "10m")}, (), ()),
     "input_net": ("{inp} {inn} {y1} {y2} vcm 0", {"inp": ("cm", "10m"), "inn": ("cm", "-10m")}, (), ()),
 }
 VERSIONS = ("circuit", "drawn")
@@ -85,9 +86,9 @@ def deck(cells):
     lines += ["", "vsup vdd 0 1.8"]
     lines += [f"vt{bit} trim{bit} 0 {1.8 if CODE >> bit & 1 else 0}" for bit in range(5)]
     # the blocks of the bias cell, placed here so that vpref, vnref and itrim can be reached
-    lines += ["xref vpref vnref vdd 0 cgm_bias",
-              "xdac vpref trim4 trim3 trim2 trim1 trim0 itrim vdd 0 trim_dac",
-              "xdist itrim vnref vbn vbp vcn vcp vbc vbs vcm vdd 0 bias_dist",
+    lines += ["xref vpref vnref 0 pdb vdd 0 cgm_bias",
+              "xdac vpref vnref trim4 trim3 trim2 trim1 trim0 0 pdb itrim vdd 0 trim_dac",
+              "xdist itrim vnref 0 pdb vbn vbp vcn vcp vbc vbs vcm vdd 0 bias_dist",
               "eitrim itrim_level 0 itrim 0 1",
               "ecm cm 0 vcm 0 1",
               "vy1 y1 cm 10m",
