@@ -907,6 +907,12 @@ Design failures
   gyrator_l1 as a schematic reads 31.21 MHz. The extraction's wiring on n1
   and nl1 was missing. The model filter now takes it from the extracted
   netlist (-0.93% at tt).
+* **Lead resistor landings under the minimum area.** The via stacks at the
+  heads of the lead resistors left their m3 landings smaller than the kit's
+  minimum m3 area. Each head now has a 0.6 um square of m3.
+* **Inductor bench without pd.** The gyrator's inductor bench, written
+  before the bias block gained its pd port, stopped with too few ports on
+  the bias instance. Its pd is now tied low.
 * **Passband widened by the loss on n1 and nl2.** Once the lead resistors
   cancelled the inductors' negative loss, C1 and C2 at the ladder's
   75 x 75 um gave 10.56 MHz of bandwidth after trim at tt, over the 10.5 MHz
