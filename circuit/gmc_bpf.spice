@@ -8,10 +8,9 @@ xg1 y1 y2 n1p n1n vbn vbp vcn vcp vdd vss ifcs
 * NODE N1 (C1 and the shunt inductor)
 xg2 n1p n1n n1n n1p vbn vbp vcn vcp vdd vss ifcs  ; source termination
 xl1 n1p n1n vbn vbp vcn vcp vbc vcm vdd vss gyrator  ; inner node nl1
-* The lead resistors in the gyrators cancel the cells' excess phase, so the inductors no longer
-* hide the loss that the cells' outputs and the CMFBs add to the terminations on n1 and nl2. With
-* the ladder's 75 x 75 um the trimmed bandwidth was 10.56 MHz at tt. C1 and C2 are sized for a
-* trimmed bandwidth near 10 MHz at every corner.
+* With the gyrators' excess phase cancelled, the cells' outputs and the CMFBs add loss on n1 and
+* nl2 beside the terminations, which widens the band. C1 and C2 are 8% over the ladder's
+* 11.25 pF, so the trimmed bandwidth stays near 10 MHz at every corner.
 xc1p n1p vss sky130_fd_pr__cap_mim_m3_1 w=78 l=78  ; 12.2 pF
 xc1n n1n vss sky130_fd_pr__cap_mim_m3_1 w=78 l=78
 

@@ -6,9 +6,9 @@
 xgf a_p a_n b_p b_n vbn vbp vcn vcp vdd vss ifcs
 xgr b_p b_n a_n a_p vbn vbp vcn vcp vdd vss ifcs4
 
-* PHASE LEAD
+* PHASE COMPENSATION
 * The cells' excess phase gives the emulated inductor a negative loss. A resistor in series with
-* each bank adds the lead that cancels it: about 100 ohm with its heads.
+* each bank shifts the bank current's phase by w R C and cancels it: 186 ohm with its heads at tt.
 xrlp b_p bc_p vss sky130_fd_pr__res_high_po w=5.73 l=2.0
 xrln b_n bc_n vss sky130_fd_pr__res_high_po w=5.73 l=2.0
 

@@ -3,7 +3,7 @@
 * FOLLOWER
 * The native device runs at a Vgs near zero, which leaves the sink about 0.5 V of
 * headroom at ss_cold. W = 30 um gives 3.2 to 3.7 mS of gm at ff_hot and ss_cold,
-* so the pole into 2 pF stays above 300 MHz (318 MHz at ss_cold). The drain takes the outer diffusions
+* so the pole into 2 pF stays near 300 MHz (281 MHz at ss_cold with xenable). The drain takes the outer diffusions
 * to keep the output node small.
 * Keep L below 0.6 um. The next model bin starts there and raises Vth by about 0.2 V.
 xfollower rail in out vss sky130_fd_pr__nfet_03v3_nvt w=30 l=0.5 nf=6 ad=5.8 as=4.35 pd=42.32 ps=31.74

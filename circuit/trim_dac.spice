@@ -91,7 +91,7 @@ xinvp4 off4 trim4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2
 xinvn4 off4 trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * PIN PULLS
-* Open pins read code 16. Each pin has a pull mirrored from the core, about 20 nA,
+* Open pins read code 16. Each pin has a pull mirrored from the core, about 25 nA at tt,
 * which only runs with the bias, and a keeper from its own inverter, which holds
 * the pin in power-down and draws nothing once the pin is driven the other way.
 * A driven pin therefore sees the mirrored pull alone, well under 0.1 uA at ff 125 C,

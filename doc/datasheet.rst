@@ -35,8 +35,8 @@ Every node has a MIM capacitor on each side (12.2 pF on n1 and nl2,
 2.5 pF with its wiring on nl1 and nc2) and one push-pull CMFB. G1 to G3,
 G5, G6, G8 and G9 are unit cells, and G4 and G7 are quad cells of four
 units. Both resonators are the same drawn gyrator cell (G3 or G8, G4 or G7,
-the inner node's capacitors with a 100 ohm lead resistor on each side, and
-the CMFBs of both its nodes). The lead resistors cancel the cells' excess
+the inner node's capacitors with a 186 ohm series resistor on each side, and
+the CMFBs of both its nodes). The series resistors cancel the cells' excess
 phase, so the emulated inductors are nearly lossless. The ideal
 ladder needs 500 uS a unit cell. The trimmed cells give 526 to 636 uS over
 the corners (run A), because the parasitic capacitance of every node must
@@ -160,7 +160,7 @@ simulated.
 
 * **S+E**: every leaf cell from its xschem netlist with estimated wire
   loads, and the gyrator (G3 and G4 on n1, G8 and G7 on nl2, with their
-  inner nodes' capacitors and lead resistors and the CMFBs of all four
+  inner nodes' capacitors and series resistors and the CMFBs of all four
   nodes) from its extracted layout with merged fingers, in both places.
 * **E**: the gyrator alone from its extracted layout.
 * **M**: the filter built from the Verilog-A IFCS model, with parameters
@@ -574,7 +574,7 @@ continuous-time terms only.
 The model bench takes the parameters at each corner from the transistor
 cells on the real bias block at the 27 C code and the corner's
 temperature. It builds the filter from the model with the kit's MIM
-capacitors, the lead resistors and banks of both gyrators, the real input
+capacitors, the series resistors and banks of both gyrators, the real input
 network, linear loads for the CMFBs and the followers, and the capacitance
 that the extraction of the gyrator puts on its nets, in both places. It
 then compares f0 with the transistor filter at the same code and
@@ -678,7 +678,7 @@ The P and N values agree to five digits, because the two halves of a cell
 are matched. Over all 32 codes at 27 C the model's f0 lies 1.31 to 1.55%
 under the transistors' at every corner (run E). The model's bandwidth is
 2.6 to 4.1% wider and its centre gain 1.5 to 1.8 dB lower. The model has
-no excess phase but carries the same lead resistors, so its emulated
+no excess phase but carries the same series resistors, so its emulated
 inductors keep a small positive loss where the transistors' are nearly
 lossless. We did not split the difference further. The row model_f0 (at most 3%) is met at all three corners.
 
@@ -686,7 +686,7 @@ Layout
 ------
 
 The gyrator (a unit and a quad cell, the inner node's eight capacitors and
-two lead resistors, and the CMFBs of both its nodes) is drawn in Magic and
+two series resistors, and the CMFBs of both its nodes) is drawn in Magic and
 placed twice, on n1 and on nl2. The matched pairs are interdigitated on
 one diffusion (A BB AA .. BB A) with a dummy finger at each end of a row,
 and the inner node's capacitors form a common-centroid 4 x 2 array. The

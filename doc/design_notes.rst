@@ -463,7 +463,7 @@ block, with every terminal held by a source from a copy of vcm.
 The model filter (``benches/tb/model_filter.spice``) places the nine
 positions on the kit's MIM capacitors and the real input network, drives
 it from 100 ohm each side and reads v(nl2p, nl2n). Each gyrator of the
-model filter carries the drawn cell's lead resistors and 16.3 um banks, and
+model filter carries the drawn cell's series resistors and 16.3 um banks, and
 every capacitor that the extraction of the gyrator puts on its a, b and bc
 nets, at both of its places (n1 with nl1, nl2 with nc2). A capacitor to any
 other net counts as a capacitor to the reference, and one between two of
@@ -480,10 +480,10 @@ common trim cannot correct it.
 The model's f0 is 1.33 to 1.52% under the transistors' over the three
 corners (run A of the datasheet, ``signoff run signoff/gmc_bpf.toml
 --release`` at commit 5d385cb). Its bandwidth reads 2.6 to 4.1% wider and
-its centre gain 1.5 to 1.8 dB lower. Before the lead resistors, with the
+its centre gain 1.5 to 1.8 dB lower. Before the series resistors, with the
 first drawn gyrator on n1 only, the model stood 0.86 to 1.10% under the
 transistors and 1.2 dB lower at tt. The model has no excess phase, so the
-lead resistors that cancel the cells' phase in the transistor filter leave
+series resistors that cancel the cells' phase in the transistor filter leave
 the model's inductors a small positive loss. We did not split the rest of
 the difference.
 
@@ -520,7 +520,7 @@ The layout fault (shorted input drains) belongs to ``signoff/gyrator.toml``.
      - the outputs of the load termination G9 wired in the same sense as
        its inputs, so it is a negative resistor
      - bandwidth, from the trim bench (0.06 to 0.58 MHz over the corners
-       with the lead resistors, 2.38 to 3.69 MHz before them)
+       with the series resistors, 2.38 to 3.69 MHz before them)
    * - crossed_cmfb_inputs
      - the gates of the CMFB's error pair swapped in its xschem schematic,
        so every CMFB that the cmfb bench builds corrects the wrong way
@@ -543,7 +543,7 @@ before it takes the margin (see Design failures), and the same slip is the
 third fault.
 
 The patch of crossed_load_termination carries the C2 lines as context, so it
-was made again when C1 and C2 changed size. With the lead resistors the
+was made again when C1 and C2 changed size. With the series resistors the
 crossed G9 leaves a band of 0.05 MHz at ss_cold, which holds one point of
 the 0.1 MHz sweep. The trim bench then prints no dip figure, so the dip row
 fails as not measured while the bandwidth row catches the fault.
@@ -551,7 +551,7 @@ fails as not measured while the bandwidth row catches the fault.
 Layout of the gyrator
 ---------------------
 
-The gyrator (xgf, xgr, the inner-node bank, its lead resistors and the CMFBs
+The gyrator (xgf, xgr, the inner-node bank, its series resistors and the CMFBs
 of both nodes) is drawn by one Magic script in batch (``make layout``) and
 placed twice in the filter: on n1 with nl1 inside it, and on nl2 with nc2
 inside it. Both resonators therefore carry the same wiring, and the common
@@ -563,7 +563,7 @@ the long devices. The cell is 111 by 266 um (29 532 um^2). Two copies and
 the four 12.2 pF outer-node capacitors take about 0.084 mm^2 of the plan's
 0.20 mm^2.
 
-From the bottom, the cell holds the inner-node bank, the two lead
+From the bottom, the cell holds the inner-node bank, the two series
 resistors, xgf and xgr side by side, a channel of m4 lines, and the two
 CMFBs at the top. Within a cell, each row of fingers has an m2 bus for each
 of its source and drain nets and an m1 bar over the gate contacts of each
@@ -580,7 +580,7 @@ The layout answers three findings of the review of the signed-off design:
   drawing.
 - **Mirrored sides.** The partner of each line lies between the same two
   shields in the other order, the trunks of a node's two sides run side by
-  side, and both lead-resistor risers climb over the quad cell across the
+  side, and both series-resistor risers climb over the quad cell across the
   same rows. The bank's top plates leave through m4 tabs to one outer m4 line
   and one inner m5 line on each side, with bc_p on the outer line above and
   the inner line below, and bc_n the other way round. The largest p to n
@@ -613,19 +613,24 @@ deep n-well is at vdd too. The CMFB's error pair has its own p-well on tc in
 the same way. The tails and the NMOS mirrors are on the substrate. An n-tap
 row lies between every two PMOS rows, for the kit's latch-up distance.
 
-The lead resistors
-~~~~~~~~~~~~~~~~~~
+The series resistors
+~~~~~~~~~~~~~~~~~~~~
 
 The cells' excess phase gives an emulated inductor negative loss. On the
 schematic the gyrator's Q at 30 MHz was -24.8 (tt), -24.3 (ss_cold) and
 -28.7 (ff_hot), and the first drawing's wiring brought it to -14 to -15.5.
-A resistor R in series with each side of the inner-node bank adds a lead of
-w R C to the capacitor's current, which cancels that phase. An ideal series
-resistor swept on the schematic gave |Q| of 37 to 200 from 80 to 150 ohm,
-with the cancellation near 100 ohm. The drawn resistor is res_high_po,
-w = 5.73 um and l = 2.0 um, about 100 ohm with its heads. Its value moves
-with the poly sheet resistance, not with the cells' phase, so Q keeps the
-same sign over the corners only where the excess phase does.
+A resistor R in series with each side of the inner-node bank shifts the
+phase of the bank's current by about w R C, which cancels the two cells'
+excess phase. An ideal series resistor swept on the schematic gyrator, with
+no wiring, gave |Q| of 37 to 200 from 80 to 150 ohm, with the cancellation
+near 100 ohm. The drawn resistor is res_high_po, w = 5.73 um and
+l = 2.0 um, which is 186 ohm with its heads at tt and 27 C (167 and
+206 ohm with the low and high R of ff_hot and ss_cold), from an operating
+point of the device alone. That is above the ideal sweep's 100 ohm, and the
+extracted gyrator keeps |Q| at 67 or more at the three corners. R was not
+swept on the extraction. Its value moves with the poly sheet resistance,
+not with the cells' phase, so Q keeps the same sign over the corners only
+where the excess phase does.
 
 The configuration of the drawn block runs the impedance into a at 30 MHz
 on the extraction and on the schematic hierarchy side by side, each corner
@@ -663,7 +668,7 @@ imbalance (1 fF).
      - +27.1
      - +95.2
 
-The sign of Q changes between the corners because the lead nearly cancels
+The sign of Q changes between the corners because the series resistor nearly cancels
 the cells' phase, and a Q in the hundreds is a loss close to zero. The
 schematic's Q (with the wire load of ``circuit/wire/gyrator.spice``) is
 printed beside it, and the row judges the drawn block only.
@@ -729,9 +734,9 @@ Passband and compensation
 Both resonators use the drawn gyrator, so the common trim corrects what
 their wiring shares. Each cell's excess phase gives the emulated inductor a
 negative loss, which at the first drawing showed as a Q of -14 to -15.5 and
-a passband dip of 0.59 dB at tt. The gyrator now has a lead resistor in
+a passband dip of 0.59 dB at tt. The gyrator now has a series resistor in
 series with each inner-node bank (xrlp and xrln, res_high_po W = 5.73 um,
-L = 2 um, about 100 ohm with its heads), which cancels that phase. Its
+L = 2 um, 186 ohm with its heads at tt), which cancels that phase. Its
 inductance and Q are bounded in the gyrator's own configuration.
 
 With lossless inductors the passband is set by the loss on n1 and nl2. The
@@ -814,7 +819,7 @@ corner's own temperature, f0 after trim at 27 C.
      - 9.91 to 10.21 MHz
 
 The response has a single maximum at every corner, so the dip reads 0. The
-model filter carries the same lead resistors, banks and C1 and C2, and at tt
+model filter carries the same series resistors, banks and C1 and C2, and at tt
 its f0 lies 1.38% under the transistors' (29.49 against 29.90 MHz).
 
 Design failures
@@ -907,22 +912,27 @@ Design failures
   gyrator_l1 as a schematic reads 31.21 MHz. The extraction's wiring on n1
   and nl1 was missing. The model filter now takes it from the extracted
   netlist (-0.93% at tt).
-* **Lead resistor landings under the minimum area.** The via stacks at the
-  heads of the lead resistors left their m3 landings smaller than the kit's
+* **Series resistor landings under the minimum area.** The via stacks at the
+  heads of the series resistors left their m3 landings smaller than the kit's
   minimum m3 area. Each head now has a 0.6 um square of m3.
+* **Series resistor value misstated.** The gyrator's netlist and these notes
+  gave the drawn series resistor as about 100 ohm, the value of the ideal
+  sweep. An operating point of the device alone gives 186 ohm at tt. The
+  gyrator's rows were always judged on the drawn 186 ohm, and only the text
+  was corrected.
 * **Inductor bench without pd.** The gyrator's inductor bench, written
   before the bias block gained its pd port, stopped with too few ports on
   the bias instance. Its pd is now tied low.
-* **Passband widened by the loss on n1 and nl2.** Once the lead resistors
+* **Passband widened by the loss on n1 and nl2.** Once the series resistors
   cancelled the inductors' negative loss, C1 and C2 at the ladder's
   75 x 75 um gave 10.56 MHz of bandwidth after trim at tt, over the 10.5 MHz
   of the passband row. The cells' outputs and the CMFBs load both nodes
   beside the terminations. C1 and C2 are now 78 x 78 um (see Passband and
   compensation).
 * **CMFB loops opened without the drawn wiring.** The cmfb bench rebuilt nl1
-  and nc2 with the old 17.6 um banks, no lead resistors and no wiring, and
+  and nc2 with the old 17.6 um banks, no series resistors and no wiring, and
   n1 and nl2 with schematic capacitances only. It now places the
-  extraction's wire load of the gyrator on both of its copies, with the lead
+  extraction's wire load of the gyrator on both of its copies, with the series
   resistors and the 16.3 um banks. The least margin at tt reads 61.9
   degrees, against 59.0 from the old deck.
 * **CMFB loops taken without their sign.** The cmfb bench folded the phase
@@ -1243,7 +1253,7 @@ headroom --corner CORNER`` at both crossings.
 None of them closes either crossing, and the circuit stays at 64cdd1a. We
 tried a PMOS cascode 1.5 times wider (144 um in ifcs, 576 um in ifcs4) for
 the ff crossing, but the wider rows moved the bank so that its top plates
-no longer met the lead resistors, and the gyrator failed LVS. It was not
+no longer met the series resistors, and the gyrator failed LVS. It was not
 simulated.
 
 What the attempts leave for the next round:
@@ -1255,5 +1265,5 @@ What the attempts leave for the next round:
   code 0. A wider PMOS tail, or a slightly lower top current, would give
   the margin that this leaves out.
 - At ff_hot_low_vdd the cascode's Vdsat has to fall by 10 to 15 mV, which
-  needs a wider cascode and the bank and lead wiring of the gyrator drawn
+  needs a wider cascode and the bank and series-resistor wiring of the gyrator drawn
   again around it.

@@ -300,7 +300,7 @@ gyrator on both resonators.
      - Costs every passband margin
      - One drawn gyrator on both resonators. The inner node's bank is
        reduced by its extracted wiring. The cells' excess phase is
-       cancelled by a lead resistor in series with each bank.
+       cancelled by a series resistor in series with each bank.
      - Gyrator row (extracted L within 3% of the schematic's at every
        corner), own passband rows (dip, bandwidth 9.5 to 10.5 MHz) at
        every corner
@@ -315,7 +315,7 @@ gyrator on both resonators.
        2.8 kohm.
      - Unequal terminations
      - The outer and inner nodes' lines are kept apart by shields in the
-       channel, and the lead resistors cancel the remaining phase.
+       channel, and the series resistors cancel the remaining phase.
      - Gyrator rows: magnitude of Q at least 40, coupling between the
        nodes at most 5 fF
      - met: |Q| at least 73 extracted,

@@ -28,7 +28,7 @@ array set cm {
 }
 set bank_cap {16.3 16.3}
 set lead_w 5.73
-set lead_l 2.0  ;# phase-lead resistor in series with each bank
+set lead_l 2.0  ;# phase-compensation resistor in series with each bank
 
 # FOLDING
 # rows of the tails and of the PMOS cascode pair, fingers per unit of a cascode pair,
@@ -558,7 +558,7 @@ foreach {x upper lower} [list $left_p $line_outer $line_inner $right_n $line_inn
 set caps_top [expr {$ya + $line_outer + 100}]
 
 # GYRATOR CELLS
-# Room below the cells for the lead resistors, whose heads are 0.43 um each beyond the body
+# Room below the cells for the series resistors, whose heads are 0.43 um each beyond the body
 set head [expr {[u [expr {$lead_l - 0.16}]] / 2 + 215}]
 set y_res [expr {$caps_top + 300 + $head + 220}]
 set y_cells [expr {$y_res + $head + 620}]
@@ -608,7 +608,7 @@ foreach {cell xs ports} [list xg3 $xs3 $ports3 xg4 $xs4 $ports4] {
 
 # LEAD RESISTORS
 # Both sides rise in m5 over the quad cell, clear of its trunks, so they cross the same rows.
-# Each lead resistor sits below the cells, between its capacitor line and its riser.
+# Each series resistor sits below the cells, between its capacitor line and its riser.
 set name [kit_cell res_lead res_high_po_[string map {. p} [format %.2f $lead_w]] \
     [list w $lead_w l $lead_l nx 1 guard 0]]
 set riser_p [expr {$xs4 + 5000}]

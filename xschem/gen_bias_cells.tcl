@@ -184,7 +184,7 @@ for {set bit 0} {$bit < 5} {incr bit} {
     set y [expr {$row + 400 + 200 * (($count - 1) / 10)}]
 }
 
-note 5000 -250 "PIN PULLS" "Open pins read code 16. Each pin has a pull mirrored from the core, about 20 nA,\nwhich only runs with the bias, and a keeper from its own inverter, which holds\nthe pin in power-down and draws nothing once the pin is driven the other way.\nA driven pin therefore sees the mirrored pull alone, well under 0.1 uA at ff 125 C,\nand a 1 kohm driver overcomes a keeper with a drop of a few millivolts."
+note 5000 -250 "PIN PULLS" "Open pins read code 16. Each pin has a pull mirrored from the core, about 25 nA at tt,\nwhich only runs with the bias, and a keeper from its own inverter, which holds\nthe pin in power-down and draws nothing once the pin is driven the other way.\nA driven pin therefore sees the mirrored pull alone, well under 0.1 uA at ff 125 C,\nand a 1 kohm driver overcomes a keeper with a drop of a few millivolts."
 mos pfet_01v8_lvt pull4 5000 100 trim4 vpref vdd vdd {0.42 16 1 0.1218 0.1218 1.42 1.42}
 remark 5180 90 "a twentieth of a unit"
 mos pfet_01v8 keep4 5000 300 trim4 off4 vdd vdd {0.42 8 1 0.1218 0.1218 1.42 1.42}

@@ -8,7 +8,7 @@ T {FOLLOWER} -100 -240 0 0 0.3 0.3 {}
 T {The native device runs at a Vgs near zero, which leaves the sink
 about 0.5 V of headroom at ss_cold.
 W = 30 um gives 3.2 to 3.7 mS of gm at ff_hot and ss_cold, so the pole
-into 2 pF stays above 300 MHz (318 MHz at ss_cold).
+into 2 pF stays near 300 MHz (281 MHz at ss_cold with xenable).
 The drain takes the outer diffusions to keep the output node small.
 L must stay below 0.6 um. The next model bin starts there
 and raises Vth by about 0.2 V.} -100 -215 0 0 0.25 0.25 {}

@@ -1,5 +1,5 @@
 * Wire load of the drawn gyrator, from its extraction at tt
-* Couplings to internal nets and bias lines are lumped into vss. b to bc across the lead
+* Couplings to internal nets and bias lines are lumped into vss. b to bc across the series
 * resistor (under 0.4 fF) is left out.
 
 * INNER NODE

@@ -19,7 +19,7 @@ Every node [ ] has its MIM capacitor pair and one push-pull CMFB.
 
 ## Results
 
-From `signoff run signoff/gmc_bpf.toml --release` at commit 5d385cb (run A of the datasheet), which ends SIGNOFF PASS. The gyrator (G3 and G4 on n1, G8 and G7 on nl2, each with its inner node's capacitors and lead resistors and the CMFBs of both its nodes) is simulated from its extracted layout, in both places, in every bench that holds the whole filter, and the other blocks from their schematics with estimated wire loads. The CMFB bench rebuilds each node with the gyrator's extracted wire load, because a loop can only be opened outside the hierarchy. The tool labels every row "on the schematic" because most blocks are schematics. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 125 C, low R and C), each trimmed at 27 C with its own code.
+From `signoff run signoff/gmc_bpf.toml --release` at commit 5d385cb (run A of the datasheet), which ends SIGNOFF PASS. The gyrator (G3 and G4 on n1, G8 and G7 on nl2, each with its inner node's capacitors and series resistors and the CMFBs of both its nodes) is simulated from its extracted layout, in both places, in every bench that holds the whole filter, and the other blocks from their schematics with estimated wire loads. The CMFB bench rebuilds each node with the gyrator's extracted wire load, because a loop can only be opened outside the hierarchy. The tool labels every row "on the schematic" because most blocks are schematics. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 125 C, low R and C), each trimmed at 27 C with its own code.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -56,7 +56,7 @@ Items still open, with their figures and reasons, are listed in `signoff/pending
 
 ### Drawn gyrator
 
-The gyrator (a unit cell, a quad cell, the inner node's capacitors with a lead resistor on each side, and the CMFBs of both its nodes) is drawn in Magic and signed off alone by `signoff/gyrator.toml` (SIGNOFF PASS at commit 6bb72e3, run B of the datasheet). The filter places it on n1 and on nl2, and every bench that holds the whole filter simulates its extraction in both places. The layout is clean in the kit's KLayout deck and in Magic's full rules, matches the schematic, and a planted layout fault is caught by LVS. Each corner runs at the filter's 27 C trim code.
+The gyrator (a unit cell, a quad cell, the inner node's capacitors with a series resistor on each side, and the CMFBs of both its nodes) is drawn in Magic and signed off alone by `signoff/gyrator.toml` (SIGNOFF PASS at commit 6bb72e3, run B of the datasheet). The filter places it on n1 and on nl2, and every bench that holds the whole filter simulates its extraction in both places. The layout is clean in the kit's KLayout deck and in Magic's full rules, matches the schematic, and a planted layout fault is caught by LVS. Each corner runs at the filter's 27 C trim code.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
