@@ -51,28 +51,38 @@ schematic-compare: schematics
 	tclsh xschem/compare.tcl $(SCHEMATIC_CELLS)
 
 # LAYOUT
+# Each drawn block has one Magic script, its configuration signoff/BLOCK.toml and an LVS source
+# built from the SPICE level and the leaves' xschem netlists.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN := gyrator
 
-layout: build/layout/gyrator.mag build/lvs/gyrator.spice
+layout: $(DRAWN:%=build/layout/%.mag) $(DRAWN:%=build/lvs/%.spice)
 
-build/layout/gyrator.mag: layout/gyrator.tcl
-	mkdir -p build
+build/layout/%.mag: layout/%.tcl layout/primitives.tcl
+	mkdir -p build/layout
 	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout.log 2>&1
-	@test -f $@ || { tail build/layout.log; exit 1; }
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1
+	@test -f $@ || { tail build/layout/$*.log; exit 1; }
 
-# Generated: the hierarchy of gyrator for LVS, without the estimated wire loads that the
-# cells include, since a drawn block has its own.
-build/lvs/gyrator.spice: circuit/gyrator.spice circuit/ifcs.spice circuit/ifcs4.spice circuit/cmfb.spice
+# Generated: the hierarchy of a block for LVS, without the estimated wire loads that its cells
+# include, since a drawn block has its own.
+LEAVES_gyrator := ifcs ifcs4 cmfb
+LEAVES_core := ifcs
+LEAVES_io := input_net sf_buffer
+LEAVES_bias := cgm_bias trim_dac bias_dist
+
+.SECONDEXPANSION:
+build/lvs/%.spice: circuit/%.spice $$(addprefix build/xschem/,$$(addsuffix .spice,$$(LEAVES_$$*)))
 	mkdir -p build/lvs
 	sed '/^\.include/d' $^ > $@
 
-# Generated: the extraction of gyrator with its fingers merged, which the filter's benches simulate
-pex: build/pex/gyrator.spice
+# Generated: the extraction of each drawn block with its fingers merged, which the filter's
+# benches simulate
+pex: $(DRAWN:%=build/pex/%.spice)
 
-build/pex/gyrator.spice: build/layout/gyrator.mag build/lvs/gyrator.spice layout/merge_fingers.py
-	signoff extract signoff/gyrator.toml gyrator
-	python3 layout/merge_fingers.py build/extracted/gyrator.spice $@
+build/pex/%.spice: build/layout/%.mag build/lvs/%.spice layout/merge_fingers.py
+	signoff extract signoff/$*.toml $*
+	python3 layout/merge_fingers.py build/extracted/$*.spice $@
 
 # PLOTS OUTSIDE CI
 # The datasheet's plots, from the committed records and a trim run at each corner. matplotlib is

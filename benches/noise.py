@@ -4,7 +4,7 @@ import re
 from .measure import MeasureError
 
 LINE = re.compile(r"^\s*onoise_total(?:[._](\S+))?\s*=\s*(\S+)\s*$")
-SPLIT_CELLS = ("gyrator",)  # hierarchy levels whose own instances get a share each
+SPLIT_CELLS = ("gyrator", "core", "io")  # hierarchy levels whose own instances get a share each
 DUT = "xdut"
 BENCH = "bench"  # source, supply and trim resistors of the testbench
 

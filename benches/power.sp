@@ -1,6 +1,8 @@
 * Supply power at trim code 31
 .include circuit/bias.spice
 .include circuit/gyrator.spice
+.include circuit/core.spice
+.include circuit/io.spice
 .include circuit/gmc_bpf.spice
 
 * SUPPLY AND CODE

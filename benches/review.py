@@ -103,9 +103,9 @@ def bench_ifcs_hd3(setup):
 def bench_g1_sweep(setup):
     code = find_code(setup).code
     cells = headroom.read_subcircuits([setup.netlist, *setup.hierarchy()])
-    cell = dict(cells.get("gmc_bpf", [])).get("xg1")
+    cell = dict(cells.get("core", [])).get("xg1")
     if cell is None:
-        raise NetlistError("gmc_bpf has no instance xg1")
+        raise NetlistError("core has no instance xg1")
     vin, current, devices = cell_sweep(setup, code, cell, G1_SPAN_V, "g1_sweep")
     gm_us = abs(measure.slope_at_zero(vin, current, G1_SPAN_V / 2)) * 1e6
     require_gm(gm_us, "g1_sweep")

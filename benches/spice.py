@@ -7,7 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
-HIERARCHY = ("circuit/gyrator.spice", "circuit/bias.spice", "circuit/gmc_bpf.spice")
+HIERARCHY = ("circuit/gyrator.spice", "circuit/core.spice", "circuit/io.spice", "circuit/bias.spice",
+             "circuit/gmc_bpf.spice")
 AC_FRAGMENT = "benches/tb/filter_ac.spice"
 TRIM_FRAGMENT = "benches/tb/trim_drive.spice"
 AC_SWEEP = (951, 5e6, 100e6)  # points, start, stop (0.1 MHz steps)

@@ -1,6 +1,8 @@
 * Bias start-up from a supply ramp at one trim code, 12 unless set
 .include circuit/bias.spice
 .include circuit/gyrator.spice
+.include circuit/core.spice
+.include circuit/io.spice
 .include circuit/gmc_bpf.spice
 
 .param vdd=1.8 ramp=100u code=12 kick=0

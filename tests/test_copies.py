@@ -36,5 +36,5 @@ def test_gyrator_resistors_match_the_cell(copy):
 @pytest.mark.parametrize("copy", COPIES)
 def test_capacitors_match_the_filter(copy):
     cell = doubled(sizes("circuit/gyrator.spice", "sky130_fd_pr__cap_mim_m3_1"))
-    outer = sizes("circuit/gmc_bpf.spice", "sky130_fd_pr__cap_mim_m3_1")
+    outer = sizes("circuit/core.spice", "sky130_fd_pr__cap_mim_m3_1")
     assert sizes(copy, "sky130_fd_pr__cap_mim_m3_1") == cell + outer
