@@ -5,7 +5,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from . import couplings, headroom, inductor, measure, model, noise, powerdown, review, spice
+from . import cm_step, couplings, headroom, inductor, measure, model, noise, powerdown, review, spice
 from .runs import LIVE_BAND_MHZ, LIVE_GAIN_DB, ac_response, find_code, note, require_live
 
 # THD BENCH
@@ -17,9 +17,9 @@ THD_STEP_S = 50e-12
 # FUNCTION BENCH
 FUNCTION_TONES = ((10e6, 0.0325), (30e6, 0.0325), (90e6, 0.0325))  # 130 mVpp differential each
 FUNCTION_RAMP_S = 1e-6
-FUNCTION_STOP_S = 12e-6
+FUNCTION_STOP_S = 6e-6
 FUNCTION_WINDOW_S = 1e-6  # whole periods of every tone
-FUNCTION_STEP_S = 0.1e-9
+FUNCTION_STEP_S = 0.25e-9
 FUNCTION_POINTS = 20000
 LATCHED_STATES = {
     "latched_n1_low": (("xdut.n1p", "0.1"), ("xdut.n1n", "0.1"),
@@ -379,7 +379,8 @@ BENCHES = {"trim": bench_trim, "thd": bench_thd, "noise": bench_noise, "function
            "model_thd": lambda setup: model.bench_model_thd(setup, transistor_thd,
                                                              THD_SETTLE_S, THD_PERIODS, THD_STEP_S),
            "temperature": bench_temperature, "inductor": inductor.bench_inductor,
-           "pins_open": bench_pins_open, "powerdown": bench_powerdown, **review.BENCHES}
+           "pins_open": bench_pins_open, "powerdown": bench_powerdown, "cm_step": cm_step.bench_cm_step,
+           **review.BENCHES}
 # benches that read files only, with no corner and no simulation
 PLAIN = {"couplings": couplings.bench_couplings}
 
