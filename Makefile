@@ -6,7 +6,7 @@ REVIEWS := review-r3 review-r4 review-r5 review-r9 review-r10
 CROSSINGS := crossings/gmc_bpf_crossings.toml
 CROSSING_CORNERS := ss_cold_low_rc,ss_low_rc,ff_hot_low_vdd,ff_hot_high_rc
 
-.PHONY: all trim test unit signoff pending trim-curve model-curve model-thd temperature-sweep plots model schematics schematic-compare schematic-op schematic-png layout pex review-runs $(REVIEWS) crossings clean
+.PHONY: all trim test unit signoff pending trim-curve model-curve model-thd temperature-sweep rejection-mismatch plots model schematics schematic-compare schematic-op schematic-png layout pex review-runs $(REVIEWS) crossings clean
 
 all: trim
 
@@ -111,6 +111,9 @@ model-thd: schematics layout pex model
 
 temperature-sweep: schematics layout pex model
 	$(RECORD) doc/records/temperature_sweep.csv $(CONFIG) temperature --corners $(RECORD_CORNERS) --target $@
+
+rejection-mismatch: schematics layout pex model
+	$(RECORD) doc/records/rejection_mismatch.csv $(CONFIG) rejection --corners tt --samples 10 --target $@
 
 schematic-op: schematics
 	python3 xschem/op_compare.py $(SCHEMATIC_CELLS)

@@ -5,7 +5,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from . import cm_step, couplings, headroom, inductor, measure, model, noise, powerdown, review, spice
+from . import cm_step, couplings, headroom, inductor, measure, model, noise, powerdown, rejection, review, spice
 from .runs import LIVE_BAND_MHZ, LIVE_GAIN_DB, ac_response, find_code, note, require_live
 
 # THD BENCH
@@ -380,6 +380,7 @@ BENCHES = {"trim": bench_trim, "thd": bench_thd, "noise": bench_noise, "function
                                                              THD_SETTLE_S, THD_PERIODS, THD_STEP_S),
            "temperature": bench_temperature, "inductor": inductor.bench_inductor,
            "pins_open": bench_pins_open, "powerdown": bench_powerdown, "cm_step": cm_step.bench_cm_step,
+           "rejection": rejection.bench_rejection,
            **review.BENCHES}
 # benches that read files only, with no corner and no simulation
 PLAIN = {"couplings": couplings.bench_couplings}
