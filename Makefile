@@ -6,7 +6,7 @@ REVIEWS := review-r3 review-r4 review-r5 review-r9 review-r10
 CROSSINGS := crossings/gmc_bpf_crossings.toml
 CROSSING_CORNERS := ss_cold_low_rc,ss_low_rc,ff_hot_low_vdd,ff_hot_high_rc
 
-.PHONY: all trim test unit signoff pending trim-curve model-curve model-thd temperature-sweep rejection-mismatch plots model schematics schematic-compare schematic-op schematic-png layout pex review-runs $(REVIEWS) crossings clean
+.PHONY: all trim test unit signoff pending trim-curve model-curve model-thd temperature-sweep rejection-mismatch plots model schematics schematic-png layout pex review-runs $(REVIEWS) crossings clean
 
 all: trim
 
@@ -15,7 +15,7 @@ trim: schematics layout pex model
 	signoff sim signoff/gmc_bpf.toml trim --corner $(CORNER)
 
 # CI
-test: unit schematic-compare signoff pending
+test: unit signoff pending
 
 unit:
 	python3 -m pytest -q tests
@@ -41,14 +41,14 @@ XSCHEM := xschem -q -x --rcfile $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
 schematics: $(SCHEMATIC_CELLS:%=build/xschem/%.spice)
 
-# xschem exits with 0 even when it writes nothing, so the .subckt line is checked.
+# xschem exits with 0 even when it writes nothing, so the .subckt line is checked, and the
+# estimated wire load must lie inside the subcircuit.
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p $(HOME)/.xschem build/xschem
 	$(XSCHEM) -n -s --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
-
-schematic-compare: schematics
-	tclsh xschem/compare.tcl $(SCHEMATIC_CELLS)
+	@sed -n '/^\.subckt $* /,/^\.ends/p' $@ | grep -q '^\.include circuit/wire/$*\.spice$$' || \
+	  { echo "no wire load inside $* in $@"; rm -f $@; exit 1; }
 
 # LAYOUT
 # Each drawn block has one Magic script, its configuration signoff/BLOCK.toml and an LVS source
@@ -65,14 +65,18 @@ build/layout/%.mag: layout/%.tcl layout/primitives.tcl
 	@test -f $@ || { tail build/layout/$*.log; exit 1; }
 
 # Generated: the hierarchy of a block for LVS, without the estimated wire loads that its cells
-# include, since a drawn block has its own.
+# include, since a drawn block has its own. LEVELS are SPICE subcells under the block's level,
+# LEAVES the xschem cells.
+LEVELS_gyrator := bank
+LEVELS_core := outer_cap
 LEAVES_gyrator := ifcs ifcs4 cmfb
 LEAVES_core := ifcs
 LEAVES_io := input_net sf_buffer
 LEAVES_bias := cgm_bias trim_dac bias_dist
 
 .SECONDEXPANSION:
-build/lvs/%.spice: circuit/%.spice $$(addprefix build/xschem/,$$(addsuffix .spice,$$(LEAVES_$$*)))
+build/lvs/%.spice: circuit/%.spice $$(addprefix circuit/,$$(addsuffix .spice,$$(LEVELS_$$*))) \
+		$$(addprefix build/xschem/,$$(addsuffix .spice,$$(LEAVES_$$*)))
 	mkdir -p build/lvs
 	sed '/^\.include/d' $^ > $@
 
@@ -114,9 +118,6 @@ temperature-sweep: schematics layout pex model
 
 rejection-mismatch: schematics layout pex model
 	$(RECORD) doc/records/rejection_mismatch.csv $(CONFIG) rejection --corners tt --samples 10 --target $@
-
-schematic-op: schematics
-	python3 xschem/op_compare.py $(SCHEMATIC_CELLS)
 
 schematic-png:
 	@mkdir -p $(HOME)/.xschem build/xschem

@@ -1,5 +1,7 @@
 * Phase margin of the four common-mode loops at trim codes 0 and 31
 .include circuit/bias.spice
+.include circuit/bank.spice
+.include circuit/outer_cap.spice
 .param code=0
 .param inj1=0 inj2=0 inj3=0 inj4=0
 
@@ -32,8 +34,7 @@ xg4 vcm vcm n1n n1p vbn vbp vcn vcp vdd 0 ifcs4
 xg6 vcm vcm n1n n1p vbn vbp vcn vcp vdd 0 ifcs
 xg3 n1p n1n dump dump vbn vbp vcn vcp vdd 0 ifcs
 xg5 n1p n1n dump dump vbn vbp vcn vcp vdd 0 ifcs
-xc1p n1p 0 sky130_fd_pr__cap_mim_m3_1 w=78 l=78
-xc1n n1n 0 sky130_fd_pr__cap_mim_m3_1 w=78 l=78
+xc1 n1p n1n 0 outer_cap
 vb1p f1p n1p dc 0 ac {inj1}
 vb1n f1n n1n dc 0 ac {inj1}
 xcm1 f1p f1n vcm vbc vdd 0 cmfb
@@ -41,16 +42,7 @@ xcm1 f1p f1n vcm vbc vdd 0 cmfb
 * NODE NL1 (inner node of xl1)
 xg3w vcm vcm l1p l1n vbn vbp vcn vcp vdd 0 ifcs
 xg4r l1p l1n dump dump vbn vbp vcn vcp vdd 0 ifcs4
-xr1p l1p k1p 0 sky130_fd_pr__res_high_po w=5.73 l=2.0
-xr1n l1n k1n 0 sky130_fd_pr__res_high_po w=5.73 l=2.0
-xk1p1 k1p 0 sky130_fd_pr__cap_mim_m3_1 w=16.3 l=16.3
-xk1p2 k1p 0 sky130_fd_pr__cap_mim_m3_1 w=16.3 l=16.3
-xk1p3 k1p 0 sky130_fd_pr__cap_mim_m3_1 w=16.3 l=16.3
-xk1p4 k1p 0 sky130_fd_pr__cap_mim_m3_1 w=16.3 l=16.3
-xk1n1 k1n 0 sky130_fd_pr__cap_mim_m3_1 w=16.3 l=16.3
-xk1n2 k1n 0 sky130_fd_pr__cap_mim_m3_1 w=16.3 l=16.3
-xk1n3 k1n 0 sky130_fd_pr__cap_mim_m3_1 w=16.3 l=16.3
-xk1n4 k1n 0 sky130_fd_pr__cap_mim_m3_1 w=16.3 l=16.3
+xk1 l1p l1n k1p k1n 0 bank
 vb2p f2p l1p dc 0 ac {inj2}
 vb2n f2n l1n dc 0 ac {inj2}
 xcm2 f2p f2n vcm vbc vdd 0 cmfb
@@ -66,8 +58,7 @@ xbp l2p outp vbs 0 vdd 0 sf_buffer
 xbn l2n outn vbs 0 vdd 0 sf_buffer
 cop outp 0 2p
 con outn 0 2p
-xc2p l2p 0 sky130_fd_pr__cap_mim_m3_1 w=78 l=78
-xc2n l2n 0 sky130_fd_pr__cap_mim_m3_1 w=78 l=78
+xc2 l2p l2n 0 outer_cap
 vb3p f3p l2p dc 0 ac {inj3}
 vb3n f3n l2n dc 0 ac {inj3}
 xcm3 f3p f3n vcm vbc vdd 0 cmfb
@@ -75,16 +66,7 @@ xcm3 f3p f3n vcm vbc vdd 0 cmfb
 * NODE NC2 (inner node of xl2)
 xg8w vcm vcm c2p c2n vbn vbp vcn vcp vdd 0 ifcs
 xg7r c2p c2n dump dump vbn vbp vcn vcp vdd 0 ifcs4
-xr2p c2p k2p 0 sky130_fd_pr__res_high_po w=5.73 l=2.0
-xr2n c2n k2n 0 sky130_fd_pr__res_high_po w=5.73 l=2.0
-xk2p1 k2p 0 sky130_fd_pr__cap_mim_m3_1 w=16.3 l=16.3
-xk2p2 k2p 0 sky130_fd_pr__cap_mim_m3_1 w=16.3 l=16.3
-xk2p3 k2p 0 sky130_fd_pr__cap_mim_m3_1 w=16.3 l=16.3
-xk2p4 k2p 0 sky130_fd_pr__cap_mim_m3_1 w=16.3 l=16.3
-xk2n1 k2n 0 sky130_fd_pr__cap_mim_m3_1 w=16.3 l=16.3
-xk2n2 k2n 0 sky130_fd_pr__cap_mim_m3_1 w=16.3 l=16.3
-xk2n3 k2n 0 sky130_fd_pr__cap_mim_m3_1 w=16.3 l=16.3
-xk2n4 k2n 0 sky130_fd_pr__cap_mim_m3_1 w=16.3 l=16.3
+xk2 c2p c2n k2p k2n 0 bank
 vb4p f4p c2p dc 0 ac {inj4}
 vb4n f4n c2n dc 0 ac {inj4}
 xcm4 f4p f4n vcm vbc vdd 0 cmfb

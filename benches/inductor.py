@@ -4,8 +4,9 @@ from . import measure, spice
 from .runs import note
 
 FREQUENCY = 30e6
-BIAS = ("circuit/bias.spice", "circuit/cgm_bias.spice", "circuit/trim_dac.spice", "circuit/bias_dist.spice")
-SCHEMATIC = ("circuit/gyrator.spice", "circuit/ifcs.spice", "circuit/ifcs4.spice", "circuit/cmfb.spice")
+BIAS = ("circuit/bias.spice", "build/xschem/cgm_bias.spice", "build/xschem/trim_dac.spice", "build/xschem/bias_dist.spice")
+SCHEMATIC = ("circuit/gyrator.spice", "circuit/bank.spice", "build/xschem/ifcs.spice", "build/xschem/ifcs4.spice",
+             "build/xschem/cmfb.spice")
 RENAMED = ("gyrator", "ifcs4", "ifcs", "cmfb")
 SUFFIX = "_schematic"
 

@@ -1,5 +1,7 @@
 * Supply power at trim code 31
 .include circuit/bias.spice
+.include circuit/bank.spice
+.include circuit/outer_cap.spice
 .include circuit/gyrator.spice
 .include circuit/core.spice
 .include circuit/io.spice

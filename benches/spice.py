@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-HIERARCHY = ("circuit/gyrator.spice", "circuit/core.spice", "circuit/io.spice", "circuit/bias.spice",
+HIERARCHY = ("circuit/bank.spice", "circuit/outer_cap.spice", "circuit/gyrator.spice", "circuit/core.spice", "circuit/io.spice", "circuit/bias.spice",
              "circuit/gmc_bpf.spice")
 AC_FRAGMENT = "benches/tb/filter_ac.spice"
 TRIM_FRAGMENT = "benches/tb/trim_drive.spice"

@@ -1,5 +1,7 @@
 * Bias start-up from a supply ramp at one trim code, 12 unless set
 .include circuit/bias.spice
+.include circuit/bank.spice
+.include circuit/outer_cap.spice
 .include circuit/gyrator.spice
 .include circuit/core.spice
 .include circuit/io.spice

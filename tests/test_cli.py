@@ -23,7 +23,7 @@ def project(tmp_path, temp, header_lines=(".param vdd=1.8",)):
     (root / "circuit").mkdir(parents=True)
     (root / "benches" / "tb").mkdir(parents=True)
     shutil.copy(STAND_IN, root / "circuit" / "gmc_bpf.spice")
-    for name in ("gyrator.spice", "core.spice", "io.spice", "bias.spice"):
+    for name in ("bank.spice", "outer_cap.spice", "gyrator.spice", "core.spice", "io.spice", "bias.spice"):
         (root / "circuit" / name).write_text("* test stand-in: empty level\n")
     for fragment in ("filter_ac.spice", "trim_drive.spice"):
         shutil.copy(ROOT / "benches" / "tb" / fragment, root / "benches" / "tb")

@@ -110,13 +110,15 @@ MODEL_FILTER = Path(__file__).resolve().parent.parent / model.MODEL_FILTER
 
 
 def filter_nodes():
-    """Nodes of the devices in the model filter (the first two or three words after the name)."""
+    """Nodes of the devices in the model filter (the first two or three words after the name, every
+    word but the last of a subcircuit's line)."""
     nodes = set()
     for line in MODEL_FILTER.read_text().splitlines():
         words = line.split()
         if not words or words[0][0].lower() not in "xnrvc":
             continue
-        nodes.update(word.lower() for word in words[1:4] if "=" not in word)
+        ends = -1 if words[0][0].lower() == "x" else 4
+        nodes.update(word.lower() for word in words[1:ends] if "=" not in word)
     return nodes
 
 

@@ -174,11 +174,11 @@ def test_offset_copy_needs_one_plain_instance(text):
 def test_extracted_gyrator_gives_way_to_its_schematic(setup_with):
     setup = setup_with("* cells\n.subckt gyrator n1p n1n\nX0 a b c d sky130_fd_pr__nfet_01v8 w=1 l=1\n.ends\n"
                        ".subckt ifcs y1 y2\n.ends\n")
-    assert [path.name for path in setup.hierarchy()] == ["core.spice", "io.spice", "bias.spice", "gmc_bpf.spice"]
+    assert [path.name for path in setup.hierarchy()] == ["bank.spice", "outer_cap.spice", "core.spice", "io.spice", "bias.spice", "gmc_bpf.spice"]
 
     schematic = review.with_schematic(setup)
     text = schematic.netlist.read_text()
     assert "gyrator" not in text and ".subckt ifcs" in text
-    assert [path.name for path in schematic.hierarchy()] == ["gyrator.spice", "core.spice", "io.spice", "bias.spice",
-                                                             "gmc_bpf.spice"]
+    assert [path.name for path in schematic.hierarchy()] == ["bank.spice", "outer_cap.spice", "gyrator.spice", "core.spice", "io.spice",
+                                                             "bias.spice", "gmc_bpf.spice"]
     assert setup.netlist.read_text().count(".subckt") == 2

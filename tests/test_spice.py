@@ -140,10 +140,10 @@ def test_printed_value():
 
 def test_drawn_level_comes_from_the_netlist_alone(setup_with):
     setup = setup_with("* cells\n.SUBCKT gyrator a_p n1n vdd vss\n.ends\n.subckt ifcs a b\n.ends\n")
-    assert [path.name for path in setup.hierarchy()] == ["core.spice", "io.spice", "bias.spice", "gmc_bpf.spice"]
+    assert [path.name for path in setup.hierarchy()] == ["bank.spice", "outer_cap.spice", "core.spice", "io.spice", "bias.spice", "gmc_bpf.spice"]
 
 
 def test_every_level_is_included_while_none_is_drawn(setup_with):
     setup = setup_with(".subckt ifcs a b\n.ends\n")
-    assert [path.name for path in setup.hierarchy()] == ["gyrator.spice", "core.spice", "io.spice", "bias.spice",
-                                                        "gmc_bpf.spice"]
+    assert [path.name for path in setup.hierarchy()] == ["bank.spice", "outer_cap.spice", "gyrator.spice", "core.spice", "io.spice",
+                                                        "bias.spice", "gmc_bpf.spice"]

@@ -1,4 +1,4 @@
-* gmc_bpf from the IFCS model: the nine Gm positions and the kit's capacitors
+* gmc_bpf from the IFCS model: the nine Gm positions and the filter's capacitor cells
 * The model cards ifcs_unit and ifcs_quad, the node ref at vcm, the CMFB and buffer loads, the
 * drawn block's wiring and the tone's amplitude and frequency come from the bench.
 
@@ -12,22 +12,12 @@ ng1 y1 y2 n1p n1n ref ifcs_unit
 
 * NODE N1
 ng2 n1p n1n n1n n1p ref ifcs_unit
-xc1p n1p 0 sky130_fd_pr__cap_mim_m3_1 w=78 l=78
-xc1n n1n 0 sky130_fd_pr__cap_mim_m3_1 w=78 l=78
+xc1 n1p n1n 0 outer_cap
 
 * GYRATOR OF L1
 ng3 n1p n1n nl1p nl1n ref ifcs_unit
 ng4 nl1p nl1n n1n n1p ref ifcs_quad
-xrl1p nl1p bank1p 0 sky130_fd_pr__res_high_po w=5.73 l=2.0
-xrl1n nl1n bank1n 0 sky130_fd_pr__res_high_po w=5.73 l=2.0
-xcl1p1 bank1p 0 sky130_fd_pr__cap_mim_m3_1 w=16.3 l=16.3
-xcl1p2 bank1p 0 sky130_fd_pr__cap_mim_m3_1 w=16.3 l=16.3
-xcl1p3 bank1p 0 sky130_fd_pr__cap_mim_m3_1 w=16.3 l=16.3
-xcl1p4 bank1p 0 sky130_fd_pr__cap_mim_m3_1 w=16.3 l=16.3
-xcl1n1 bank1n 0 sky130_fd_pr__cap_mim_m3_1 w=16.3 l=16.3
-xcl1n2 bank1n 0 sky130_fd_pr__cap_mim_m3_1 w=16.3 l=16.3
-xcl1n3 bank1n 0 sky130_fd_pr__cap_mim_m3_1 w=16.3 l=16.3
-xcl1n4 bank1n 0 sky130_fd_pr__cap_mim_m3_1 w=16.3 l=16.3
+xbank1 nl1p nl1n bank1p bank1n 0 bank
 
 * SERIES BRANCH
 ng5 n1p n1n nl2p nl2n ref ifcs_unit
@@ -35,15 +25,5 @@ ng6 nl2p nl2n n1n n1p ref ifcs_unit
 ng7 nc2p nc2n nl2n nl2p ref ifcs_quad
 ng8 nl2p nl2n nc2p nc2n ref ifcs_unit
 ng9 nl2p nl2n nl2n nl2p ref ifcs_unit
-xc2p nl2p 0 sky130_fd_pr__cap_mim_m3_1 w=78 l=78
-xc2n nl2n 0 sky130_fd_pr__cap_mim_m3_1 w=78 l=78
-xrc2p nc2p bank2p 0 sky130_fd_pr__res_high_po w=5.73 l=2.0
-xrc2n nc2n bank2n 0 sky130_fd_pr__res_high_po w=5.73 l=2.0
-xc3p1 bank2p 0 sky130_fd_pr__cap_mim_m3_1 w=16.3 l=16.3
-xc3p2 bank2p 0 sky130_fd_pr__cap_mim_m3_1 w=16.3 l=16.3
-xc3p3 bank2p 0 sky130_fd_pr__cap_mim_m3_1 w=16.3 l=16.3
-xc3p4 bank2p 0 sky130_fd_pr__cap_mim_m3_1 w=16.3 l=16.3
-xc3n1 bank2n 0 sky130_fd_pr__cap_mim_m3_1 w=16.3 l=16.3
-xc3n2 bank2n 0 sky130_fd_pr__cap_mim_m3_1 w=16.3 l=16.3
-xc3n3 bank2n 0 sky130_fd_pr__cap_mim_m3_1 w=16.3 l=16.3
-xc3n4 bank2n 0 sky130_fd_pr__cap_mim_m3_1 w=16.3 l=16.3
+xc2 nl2p nl2n 0 outer_cap
+xbank2 nc2p nc2n bank2p bank2n 0 bank

@@ -93,7 +93,7 @@ make test
 
 `make test` runs the unit tests, netlists the xschem schematics and compares them with their SPICE subcircuits, draws the gyrator (`make layout`) and merges the fingers of its extraction (`make pex`), then runs `signoff run` on every configuration in `signoff/`, and prints the pending list. `.ci/run` does the same on a clean clone.
 
-Every leaf cell is also drawn in xschem. `make schematics` netlists them into `build/xschem/` with the kit's xschemrc, and the benches simulate those netlists. `make schematic-compare` checks each netlist against its SPICE subcircuit with netgen, and `make schematic-op` compares their operating points once, outside CI. The results are recorded in the schematic notes ("Schematics of the leaf cells"). `make model` compiles the Verilog-A model of the IFCS with OpenVAF.
+Every leaf cell is also drawn in xschem. `make schematics` netlists them into `build/xschem/` with the kit's xschemrc, and the benches simulate those netlists. Each schematic is its leaf's only source, with the reason for each size beside the device, and the schematic notes ("Schematics of the leaf cells") record how they replaced the earlier SPICE copies. `make model` compiles the Verilog-A model of the IFCS with OpenVAF.
 
 | Block | xschem schematic | Layout | Extracted netlist | Model |
 |---|---|---|---|---|
