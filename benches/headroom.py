@@ -9,14 +9,18 @@ OFF_AMPS = 0.1e-6  # devices carrying less are off: start-up, open switches
 LIMIT_V = 0.05  # the own headroom row
 SETTLE = "tran 10n 20u uic"  # from zero state; the values read are those of the last point
 
-# Devices that work as switches or logic sit in triode by design; every other device must keep its margin.
-SWITCHES = {
-    "trim_dac": re.compile(r"^x(sw|inv|pull|keep|pd)", re.I),
-    # The start-up pull-up bleeds up to 0.14 uA at 125 C and the detector holds start near vss against it.
-    "cgm_bias": re.compile(r"^x(pullup|detect|pd)", re.I),
-    "bias_dist": re.compile(r"^xpd", re.I),
-    "sf_buffer": re.compile(r"^x(enable|clamp)$", re.I),
-}
+# SWITCHES
+# Devices that work as switches or logic sit in triode by design; every other device must keep its
+# margin. They are told by their nets, because an extraction renames every device: a gate on pd,
+# pdb, start or a DAC bit line (trim and off), a drain or source on a bit line or in the start-up
+# chain, or a gate held at a rail that none of its other terminals sits on. Nets of an extraction
+# carry their cell's path (xdac_off0), so a net matches by its last part.
+SWITCH_GATES = {"pd", "pdb", "start"}
+BIT_LINES = {f"{kind}{bit}" for kind in ("trim", "off") for bit in range(5)}
+START_CHAIN = {"start", "pullmid", "pullsup"}
+RAILS = {"vdd", "vss"}
+# trim_dac 29, cgm_bias 8, bias_dist 8 and two followers of 2
+SWITCH_COUNT = 49
 
 KIT_MOS = re.compile(r"^sky130_fd_pr__[np]fet_\w+$", re.I)
 
@@ -58,6 +62,47 @@ def read_subcircuits(paths):
     return cells
 
 
+def read_nodes(paths):
+    """{subcircuit: {instance: [nodes]}} of the kit MOS devices in the given files."""
+    nodes, current = {}, None
+    for path in paths:
+        joined = []
+        for line in Path(path).read_text(errors="replace").splitlines():
+            if line.startswith("+") and joined:
+                joined[-1] += " " + line[1:]
+            else:
+                joined.append(line)
+        for line in joined:
+            words = line.split(";")[0].split()
+            if not words or words[0].startswith("*"):
+                continue
+            keyword = words[0].lower()
+            if keyword == ".subckt":
+                current = words[1].lower()
+                nodes.setdefault(current, {})
+            elif keyword == ".ends":
+                current = None
+            elif current and keyword.startswith("x"):
+                plain = [word.lower() for word in words[1:] if "=" not in word]
+                if len(plain) == 5 and KIT_MOS.match(plain[-1]):
+                    nodes[current][keyword] = plain[:4]
+    return nodes
+
+
+def local(net):
+    return net.rsplit("_", 1)[-1] if net.startswith("x") else net
+
+
+def is_switch(terminals):
+    """True for a switch or logic device, from its drain, gate, source and bulk nets."""
+    drain, gate, source = (local(net) for net in terminals[:3])
+    if gate in RAILS and gate in (drain, source):
+        return False  # a dummy
+    return (gate in SWITCH_GATES or gate in BIT_LINES
+            or bool({drain, source} & (BIT_LINES | START_CHAIN))
+            or gate in RAILS)
+
+
 def devices(cells, top="gmc_bpf", path="xdut"):
     """(vector prefix, owning cell, instance) of every kit MOS device below the top cell."""
     if top not in cells:
@@ -83,22 +128,31 @@ def op_deck(setup, code, found):
     return spice.deck(setup, f"gmc_bpf operating point, code {code}", body, control)
 
 
-def margin_table(log, found):
-    """{vector prefix: |vds| - |vdsat|} of the devices that carry current and are no switch."""
+def switches(found, nodes):
+    """Vector prefixes of the switches among the found devices."""
+    chosen = set()
+    for vector, cell, instance in found:
+        if instance not in nodes.get(cell, {}):
+            raise NetlistError(f"no nodes read for {instance} in {cell}")
+        if is_switch(nodes[cell][instance]):
+            chosen.add(vector)
+    return chosen
+
+
+def margin_table(log, found, exempt=frozenset()):
+    """{vector prefix: |vds| - |vdsat|} of the devices that carry current and are not exempt."""
     table = []
     for vector, cell, instance in found:
         values = [spice.read_value(log, f"{vector}[{name}]") for name in ("vds", "vdsat", "id")]
-        if abs(values[2]) < OFF_AMPS:
-            continue
-        if cell in SWITCHES and SWITCHES[cell].match(instance):
+        if abs(values[2]) < OFF_AMPS or vector in exempt:
             continue
         table.append(f"{vector} {values[0]:.6g} {values[1]:.6g}")
     return measure.margin_table("\n".join(table))
 
 
-def margins(log, found):
+def margins(log, found, exempt=frozenset()):
     """(vector prefix, margin) of the device with the least margin."""
-    table = margin_table(log, found)
+    table = margin_table(log, found, exempt)
     name = min(table, key=table.get)
     return name, table[name]
 
@@ -109,14 +163,17 @@ def below(table, limit=LIMIT_V):
 
 
 def bench_headroom(setup):
-    cells = read_subcircuits([setup.netlist, *setup.hierarchy()])
-    found = devices(cells)
+    paths = [setup.netlist, *setup.hierarchy()]
+    found = devices(read_subcircuits(paths))
     if not found:
         raise NetlistError("no kit MOS devices below gmc_bpf")
+    exempt = switches(found, read_nodes(paths))
+    if len(exempt) != SWITCH_COUNT:
+        raise NetlistError(f"{len(exempt)} devices read as switches, not {SWITCH_COUNT}")
     figures = []
     for code in CODES:
         log = spice.run(setup, f"op_code{code:02d}", op_deck(setup, code, found), setup.temp)
-        table = margin_table(log, found)
+        table = margin_table(log, found, exempt)
         name = min(table, key=table.get)
         print(f"code {code}: least margin {table[name] * 1e3:.1f} mV at {name}", file=sys.stderr)
         # every device under the limit, so that one miss cannot hide another

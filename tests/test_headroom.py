@@ -11,6 +11,10 @@ def walk():
     return headroom.devices(headroom.read_subcircuits([CASES / "headroom_cells.spice"]))
 
 
+def exempt():
+    return headroom.switches(walk(), headroom.read_nodes([CASES / "headroom_cells.spice"]))
+
+
 def log_of(values):
     lines = []
     for vector, (vds, vdsat, current) in values.items():
@@ -55,7 +59,7 @@ def test_least_margin_in_both_orders(order):
         "@m.xdut.xdac.xsw1.msky130_fd_pr__pfet_01v8": (-0.01, -0.30, -10e-6),
         "@m.xdut.xdac.xunit1.msky130_fd_pr__pfet_01v8": (-0.40, -0.15, -10e-6),
     }
-    name, least = headroom.margins(log_of(values), found)
+    name, least = headroom.margins(log_of(values), found, exempt())
     assert name == "@m.xdut.xp1.xm2.msky130_fd_pr__nfet_01v8"
     assert least == pytest.approx(0.05)
 
@@ -68,7 +72,7 @@ def test_pmos_sign_and_off_devices():
         "@m.xdut.xdac.xsw1.msky130_fd_pr__pfet_01v8": (-0.01, -0.30, -10e-6),
         "@m.xdut.xdac.xunit1.msky130_fd_pr__pfet_01v8": (-0.30, -0.18, -10e-6),
     }
-    name, least = headroom.margins(log_of(values), found)
+    name, least = headroom.margins(log_of(values), found, exempt())
     assert name.endswith("xunit1.msky130_fd_pr__pfet_01v8")
     assert least == pytest.approx(0.12)
 
@@ -97,3 +101,53 @@ def test_every_device_under_the_limit_is_listed_least_first(order):
 
 def test_nothing_listed_when_every_device_holds():
     assert headroom.below({"a": 0.051, "b": 0.3}, 0.05) == []
+
+
+# SWITCHES BY CONNECTIVITY
+
+def extracted():
+    paths = [CASES / "headroom_extracted.spice"]
+    found = headroom.devices(headroom.read_subcircuits(paths))
+    return found, headroom.switches(found, headroom.read_nodes(paths))
+
+
+def test_switches_are_told_by_their_nets_in_an_extraction():
+    found, chosen = extracted()
+    names = {vector.split(".")[2] + "." + vector.split(".")[3] for vector in chosen}
+    # DAC switch, bit inverter, pull, held-on base switch, pd switch, start-up pull-up, injector,
+    # follower enable and clamp
+    assert names == {"xbias.x0", "xbias.x1", "xbias.x2", "xbias.x3", "xbias.x4", "xbias.x5", "xbias.x6",
+                     "xio.x0", "xio.x1"}
+
+
+def test_mirror_dummy_and_follower_keep_their_margin():
+    found, chosen = extracted()
+    kept = {vector for vector, _, _ in found} - chosen
+    assert kept == {"@m.xdut.xbias.x7.msky130_fd_pr__nfet_01v8", "@m.xdut.xbias.x8.msky130_fd_pr__pfet_01v8_lvt",
+                    "@m.xdut.xbias.x9.msky130_fd_pr__pfet_01v8_lvt", "@m.xdut.xio.x2.msky130_fd_pr__nfet_01v8_lvt"}
+
+
+def test_a_switch_is_exempt_only_by_its_nets():
+    found, chosen = extracted()
+    values = {vector: (0.01, 0.2, 1e-6) for vector, _, _ in found}
+    values["@m.xdut.xio.x2.msky130_fd_pr__nfet_01v8_lvt"] = (0.5, 0.2, 1e-4)
+    name, least = headroom.margins(log_of(values), found, chosen)
+    assert least == pytest.approx(-0.19)
+    assert name != "@m.xdut.xio.x2.msky130_fd_pr__nfet_01v8_lvt"
+    values = {vector: (0.5, 0.2, 1e-6) for vector, _, _ in found}
+    values["@m.xdut.xbias.x4.msky130_fd_pr__nfet_01v8"] = (0.01, 0.2, 1e-4)
+    name, least = headroom.margins(log_of(values), found, chosen)
+    assert least == pytest.approx(0.3)
+
+
+def test_device_without_nodes_fails():
+    found, _ = extracted()
+    with pytest.raises(headroom.NetlistError, match="no nodes"):
+        headroom.switches(found, {})
+
+
+def test_schematic_names_and_extracted_names_agree():
+    assert headroom.is_switch(["itrim", "off3", "unit3", "vdd"])
+    assert headroom.is_switch(["itrim", "xbias_xdac_off3", "xbias_xdac_unit3", "vdd"])
+    assert not headroom.is_switch(["vpref", "vpref", "vdd", "vdd"])
+    assert not headroom.is_switch(["xdac_off0", "vdd", "vdd", "vdd"])  # dummy at the end of a row
