@@ -58,7 +58,7 @@ DRAWN := gyrator
 
 layout: $(DRAWN:%=build/layout/%.mag) $(DRAWN:%=build/lvs/%.spice)
 
-build/layout/%.mag: layout/%.tcl layout/primitives.tcl
+build/layout/%.mag: layout/%.tcl layout/primitives.tcl layout/ifcs.tcl
 	mkdir -p build/layout
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1

@@ -226,6 +226,30 @@ proc trunk {key x {line ""}} {
     rect m3 [expr {$x - 40}] [expr {[lindex $ys 0] - 42}] [expr {$x + 40}] [expr {[lindex $ys end] + 42}]
 }
 
+# lowest and highest span of a net that a trunk at x would take
+proc reach {key x {line ""}} {
+    global spans lines
+    set ys {}
+    foreach span $spans {
+        lassign $span name layer y x1 x2
+        if {$name eq $key && $x >= $x1 && $x <= $x2} {lappend ys $y}
+    }
+    if {$line ne ""} {lappend ys $lines($line)}
+    list [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
+}
+
+# Trunks of the two sides of a pair run over the same height, so each crosses the same rows and
+# lines. The shorter one goes on past its last via.
+proc trunk_pair {key_a x_a line_a key_b x_b line_b} {
+    trunk $key_a $x_a $line_a
+    trunk $key_b $x_b $line_b
+    lassign [reach $key_a $x_a $line_a] low_a high_a
+    lassign [reach $key_b $x_b $line_b] low_b high_b
+    set low [expr {min($low_a, $low_b) - 42}]
+    set high [expr {max($high_a, $high_b) + 42}]
+    foreach x [list $x_a $x_b] { rect m3 [expr {$x - 40}] $low [expr {$x + 40}] $high }
+}
+
 # KIT CELLS
 # A device of the kit drawn once into a cell of its own, for placing.
 # In the kit's MIM arrays each bottom-plate contact lies right of its unit, so a top plate's
