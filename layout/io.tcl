@@ -100,19 +100,44 @@ foreach device {enable follower clamp sink} {
 set xs -8400
 set xr [expr {$xs + [width_of [unit [expr {$n(sink) / $sink_rows}] vss out {vbs t}] $l(sink)]}]
 set x_clamp -6400
+set xr_enable -6600
+
+# The follower's current (0.51 mA at ff_hot) crosses the enable and the follower on buses of
+# 1.3 um with three via1 on each contact, and every via level on its way has at least three vias,
+# so no via carries more than a third of the kit's 0.48 mA (via2, via3) or 0.29 mA (via1) at 90 C.
+proc wide_buses {x1 x2 yc buses pitch tokens} {
+    dict for {net offset} $buses {
+        set y [expr {$yc + $offset}]
+        rect m2 $x1 [expr {$y - 130}] $x2 [expr {$y + 130}]
+        set x [expr {$x1 + 40}]
+        foreach {contact finger} $tokens {
+            if {$contact eq $net} {
+                foreach dy {-90 90} { stack $x [expr {$y + $dy}] 1 1 v }
+                rect m1 [expr {$x - 26}] [expr {$y - 126}] [expr {$x + 26}] [expr {$y + 126}]
+            }
+            incr x $pitch
+        }
+    }
+}
 
 set y [expr {$channel_top + 520}]
 set well_bottom [expr {$y - 200}]
-set tap_end [expr {$xs + [width_of [unit $n(enable) vdd rail {pd t}] $l(enable)]}]
+set tokens [unit $n(enable) vdd rail {pd t}]
+set tap_end [expr {$xs + [width_of $tokens $l(enable)]}]
 tap f n vdd $xs $tap_end $y
-set y [strip f pfet_01v8 $w(enable) $l(enable) $xs [expr {$y + 200}] [unit $n(enable) vdd rail {pd t}] {vdd -200 rail 200} $xs]
 incr y 200
+strip f pfet_01v8 $w(enable) $l(enable) $xs $y $tokens {vdd -200 rail 200} $xr_enable
+wide_buses [expr {$xs - 40}] $xr_enable [expr {$y + [u $w(enable)] / 2}] {vdd -200 rail 200} [expr {[u $l(enable)] + 58}] $tokens
+set y [expr {$y + [u $w(enable)] + 200}]
 tap f n vdd $xs $tap_end $y
 rect nwell [expr {$xs - 400}] $well_bottom [expr {$tap_end + 400}] [expr {$y + 200}]
 
 set y [expr {$y + 800}]
 strip f nfet_01v8 $w(clamp) $l(clamp) $x_clamp [expr {$y - 280}] [unit 1 vss out {pd t}] {out -180 vss -320} $xr 1
-set y [strip f nfet_03v3_nvt $w(follower) $l(follower) $xs $y [unit $n(follower) rail out {in t}] {rail -200 out 200} $xr]
+set tokens [unit $n(follower) rail out {in t}]
+strip f nfet_03v3_nvt $w(follower) $l(follower) $xs $y $tokens {rail -200 out 200} $xr
+wide_buses [expr {$xs - 40}] $xr [expr {$y + [u $w(follower)] / 2}] {rail -200 out 200} [expr {[u $l(follower)] + 58}] $tokens
+set y [expr {$y + [u $w(follower)]}]
 
 set y [expr {$y + 300}]
 tap f p vss $xs $xr $y
@@ -124,16 +149,16 @@ for {set r 0} {$r < $sink_rows} {incr r} {
 incr y -120
 tap f p vss $xs $xr $y
 
-# Output strap, 2 um of m4 on the top edge. The follower's 0.34 mA (tt) leaves it through three
-# trunks of m3.
+# output strap, 2 um of m4 on the top edge
 set y_out [expr {$y + 600}]
 set block_top [expr {$y_out + 200}]
 rect m4 -6200 [expr {$y_out - 200}] -3800 $block_top
 lappend spans [list f:out m4 $y_out -6200 -3800]
 
 # TRUNKS
-foreach {net x line} [list rail -8300 "" vdd -8100 vdd pd -7900 pd pd [expr {$x_clamp + 79}] pd \
-        out -6000 "" out -5000 "" out -4000 "" vss -5700 vss:6 vss -3500 vss:6 vbs -4500 vbs] {
+foreach {net x line} [list rail -8300 "" vdd -8100 vdd pd -7900 pd vdd -7300 vdd rail -7100 "" \
+        vdd -6900 vdd rail -6700 "" pd [expr {$x_clamp + 79}] pd out -6000 "" vss -5700 vss:6 \
+        out -5000 "" vss -4700 vss:6 vbs -4500 vbs out -4000 "" vss -3500 vss:6] {
     trunk f:$net $x $line
 }
 # The follower's gate trunk stops under both nl2 lines. Its via to its own line is the top cell's.
