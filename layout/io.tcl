@@ -205,6 +205,8 @@ rect m3 -40 [expr {$y_vcm - 42}] 40 [expr {$lines(vcm) + 42}]
 stack 0 $lines(vcm) 3 3
 
 # FLAT CELL AND PORTS
+# vdd and vss are labelled on the lines that carry the followers' current, so the straps above
+# take it straight to the pins.
 flatten io
 load io
 set index 1
@@ -221,7 +223,7 @@ foreach {net layer x1 y1 x2 y2} [list \
         vbs metal4 -$edge [expr {$lines(vbs) - 80}] [expr {200 - $edge}] [expr {$lines(vbs) + 80}] \
         pd metal4 -$edge [expr {$lines(pd) - 80}] [expr {200 - $edge}] [expr {$lines(pd) + 80}] \
         vdd metal4 -$edge [expr {$lines(vdd) - 80}] [expr {200 - $edge}] [expr {$lines(vdd) + 80}] \
-        vss metal4 -$edge [expr {$lines(vss:0) - 80}] [expr {200 - $edge}] [expr {$lines(vss:0) + 80}]] {
+        vss metal4 -$edge [expr {$lines(vss:6) - 80}] [expr {200 - $edge}] [expr {$lines(vss:6) + 80}]] {
     box values $x1 $y1 $x2 $y2
     label $net c $layer
     port make $index
