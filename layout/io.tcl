@@ -69,7 +69,8 @@ lassign $bias_res w_res l_res
 set pitch_res [expr {[u $w_res] + 96}]
 set x_res -800
 set body [expr {[u [expr {$l_res / $segments - 0.16}]] / 2}]
-set y_res [expr {13300 - $body - 426}]
+set res_top 13300  ;# top of the resistor's heads, under the channel
+set y_res [expr {$res_top - $body - 426}]
 set name [kit_cell res_bias res_high_po_[string map {. p} [format %.2f $w_res]] \
     [list w $w_res l [expr {$l_res / $segments}] nx $segments guard 0]]
 getcell $name child 0 0 parent $x_res $y_res
@@ -170,15 +171,16 @@ foreach span $spans {
 rect m3 [expr {$x_in - 40}] [expr {$lines(nl2n) - 42}] [expr {$x_in + 40}] [expr {$y_bar + 42}]
 
 # VSS EDGE STRAP
+set x [expr {200 - $edge}]
 set ys {}
 foreach {key y} [array get lines] {
     if {[string match vss:* $key]} {
-        stack [expr {40 - $edge + 160}] $y 3 3
+        stack $x $y 3 3
         lappend ys $y
     }
 }
 set ys [lsort -integer $ys]
-rect m3 [expr {-$edge + 160}] [expr {[lindex $ys 0] - 42}] [expr {-$edge + 240}] [expr {[lindex $ys end] + 42}]
+rect m3 [expr {$x - 40}] [expr {[lindex $ys 0] - 42}] [expr {$x + 40}] [expr {[lindex $ys end] + 42}]
 
 # BLOCK
 set top io_work
@@ -209,21 +211,16 @@ stack 0 $lines(vcm) 3 3
 # take it straight to the pins.
 flatten io
 load io
+set ports [list inp [list metal3 [expr {$x_cap - 1000}] 0 [expr {$x_cap + 1000}] 200] \
+    inn [list metal3 [expr {-$x_cap - 1000}] 0 [expr {-$x_cap + 1000}] 200] \
+    outp [list metal4 -6200 [expr {$block_top - 200}] -3800 $block_top] \
+    outn [list metal4 3800 [expr {$block_top - 200}] 6200 $block_top]]
+foreach {net line} {y1 y1 y2 y2 vcm vcm nl2p nl2p nl2n nl2n vbs vbs pd pd vdd vdd vss vss:6} {
+    lappend ports $net [list metal4 -$edge [expr {$lines($line) - 80}] [expr {200 - $edge}] [expr {$lines($line) + 80}]]
+}
 set index 1
-foreach {net layer x1 y1 x2 y2} [list \
-        inp metal3 [expr {$x_cap - 1000}] 0 [expr {$x_cap + 1000}] 200 \
-        inn metal3 [expr {-$x_cap - 1000}] 0 [expr {-$x_cap + 1000}] 200 \
-        y1 metal4 -$edge [expr {$lines(y1) - 80}] [expr {200 - $edge}] [expr {$lines(y1) + 80}] \
-        y2 metal4 -$edge [expr {$lines(y2) - 80}] [expr {200 - $edge}] [expr {$lines(y2) + 80}] \
-        vcm metal4 -$edge [expr {$lines(vcm) - 80}] [expr {200 - $edge}] [expr {$lines(vcm) + 80}] \
-        nl2p metal4 -$edge [expr {$lines(nl2p) - 80}] [expr {200 - $edge}] [expr {$lines(nl2p) + 80}] \
-        nl2n metal4 -$edge [expr {$lines(nl2n) - 80}] [expr {200 - $edge}] [expr {$lines(nl2n) + 80}] \
-        outp metal4 -6200 [expr {$block_top - 200}] -3800 $block_top \
-        outn metal4 3800 [expr {$block_top - 200}] 6200 $block_top \
-        vbs metal4 -$edge [expr {$lines(vbs) - 80}] [expr {200 - $edge}] [expr {$lines(vbs) + 80}] \
-        pd metal4 -$edge [expr {$lines(pd) - 80}] [expr {200 - $edge}] [expr {$lines(pd) + 80}] \
-        vdd metal4 -$edge [expr {$lines(vdd) - 80}] [expr {200 - $edge}] [expr {$lines(vdd) + 80}] \
-        vss metal4 -$edge [expr {$lines(vss:6) - 80}] [expr {200 - $edge}] [expr {$lines(vss:6) + 80}]] {
+foreach net {inp inn y1 y2 vcm nl2p nl2n outp outn vbs pd vdd vss} {
+    lassign [dict get $ports $net] layer x1 y1 x2 y2
     box values $x1 $y1 $x2 $y2
     label $net c $layer
     port make $index
