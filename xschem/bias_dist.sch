@@ -10,7 +10,10 @@ and the noise of the diode off the tails.} 0 -115 0 0 0.25 0.25 {}
 T {4 um fingers, the unit
 of every NMOS tail} 390 72 0 1 0.25 0.25 {}
 T {about 20 kohm} 910 75 0 0 0.25 0.25 {}
-T {1 pF} 910 182 0 0 0.25 0.25 {}
+T {6 pF: the input pairs' sources
+follow each node's common mode
+and kick the tail gates, and vt
+and vcm follow vbn} 910 182 0 0 0.25 0.25 {}
 T {PMOS TAIL GATE} 1200 -140 0 0 0.3 0.3 {}
 T {csbp holds the drain of nbp near the Vds of the tails themselves,
 so the ratio of the tails holds at every corner and supply.
@@ -277,7 +280,7 @@ model=res_high_po
 spiceprefix=X
 }
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 200 0 0 {name=cbn
-W=22 L=22
+W=54 L=54
 MF=1
 model=cap_mim_m3_1
 spiceprefix=X
