@@ -379,6 +379,7 @@ BENCHES = {"trim": bench_trim, "thd": bench_thd, "noise": bench_noise, "function
            "model_thd": lambda setup: model.bench_model_thd(setup, transistor_thd,
                                                              THD_SETTLE_S, THD_PERIODS, THD_STEP_S),
            "temperature": bench_temperature, "inductor": inductor.bench_inductor,
+           "core_caps": lambda setup: __import__("benches.core_block").core_block.bench_core_caps(setup),
            "pins_open": bench_pins_open, "powerdown": bench_powerdown, "cm_step": cm_step.bench_cm_step,
            **review.BENCHES}
 # benches that read files only, with no corner and no simulation
