@@ -16,6 +16,7 @@ SUFFIX = "_schematic"
 # p and n names of the outer nodes, the inputs and each cell's inner nets
 MIRRORED = {"n1p": "n1n", "nl2p": "nl2n", "y1": "y2", "dn1": "dn3", "dp2": "dp4"}
 MIRRORED.update({second: first for first, second in list(MIRRORED.items())})
+P_SIDE = ("n1p", "nl2p", "y1", "dn1", "dp2")
 SHARED = ("vdd", "vss", "vbn", "vbp", "vcn", "vcp")
 
 
@@ -138,7 +139,7 @@ def mirror(net):
 
 
 def coupling_differences(couplings):
-    """[(fF p - n, net, partner net, other net)] of every coupling that has a mirror, once each."""
+    """[(fF p - n, p-side net, its partner, other net)] of every coupling that has a mirror, once each."""
     rows, seen = [], set()
     for pair, value in couplings.items():
         first, second = sorted(pair)
@@ -147,6 +148,10 @@ def coupling_differences(couplings):
             continue
         seen.add(pair)
         net, other = (first, second) if mirror(first) != first else (second, first)
+        if net.rpartition("_")[2] not in P_SIDE:
+            net, other = mirror(net), mirror(other)
+            value = couplings.get(image, 0.0)
+            image = pair
         rows.append((value - couplings.get(image, 0.0), net, mirror(net), other))
     return sorted(rows, key=lambda row: -abs(row[0]))
 
@@ -214,7 +219,7 @@ def symmetry(text):
     rows = coupling_differences(couplings)
     note("largest p/n coupling differences (fF):")
     for difference, net, partner, other in rows[:8]:
-        note(f"  {net}/{partner} to {other}: {difference:+.3f}")
+        note(f"  {net} - {partner} to {other}: {difference:+.3f}")
     for node, net, difference in outer_differences(couplings):
         note(f"  {node} to {net}: {difference:+.3f}")
     devices = diffusion_differences(diffusions(text))

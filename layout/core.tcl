@@ -7,7 +7,7 @@ array set cell_size {
     cas_p  {96 0.35 16}
     tail_n {80 2 20}
     tail_p {192 2 24}
-    rows_tail 2 rows_cas 1 unit_cas_n 2 unit_cas_p 4
+    rows_tail 2 rows_cas 1 unit_cas_n 1 unit_cas_p 4
 }
 set node_cap {53.9 56.35}  ;# each of the two units a side of C1 and C2
 
@@ -76,6 +76,9 @@ proc bank {xc yc w l} {
     set x_b $strip_n_upper
 
     # CROSSING
+    # The plane is cut away under it, so the m5 of P and the m4 of N both see little of vss.
+    box values [expr {$xc - 600}] [expr {$yc - 520}] [expr {$xc + 600}] [expr {$yc + 520}]
+    erase m3
     set y_high [expr {$yc + 300}]
     set y_low [expr {$yc - 300}]
     rect m4 [expr {$x_a - 48}] $y_high [expr {$x_a + 48}] [expr {$top_y + 24}]
@@ -155,14 +158,12 @@ foreach cell $cells {
     set map [dict merge {vbn vbn vbp vbp vcn vcn vcp vcp vdd vdd vss vss} $ports($cell)]
     set x [expr {$start($cell) + 300}]
     foreach net $trunks {
-        set at($net) $x
-        incr x 200
-    }
-    foreach net $trunks {
-        if {[lsearch $pairs $net] < 0} {
-            set line [expr {[dict exists $map $net] ? [dict get $map $net] : ""}]
-            trunk $cell:$net $at($net) $line
+        if {$net in $pairs} {
+            set at($net) $x
+        } else {
+            trunk $cell:$net $x [expr {[dict exists $map $net] ? [dict get $map $net] : ""}]
         }
+        incr x 200
     }
     foreach {a b} $pairs {
         set line_a [expr {[dict exists $map $a] ? [dict get $map $a] : ""}]

@@ -1,12 +1,20 @@
 # PATTERNS
-# A pair with a common source, in units of two fingers with the source outside, ordered
-# A B B A A B .. so that every drain contact lies between two fingers of its own device.
-# With n/2 odd the order ends A B and the centroids stand a third of a unit apart.
+# Units in the order A B B A A B .., so that both devices share one centroid. Where each half
+# holds an even number of pairs the second half runs B A A B .., so that the row ends in one
+# unit of each device and both see the same neighbour at the ends. Returns 1 for a B unit.
+proc side_b {count k {swap 0}} {
+    set flip [expr {$count % 8 == 0 && $k >= $count / 2}]
+    expr {(($k + 1) / 2 + $swap + $flip) % 2}
+}
+
+# A pair with a common source, in units of two fingers with the source outside, so that every
+# drain contact lies between two fingers of its own device. With n/2 odd the centroids stand a
+# third of a unit apart.
 proc pair_units {n source drain_a drain_b gate_a gate_b} {
     if {$n % 2} {error "pair_units: $n fingers a side is odd"}
     set parts {}
     for {set k 0} {$k < $n} {incr k} {
-        if {(($k + 1) / 2) % 2} {
+        if {[side_b $n $k]} {
             lappend parts [unit 2 $source $drain_b $gate_b]
         } else {
             lappend parts [unit 2 $source $drain_a $gate_a]
@@ -15,16 +23,20 @@ proc pair_units {n source drain_a drain_b gate_a gate_b} {
     chain {*}$parts
 }
 
-# A pair with no common net, as units in the order A B B A (B A A B when swapped), each on its
-# own diffusion. Joined units would give B a shared contact where A has two ends.
+# A pair with no common net, as units each on its own diffusion (B first when swapped). Joined
+# units would give B a shared contact where A has two ends.
 proc islands {n size source_a drain_a source_b drain_b gate {swap 0}} {
+    set count [expr {2 * $n / $size}]
+    if {$count % 8} {error "islands: $count units end in the same device at both ends"}
     set tokens {}
-    for {set k 0} {$k < 2 * $n / $size} {incr k} {
-        if {(($k + 1) / 2 + $swap) % 2} {
+    for {set k 0} {$k < $count} {incr k} {
+        if {[side_b $count $k $swap]} {
             set part [unit $size $source_b $drain_b $gate]
         } else {
             set part [unit $size $source_a $drain_a $gate]
         }
+        # units of odd size face the other way in the second half, as a mirror of the first
+        if {$size % 2 && $k >= $count / 2} {set part [lreverse $part]}
         if {[llength $tokens]} {lappend tokens /}
         lappend tokens {*}$part
     }
@@ -85,10 +97,10 @@ proc ifcs {cell x0 y0 {sizes ""}} {
     set tail_p [unit [expr {$n(tail_p) / $rows}] vdd sp {vbp t}]
     set in_n [chain [dummy sn] [pair_units $n(in_n) sn dn1 dn3 {y1 t} {y2 b}] [dummy sn]]
     set in_p [chain [dummy sp] [pair_units $n(in_p) sp dp2 dp4 {y1 t} {y2 b}] [dummy sp]]
-    set cas_n [chain [dummy sn] [islands $n(cas_n) $size(unit_cas_n) dn1 n dn3 p {vcn t}] [dummy sn]]
+    set cas_n [chain [dummy sn] [islands $n(cas_n) $size(unit_cas_n) dn1 n dn3 p {vcn tb}] [dummy sn]]
     set cas_p {}
     for {set r 0} {$r < $size(rows_cas)} {incr r} {
-        set part [islands [expr {$n(cas_p) / $size(rows_cas)}] $size(unit_cas_p) dp2 n dp4 p {vcp t} [expr {$r % 2}]]
+        set part [islands [expr {$n(cas_p) / $size(rows_cas)}] $size(unit_cas_p) dp2 n dp4 p {vcp tb} [expr {$r % 2}]]
         lappend cas_p [chain [dummy vdd] $part [dummy vdd]]
     }
 
@@ -118,7 +130,9 @@ proc ifcs {cell x0 y0 {sizes ""}} {
     set yb $y
     set y [strip $cell nfet_01v8_lvt $w(in_n) $l(in_n) $xs $y $in_n {dn1 -240 sn 0 dn3 240} $xr]
     even_bars nfet_01v8_lvt $w(in_n) $l(in_n) $xs $yb $in_n
-    incr y 320
+    incr y 200
+    tap $cell p sn $xs $xr $y
+    incr y 200
     set y [strip $cell nfet_01v8_lvt $w(cas_n) $l(cas_n) $xs $y $cas_n {dn1 -320 n -160 sn 0 p 160 dn3 320} $xr]
     incr y 200
     tap $cell p sn $xs $xr $y

@@ -35,8 +35,8 @@ proc stack {x y from to {along h}} {
 }
 
 # FINGERS
-# One kit device of one finger for each model, size and side of its gate contact.
-# Returns the cell and the height of its gate's lower edge over the cell origin.
+# One kit device of one finger for each model, size and side of its gate contact (t, b, or tb
+# for both). Returns the cell and the height of its gate's lower edge over the cell origin.
 array set gate_type {nfet_01v8 nfet nfet_01v8_lvt nfetlvt pfet_01v8 pfet pfet_01v8_lvt pfetlvt}
 
 proc finger {model w l side} {
@@ -46,7 +46,7 @@ proc finger {model w l side} {
         cellname create $name
         load $name
         sky130::sky130_fd_pr__${model}_draw [dict merge [sky130::sky130_fd_pr__${model}_defaults] \
-            [list w $w l $l nf 1 guard 0 topc [expr {$side eq "t"}] botc [expr {$side eq "b"}]]]
+            [list w $w l $l nf 1 guard 0 topc [expr {$side in {t tb}}] botc [expr {$side in {b tb}}]]]
         box values -100000 -100000 100000 100000
         select clear
         select area $gate_type($model)
@@ -95,7 +95,7 @@ proc strip {key model w l x0 yb tokens buses xr {below 0}} {
                 rect m1 [expr {min($xf, $outer) - 23}] [expr {$pad - 23}] [expr {max($xf, $outer) + 23}] [expr {$pad + 23}]
                 rect m1 [expr {$outer - 23}] [expr {min($pad, $yb) - 23}] [expr {$outer + 23}] [expr {max($pad, $yb + $wi) + 23}]
             } else {
-                dict lappend bars "$gate $side" $xf
+                foreach end [expr {$side eq "tb" ? {t b} : $side}] { dict lappend bars "$gate $end" $xf }
             }
             incr x $pitch
         }
