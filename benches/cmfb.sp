@@ -32,8 +32,10 @@ xg4 vcm vcm n1n n1p vbn vbp vcn vcp vdd 0 ifcs4
 xg6 vcm vcm n1n n1p vbn vbp vcn vcp vdd 0 ifcs
 xg3 n1p n1n dump dump vbn vbp vcn vcp vdd 0 ifcs
 xg5 n1p n1n dump dump vbn vbp vcn vcp vdd 0 ifcs
-xc1p n1p 0 sky130_fd_pr__cap_mim_m3_1 w=78 l=78
-xc1n n1n 0 sky130_fd_pr__cap_mim_m3_1 w=78 l=78
+xc1p1 n1p 0 sky130_fd_pr__cap_mim_m3_1 w=53.9 l=56.35
+xc1p2 n1p 0 sky130_fd_pr__cap_mim_m3_1 w=53.9 l=56.35
+xc1n1 n1n 0 sky130_fd_pr__cap_mim_m3_1 w=53.9 l=56.35
+xc1n2 n1n 0 sky130_fd_pr__cap_mim_m3_1 w=53.9 l=56.35
 vb1p f1p n1p dc 0 ac {inj1}
 vb1n f1n n1n dc 0 ac {inj1}
 xcm1 f1p f1n vcm vbc vdd 0 cmfb
@@ -66,8 +68,10 @@ xbp l2p outp vbs 0 vdd 0 sf_buffer
 xbn l2n outn vbs 0 vdd 0 sf_buffer
 cop outp 0 2p
 con outn 0 2p
-xc2p l2p 0 sky130_fd_pr__cap_mim_m3_1 w=78 l=78
-xc2n l2n 0 sky130_fd_pr__cap_mim_m3_1 w=78 l=78
+xc2p1 l2p 0 sky130_fd_pr__cap_mim_m3_1 w=53.9 l=56.35
+xc2p2 l2p 0 sky130_fd_pr__cap_mim_m3_1 w=53.9 l=56.35
+xc2n1 l2n 0 sky130_fd_pr__cap_mim_m3_1 w=53.9 l=56.35
+xc2n2 l2n 0 sky130_fd_pr__cap_mim_m3_1 w=53.9 l=56.35
 vb3p f3p l2p dc 0 ac {inj3}
 vb3n f3n l2n dc 0 ac {inj3}
 xcm3 f3p f3n vcm vbc vdd 0 cmfb

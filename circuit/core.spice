@@ -27,4 +27,6 @@ xc2p1 nl2p vss sky130_fd_pr__cap_mim_m3_1 w=53.9 l=56.35  ; sized as C1
 xc2p2 nl2p vss sky130_fd_pr__cap_mim_m3_1 w=53.9 l=56.35
 xc2n1 nl2n vss sky130_fd_pr__cap_mim_m3_1 w=53.9 l=56.35
 xc2n2 nl2n vss sky130_fd_pr__cap_mim_m3_1 w=53.9 l=56.35
+
+.include circuit/wire/core.spice
 .ends core

@@ -12,8 +12,10 @@ ng1 y1 y2 n1p n1n ref ifcs_unit
 
 * NODE N1
 ng2 n1p n1n n1n n1p ref ifcs_unit
-xc1p n1p 0 sky130_fd_pr__cap_mim_m3_1 w=78 l=78
-xc1n n1n 0 sky130_fd_pr__cap_mim_m3_1 w=78 l=78
+xc1p1 n1p 0 sky130_fd_pr__cap_mim_m3_1 w=53.9 l=56.35
+xc1p2 n1p 0 sky130_fd_pr__cap_mim_m3_1 w=53.9 l=56.35
+xc1n1 n1n 0 sky130_fd_pr__cap_mim_m3_1 w=53.9 l=56.35
+xc1n2 n1n 0 sky130_fd_pr__cap_mim_m3_1 w=53.9 l=56.35
 
 * GYRATOR OF L1
 ng3 n1p n1n nl1p nl1n ref ifcs_unit
@@ -35,8 +37,10 @@ ng6 nl2p nl2n n1n n1p ref ifcs_unit
 ng7 nc2p nc2n nl2n nl2p ref ifcs_quad
 ng8 nl2p nl2n nc2p nc2n ref ifcs_unit
 ng9 nl2p nl2n nl2n nl2p ref ifcs_unit
-xc2p nl2p 0 sky130_fd_pr__cap_mim_m3_1 w=78 l=78
-xc2n nl2n 0 sky130_fd_pr__cap_mim_m3_1 w=78 l=78
+xc2p1 nl2p 0 sky130_fd_pr__cap_mim_m3_1 w=53.9 l=56.35
+xc2p2 nl2p 0 sky130_fd_pr__cap_mim_m3_1 w=53.9 l=56.35
+xc2n1 nl2n 0 sky130_fd_pr__cap_mim_m3_1 w=53.9 l=56.35
+xc2n2 nl2n 0 sky130_fd_pr__cap_mim_m3_1 w=53.9 l=56.35
 xrc2p nc2p bank2p 0 sky130_fd_pr__res_high_po w=5.73 l=2.0
 xrc2n nc2n bank2n 0 sky130_fd_pr__res_high_po w=5.73 l=2.0
 xc3p1 bank2p 0 sky130_fd_pr__cap_mim_m3_1 w=16.3 l=16.3
