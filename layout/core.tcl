@@ -14,95 +14,65 @@ set node_cap {53.9 56.35}  ;# each of the two units a side of C1 and C2
 source layout/primitives.tcl
 source layout/ifcs.tcl
 
-# LOCAL PRIMITIVES
-# lowest and highest span of a net that a trunk at x would take
-proc reach {key x {line ""}} {
-    global spans lines
-    set ys {}
-    foreach span $spans {
-        lassign $span name layer y x1 x2
-        if {$name eq $key && $x >= $x1 && $x <= $x2} {lappend ys $y}
-    }
-    if {$line ne ""} {lappend ys $lines($line)}
-    list [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
-}
-
-# Trunks of the two sides of a pair run over the same height, so each crosses the same rows and
-# lines. The shorter one goes on past its last via.
-proc trunk_pair {key_a x_a line_a key_b x_b line_b} {
-    trunk $key_a $x_a $line_a
-    trunk $key_b $x_b $line_b
-    lassign [reach $key_a $x_a $line_a] low_a high_a
-    lassign [reach $key_b $x_b $line_b] low_b high_b
-    set low [expr {min($low_a, $low_b) - 42}]
-    set high [expr {max($high_a, $high_b) + 42}]
-    foreach x [list $x_a $x_b] { rect m3 [expr {$x - 40}] $low [expr {$x + 40}] $high }
-}
-
+# NODE ARRAY
 # One node's capacitors as a 2 x 2 array, P N over N P, on one m3 plane at vss. Each top plate
 # is contacted by one strip along its edge at the middle gap. Magic counts m4 over a top plate
 # as coupling to the bottom plate, which the kit's full contact would add to the node, so the
-# strips stay narrow. The two diagonals cross once in the row gap, P over N in m5, and each side
-# leaves downwards through an m5 riser. The array is mirrored about its middle, P into N.
-# Returns the risers' x (P, N) and the lowest y of the array.
+# strips stay narrow. The two diagonals cross once in the row gap and each side leaves
+# downwards through an m5 riser, the array mirrored about its middle, P into N.
+# Returns the risers' x (P, N), the height of the exits and the lowest edge of the plane.
 proc bank {xc yc w l} {
     set plate_w [u $w]
     set plate_l [u $l]
-    set gap_x 240
-    set gap_y 1200
-    set top_y [expr {$yc + $gap_y / 2}]
-    set bottom_y [expr {$yc - $gap_y / 2}]
-    set x_left [expr {$xc - $gap_x / 2}]
-    set x_right [expr {$xc + $gap_x / 2}]
-    rect m3 [expr {$x_left - $plate_w - 40}] [expr {$bottom_y - $plate_l - 40}] \
-        [expr {$x_right + $plate_w + 40}] [expr {$top_y + $plate_l + 40}]
+    set top_y [expr {$yc + 600}]
+    set bottom_y [expr {$yc - 600}]
+    set x_left [expr {$xc - 120}]
+    set x_right [expr {$xc + 120}]
+    set lowest [expr {$bottom_y - $plate_l - 40}]
+    rect m3 [expr {$x_left - $plate_w - 40}] $lowest [expr {$x_right + $plate_w + 40}] [expr {$top_y + $plate_l + 40}]
     foreach {x1 x2} [list [expr {$x_left - $plate_w}] $x_left $x_right [expr {$x_right + $plate_w}]] {
         foreach {y1 y2} [list $top_y [expr {$top_y + $plate_l}] [expr {$bottom_y - $plate_l}] $bottom_y] {
             rect mimcap $x1 $y1 $x2 $y2
         }
     }
 
-    # strips at the middle gap, P at upper left and lower right
-    set strip_p_upper [expr {$x_left - 72}]
-    set strip_n_upper [expr {$x_right + 72}]
-    foreach {x y1 y2} [list $strip_p_upper $top_y [expr {$top_y + $plate_l}] \
-                            $strip_n_upper $top_y [expr {$top_y + $plate_l}] \
-                            $strip_p_upper [expr {$bottom_y - $plate_l}] $bottom_y \
-                            $strip_n_upper [expr {$bottom_y - $plate_l}] $bottom_y] {
-        rect mimcc [expr {$x - 32}] [expr {$y1 + 40}] [expr {$x + 32}] [expr {$y2 - 40}]
-        rect m4 [expr {$x - 48}] [expr {$y1 + 24}] [expr {$x + 48}] [expr {$y2 - 24}]
+    # strips, P at upper left and lower right
+    set strip_left [expr {$x_left - 72}]
+    set strip_right [expr {$x_right + 72}]
+    foreach x [list $strip_left $strip_right] {
+        foreach {y1 y2} [list $top_y [expr {$top_y + $plate_l}] [expr {$bottom_y - $plate_l}] $bottom_y] {
+            rect mimcc [expr {$x - 32}] [expr {$y1 + 40}] [expr {$x + 32}] [expr {$y2 - 40}]
+            rect m4 [expr {$x - 48}] [expr {$y1 + 24}] [expr {$x + 48}] [expr {$y2 - 24}]
+        }
     }
-    set x_a $strip_p_upper
-    set x_b $strip_n_upper
 
     # CROSSING
-    # The plane is cut away under it, so the m5 of P and the m4 of N both see little of vss.
+    # P crosses in m5, which still gives it about 0.75 fF more to vss than N. The plane is cut
+    # away under the crossing to keep that small.
     box values [expr {$xc - 600}] [expr {$yc - 520}] [expr {$xc + 600}] [expr {$yc + 520}]
     erase m3
     set y_high [expr {$yc + 300}]
     set y_low [expr {$yc - 300}]
-    rect m4 [expr {$x_a - 48}] $y_high [expr {$x_a + 48}] [expr {$top_y + 24}]
-    stack $x_a $y_high 4 4
-    rect m5 [expr {$x_a - 160}] [expr {$y_low - 160}] [expr {$x_a + 160}] [expr {$y_high + 160}]
-    rect m5 [expr {$x_a - 160}] [expr {$y_low - 160}] [expr {$x_b + 160}] [expr {$y_low + 160}]
-    stack $x_b $y_low 4 4
-    rect m4 [expr {$x_b - 48}] [expr {$bottom_y - 24}] [expr {$x_b + 48}] $y_low
-    rect m4 [expr {$x_b - 48}] [expr {$yc - 48}] [expr {$x_b + 48}] [expr {$top_y + 24}]
-    rect m4 [expr {$x_a - 48}] [expr {$yc - 48}] [expr {$x_b + 48}] [expr {$yc + 48}]
-    rect m4 [expr {$x_a - 48}] [expr {$bottom_y - 24}] [expr {$x_a + 48}] [expr {$yc + 48}]
+    rect m4 [expr {$strip_left - 48}] $y_high [expr {$strip_left + 48}] [expr {$top_y + 24}]
+    stack $strip_left $y_high 4 4
+    rect m5 [expr {$strip_left - 160}] [expr {$y_low - 160}] [expr {$strip_left + 160}] [expr {$y_high + 160}]
+    rect m5 [expr {$strip_left - 160}] [expr {$y_low - 160}] [expr {$strip_right + 160}] [expr {$y_low + 160}]
+    stack $strip_right $y_low 4 4
+    rect m4 [expr {$strip_right - 48}] [expr {$bottom_y - 24}] [expr {$strip_right + 48}] $y_low
+    rect m4 [expr {$strip_right - 48}] [expr {$yc - 48}] [expr {$strip_right + 48}] [expr {$top_y + 24}]
+    rect m4 [expr {$strip_left - 48}] [expr {$yc - 48}] [expr {$strip_right + 48}] [expr {$yc + 48}]
+    rect m4 [expr {$strip_left - 48}] [expr {$bottom_y - 24}] [expr {$strip_left + 48}] [expr {$yc + 48}]
 
     # EXITS
-    set lowest [expr {$bottom_y - $plate_l - 40}]
     set y_exit [expr {$lowest - 400}]
-    set riser_p [expr {$x_b + 400}]
-    set riser_n [expr {$x_a - 400}]
-    foreach {x riser} [list $x_b $riser_p $x_a $riser_n] {
+    set riser_p [expr {$strip_right + 400}]
+    set riser_n [expr {$strip_left - 400}]
+    foreach {x riser} [list $strip_right $riser_p $strip_left $riser_n] {
         rect m4 [expr {$x - 48}] [expr {$y_exit - 48}] [expr {$x + 48}] [expr {$bottom_y - $plate_l + 24}]
         rect m4 [expr {min($x, $riser) - 48}] [expr {$y_exit - 48}] [expr {max($x, $riser) + 48}] [expr {$y_exit + 48}]
         stack $riser $y_exit 4 4
     }
-    list $riser_p $riser_n $y_exit $lowest [expr {$top_y + $plate_l + 40}] \
-        [expr {$x_left - $plate_w - 40}] [expr {$x_right + $plate_w + 40}]
+    list $riser_p $riser_n $y_exit $lowest
 }
 
 # BLOCK
@@ -116,7 +86,7 @@ set spans {}
 # G5 and G6 side by side between the cells of n1 and the load termination, the row spread under
 # the two arrays
 lassign $node_cap w_cap l_cap
-set bank_w [expr {2 * [u $w_cap] + 320}]
+set bank_w [expr {2 * [u $w_cap] + 320}]  ;# plates, gap and the plane's margins
 set bank_gap 1000
 set right [expr {2 * $bank_w + $bank_gap}]
 set cells {xg1 xg2 xg5 xg6 xg9}
@@ -152,24 +122,8 @@ array set ports {
     xg6 {y1 nl2p y2 nl2n p n1n n n1p}
     xg9 {y1 nl2p y2 nl2n p nl2n n nl2p}
 }
-set trunks {vss y1 y2 vss vcn vbn sn dn1 dn3 sn sp dp2 dp4 sp vbp vcp vdd n p vdd}
-set pairs {y1 y2 dn1 dn3 dp2 dp4 n p}
 foreach cell $cells {
-    set map [dict merge {vbn vbn vbp vbp vcn vcn vcp vcp vdd vdd vss vss} $ports($cell)]
-    set x [expr {$start($cell) + 300}]
-    foreach net $trunks {
-        if {$net in $pairs} {
-            set at($net) $x
-        } else {
-            trunk $cell:$net $x [expr {[dict exists $map $net] ? [dict get $map $net] : ""}]
-        }
-        incr x 200
-    }
-    foreach {a b} $pairs {
-        set line_a [expr {[dict exists $map $a] ? [dict get $map $a] : ""}]
-        set line_b [expr {[dict exists $map $b] ? [dict get $map $b] : ""}]
-        trunk_pair $cell:$a $at($a) $line_a $cell:$b $at($b) $line_b
-    }
+    ifcs_trunks $cell $start($cell) [dict merge {vbn vbn vbp vbp vcn vcn vcp vcp vdd vdd vss vss} $ports($cell)]
 }
 
 # NODE CAPACITORS
@@ -177,7 +131,7 @@ foreach cell $cells {
 # of its lower line. The bottom plates reach the top vss line between the risers.
 set yc [expr {$channel_top + 1400 + [u $l_cap] + 640}]
 foreach {node xc} [list n1 [expr {$bank_w / 2}] nl2 [expr {$bank_w + $bank_gap + $bank_w / 2}]] {
-    lassign [bank $xc $yc $w_cap $l_cap] riser_p riser_n y_exit lowest block_top
+    lassign [bank $xc $yc $w_cap $l_cap] riser_p riser_n y_exit lowest
     set low [expr {min($lines(${node}p), $lines(${node}n)) - 160}]
     foreach {x side} [list $riser_p p $riser_n n] {
         rect m5 [expr {$x - 160}] $low [expr {$x + 160}] [expr {$y_exit + 160}]

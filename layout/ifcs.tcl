@@ -83,7 +83,8 @@ proc even_bars {model w l xs yb tokens} {
 # the array named after the cell, or from the one named by sizes.
 # Every p-side device has the same fingers, contacts and ends as its n-side partner. The
 # pairs' dummies sit on the common source, so the end units share their source as the inner
-# ones do.
+# ones do. The cascodes' gates are contacted at both ends, so the buses at the top and the
+# bottom of their rows have the same gate bar beside them.
 proc ifcs {cell x0 y0 {sizes ""}} {
     upvar #0 [expr {$sizes eq "" ? $cell : $sizes}] size
     foreach device {tail_n tail_p in_n in_p cas_n cas_p} {
@@ -123,6 +124,7 @@ proc ifcs {cell x0 y0 {sizes ""}} {
     tap $cell p vss $xs $xr $y
 
     # ISOLATED P-WELL
+    # A tap between the pair and its cascodes gives each row a tap on either side.
     set well_bottom [expr {$y + 200}]
     set y [expr {$well_bottom + 320}]
     tap $cell p sn $xs $xr $y
@@ -141,7 +143,8 @@ proc ifcs {cell x0 y0 {sizes ""}} {
     sky130::deep_nwell_draw
 
     # PMOS
-    # An n-tap lies between every two rows, for latch-up.
+    # An n-tap lies between every two rows, for latch-up and so that each row sees a tap on
+    # either side.
     set rows_p {}
     foreach tokens $cas_p {
         lappend rows_p cas_p $tokens {dp2 -400 n -200 vdd 0 p 200 dp4 400} pfet_01v8_lvt
@@ -161,4 +164,52 @@ proc ifcs {cell x0 y0 {sizes ""}} {
     }
     rect nwell [expr {$x0 - 80}] [expr {$well_top - 100}] [expr {$xe + 80}] [expr {$y + 120}]
     return [list $xs $xe [expr {$y + 120}]]
+}
+
+# TRUNKS
+# lowest and highest span of a net that a trunk at x would take
+proc reach {key x {line ""}} {
+    global spans lines
+    set ys {}
+    foreach span $spans {
+        lassign $span name layer y x1 x2
+        if {$name eq $key && $x >= $x1 && $x <= $x2} {lappend ys $y}
+    }
+    if {$line ne ""} {lappend ys $lines($line)}
+    list [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
+}
+
+# Trunks of the two sides of a pair run over the same height, so each crosses the same rows and
+# lines. The shorter one goes on past its last via.
+proc trunk_pair {key_a x_a line_a key_b x_b line_b} {
+    trunk $key_a $x_a $line_a
+    trunk $key_b $x_b $line_b
+    lassign [reach $key_a $x_a $line_a] low_a high_a
+    lassign [reach $key_b $x_b $line_b] low_b high_b
+    set low [expr {min($low_a, $low_b) - 42}]
+    set high [expr {max($high_a, $high_b) + 42}]
+    foreach x [list $x_a $x_b] { rect m3 [expr {$x - 40}] $low [expr {$x + 40}] $high }
+}
+
+# The m3 trunks of a cell drawn by ifcs, from its left edge at start, each taken to the line of
+# the net that ports maps it to (a dict of cell net to line). Each side of a pair has a shield or
+# its partner on either hand, and the supplies and sn and sp have a trunk on each side of their
+# pairs, so the order mirrors itself around every pair.
+proc ifcs_trunks {cell start ports} {
+    set order {vss y1 y2 vss vcn vbn sn dn1 dn3 sn sp dp2 dp4 sp vbp vcp vdd n p vdd}
+    set pairs {y1 y2 dn1 dn3 dp2 dp4 n p}
+    set x [expr {$start + 300}]
+    foreach net $order {
+        set line [expr {[dict exists $ports $net] ? [dict get $ports $net] : ""}]
+        if {$net in $pairs} {
+            set at($net) $x
+            set to($net) $line
+        } else {
+            trunk $cell:$net $x $line
+        }
+        incr x 200
+    }
+    foreach {a b} $pairs {
+        trunk_pair $cell:$a $at($a) $to($a) $cell:$b $at($b) $to($b)
+    }
 }
