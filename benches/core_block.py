@@ -227,4 +227,5 @@ def symmetry(text):
         raise CouplingError("no mirrored devices in the extraction")
     area, perimeter, key, net = devices[0]
     note(f"largest p/n diffusion difference: {area:.4f} um2, {perimeter:.4f} um, {key[0]} gate {key[1]} on {net}")
-    return abs(rows[0][0]) if rows else 0.0, area
+    # the extraction prints sizes to a few decimals, so anything finer is rounding
+    return round(abs(rows[0][0]), 4) if rows else 0.0, round(area, 6)
