@@ -54,7 +54,7 @@ build/xschem/%.spice: xschem/%.sch
 # Each drawn block has one Magic script, its configuration signoff/BLOCK.toml and an LVS source
 # built from the SPICE level and the leaves' xschem netlists.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-DRAWN := gyrator io
+DRAWN := gyrator core io
 
 layout: $(DRAWN:%=build/layout/%.mag) $(DRAWN:%=build/lvs/%.spice)
 

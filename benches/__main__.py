@@ -5,7 +5,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from . import (cm_step, couplings, headroom, inductor, io_block, measure, model, noise, powerdown, rejection,
+from . import (cm_step, core_block, couplings, headroom, inductor, io_block, measure, model, noise, powerdown, rejection,
                review, spice)
 from .runs import LIVE_BAND_MHZ, LIVE_GAIN_DB, ac_response, find_code, note, require_live
 
@@ -380,6 +380,7 @@ BENCHES = {"trim": bench_trim, "thd": bench_thd, "noise": bench_noise, "function
            "model_thd": lambda setup: model.bench_model_thd(setup, transistor_thd,
                                                              THD_SETTLE_S, THD_PERIODS, THD_STEP_S),
            "temperature": bench_temperature, "inductor": inductor.bench_inductor,
+           "core_caps": core_block.bench_core_caps,
            "pins_open": bench_pins_open, "powerdown": bench_powerdown, "cm_step": cm_step.bench_cm_step,
            "rejection": rejection.bench_rejection, "io_gain": io_block.bench_io_gain,
            **review.BENCHES}

@@ -5,11 +5,16 @@
 .param code=0
 .param inj1=0 inj2=0 inj3=0 inj4=0
 
-* WIRING OF THE DRAWN GYRATOR
-* The extraction's load on the outer, inner and bank nets, placed once for each of xl1 and xl2.
+* WIRING OF THE DRAWN BLOCKS
+* The gyrator extraction's load on the outer, inner and bank nets, placed once for each of xl1 and xl2.
 .subckt gyrator_wiring a_p a_n b_p b_n bc_p bc_n vdd vss
 .include circuit/wire/gyrator.spice
 .ends gyrator_wiring
+
+* The drawn core's load on n1 and nl2.
+.subckt core_wiring n1p n1n nl2p nl2n vdd vss
+.include circuit/wire/core.spice
+.ends core_wiring
 
 * SUPPLY AND BIAS
 vsup vsrc 0 {vdd}
@@ -71,6 +76,7 @@ vb4p f4p c2p dc 0 ac {inj4}
 vb4n f4n c2n dc 0 ac {inj4}
 xcm4 f4p f4n vcm vbc vdd 0 cmfb
 xw2 l2p l2n c2p c2n k2p k2n vdd 0 gyrator_wiring
+xw3 n1p n1n l2p l2n vdd 0 core_wiring
 
 * LOOP GAIN
 * a common-mode voltage in series with each CMFB port gives T = -v(node) / v(port), on the

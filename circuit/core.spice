@@ -15,4 +15,6 @@ xg6 nl2p nl2n n1n n1p vbn vbp vcn vcp vdd vss ifcs
 * NODE NL2
 xg9 nl2p nl2n nl2n nl2p vbn vbp vcn vcp vdd vss ifcs  ; load termination
 xc2 nl2p nl2n vss outer_cap  ; L2 scaled to 2 kohm, sized as C1
+
+.include circuit/wire/core.spice
 .ends core

@@ -33,7 +33,7 @@ set lead_l 2.0  ;# phase-compensation resistor in series with each bank
 # FOLDING
 # rows of the tails and of the PMOS cascode pair, fingers per unit of a cascode pair,
 # and segments of each sense resistor
-array set xg3 {rows_tail 2 rows_cas 1 unit_cas_n 2 unit_cas_p 4}
+array set xg3 {rows_tail 2 rows_cas 1 unit_cas_n 1 unit_cas_p 4}
 array set xg4 {rows_tail 4 rows_cas 2 unit_cas_n 4 unit_cas_p 8}
 set segments 14
 
@@ -51,11 +51,11 @@ proc cmfb {cell x0 y0 ports} {
         set l($device) $length
         set n($device) $fingers
     }
-    set out_p [chain [dummy vdd] [shared $n(out_p) vdd p n {da t} {da t}] [dummy vdd]]
+    set out_p [chain [dummy vdd] [pair_units $n(out_p) vdd p n {da tb} {da tb}] [dummy vdd]]
     set load_p [chain [dummy vdd] [shared $n(load_p) vdd da db {da t} {db b}] [unit $n(load_p) vdd dn {db b}] [dummy vdd]]
     set pair [chain [dummy tc] [shared $n(pair) tc da db {vcm t} {s b}] [dummy tc]]
     set tail [unit $n(tail) vss tc {vbc t}]
-    set out_n [chain [dummy vss] [shared $n(out_n) vss p n {dn t} {dn t}] [list dn {dn t} vss] [dummy vss]]
+    set out_n [chain [dummy vss] [pair_units $n(out_n) vss p n {dn t} {dn t}] [list dn {dn t} vss] [dummy vss]]
 
     set xs [expr {$x0 + 400}]
     set xr $xs
@@ -137,7 +137,7 @@ proc cmfb {cell x0 y0 ports} {
     set y [expr {$yr - $body - 350}]
     rect m1 [expr {$xs + ($last - 1) * $pitch_res - 25}] [expr {$y - 40}] [expr {$xs + $last * $pitch_res + 25}] [expr {$y + 40}]
     set pad_bottom [expr {$yr - $body - 426}]
-    foreach {net i y} [list p 0 $bus_y n 1 [expr {$bus_y + 140}] s $last [expr {$bus_y + 280}]] {
+    foreach {net i y} [list p 0 $bus_y s $last [expr {$bus_y + 140}] n 1 [expr {$bus_y + 280}]] {
         set x [expr {$xs + $i * $pitch_res}]
         rect m1 [expr {$x - 26}] [expr {$y - 36}] [expr {$x + 26}] $pad_bottom
         stack $x $y 1 1 v
@@ -279,14 +279,8 @@ foreach net {vss a_p a_n vss b_p b_n vss vdd} {
 # Trunks of a node's two sides lie side by side between shields: the inputs left, the outputs right.
 set ports3 {y1 a_p y2 a_n p b_p n b_n vbn vbn vbp vbp vcn vcn vcp vcp vdd vdd vss vss}
 set ports4 {y1 b_p y2 b_n p a_n n a_p vbn vbn vbp vbp vcn vcn vcp vcp vdd vdd vss vss}
-set order {vss y1 y2 vss vcn vbn sn dn1 dn3 sp dp2 dp4 vbp vcp vdd n p vdd}
-foreach {cell xs ports} [list xg3 $xs3 $ports3 xg4 $xs4 $ports4] {
-    set x [expr {$xs + 300}]
-    foreach net $order {
-        trunk $cell:$net $x [expr {[dict exists $ports $net] ? [dict get $ports $net] : ""}]
-        incr x 200
-    }
-}
+ifcs_trunks xg3 $xs3 $ports3
+ifcs_trunks xg4 $xs4 $ports4
 
 # LEAD RESISTORS
 # Both sides rise in m5 over the quad cell, clear of its trunks, so they cross the same rows.
