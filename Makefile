@@ -54,7 +54,7 @@ schematic-compare: schematics
 # Each drawn block has one Magic script, its configuration signoff/BLOCK.toml and an LVS source
 # built from the SPICE level and the leaves' xschem netlists.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-DRAWN := gyrator
+DRAWN := gyrator bias
 
 layout: $(DRAWN:%=build/layout/%.mag) $(DRAWN:%=build/lvs/%.spice)
 
