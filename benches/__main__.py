@@ -380,6 +380,7 @@ BENCHES = {"trim": bench_trim, "thd": bench_thd, "noise": bench_noise, "function
                                                              THD_SETTLE_S, THD_PERIODS, THD_STEP_S),
            "temperature": bench_temperature, "inductor": inductor.bench_inductor,
            "pins_open": bench_pins_open, "powerdown": bench_powerdown, "cm_step": cm_step.bench_cm_step,
+           "dac": lambda setup: __import__("benches.bias_block", fromlist=["bench_dac"]).bench_dac(setup),
            **review.BENCHES}
 # benches that read files only, with no corner and no simulation
 PLAIN = {"couplings": couplings.bench_couplings}
