@@ -150,9 +150,11 @@ proc side_by_side {x args} {
     return $parts
 }
 
-proc width_of_parts {parts} {
-    lassign [lindex $parts end] x model w l tokens
-    expr {$x + [width_of $tokens $l]}
+# A supply strap in m4 across the block, which the spines of its net take at every crossing
+proc strap {net y} {
+    global left right spans
+    rect m4 $left [expr {$y - 200}] $right [expr {$y + 200}]
+    lappend spans [list b:$net m4 $y $left $right]
 }
 
 # COMMON CENTROID
@@ -305,10 +307,9 @@ for {set bit 0} {$bit < 5} {incr bit} {
 # Width of the block, set by the DAC's middle row
 set right [expr {[width_of [unit_row [lindex $dac_grid 1] vpref vdd] 8] + 600}]
 
-# SUPPLY RAIL AND CAPACITORS
+# SUPPLY STRAP AND CAPACITORS
 set y 0
-rect m4 $left $y $right [expr {$y + 400}]
-lappend spans [list b:vss m4 [expr {$y + 200}] $left $right]
+strap vss [expr {$y + 200}]
 set x 0
 set tabs {}
 foreach {name w top_net bottom_net} {
@@ -357,11 +358,15 @@ set y [row $y $vss_tap [side_by_side 0 \
 set y [row $y $vss_tap [side_by_side 0 \
     [list nfet_01v8 2 1 [chain [dummy vss] [units vbc vss vbc vss vbc vss vcm vss vcm] [units vbs vss vbs] [dummy vss]]]] \
     {vss vbc vbs vcm} over]
+# The vss strap lies over the diode of the NMOS tails' reference, so that the filter's own straps
+# can land there.
+set y_diode $y
 set y [row $y $vss_tap [side_by_side 0 \
     [list nfet_01v8 4 2 [chain [dummy vss] [units itrim vss itrim vss itrim vss itrim vss itrim] [units vbn vss vcp] \
         [units vbn vss vt vss vt vss vt vss vt] [list vss {vbn t} vt] [dummy vt]]] \
     [list nfet_01v8 3.92 2 [chain [dummy vss] [units vbn {*}[lrepeat 10 vss vbpt]] [dummy vss]]]] \
     {vss itrim vcp vt vbpt vbn} over]
+strap vss [expr {($y_diode + $y) / 2}]
 tap b p vss [expr {$left + 100}] [expr {$right - 100}] $y
 
 # ISOLATED P-WELLS
@@ -415,7 +420,8 @@ set y [row $y $vdd_tap [side_by_side 0 \
         [units pu vdd vbs vdd vbc] [dummy vdd]]]] \
     {vdd pu vcmx vt vcn vy1 vbc vbs} over]
 
-# PMOS tail reference and its copies, interleaved, and the cascode replica
+# PMOS tail reference and its copies, interleaved, and the cascode replica, under a vdd strap
+set y_tail $y
 set tail_units {}
 foreach kind {b v b b v b b v b b v b b v b b v b} {
     lappend tail_units vdd [dict get {b vbp v vcm} $kind]
@@ -424,6 +430,7 @@ set y [row $y $vdd_tap [side_by_side 0 \
     [list pfet_01v8 8 2 [chain [dummy vdd] [units vbp {*}$tail_units] [list vdd {vbp t} vy1 {vbp t} vdd {vbp t} vy1] [dummy vy1]]] \
     [list pfet_01v8_lvt 6 0.35 [chain [dummy vy1] [list vy1 {vcp t} vcp {vcp t} vy1 {vcp t} vcp] [dummy vcp]]]] \
     {vdd vbp vcm vy1 vcp} over]
+strap vdd [expr {($y_tail + $y) / 2}]
 
 foreach slots $mirror_grid {
     set y [row $y $vdd_tap [side_by_side 0 [list pfet_01v8_lvt 4 8 [unit_row $slots vpref vdd]]] {vdd vnref vpref vnc} over]
@@ -456,8 +463,7 @@ set y [row $y $vss_tap [side_by_side 0 \
     {vss off0 off1 off2 off3 off4 trim0 trim1 trim2 trim3 pdb pd vnref}]
 tap b p vss [expr {$left + 100}] [expr {$right - 100}] $y
 set y_top [expr {$y + 400}]
-rect m4 $left $y_top $right [expr {$y_top + 400}]
-lappend spans [list b:vdd m4 [expr {$y_top + 200}] $left $right]
+strap vdd [expr {$y_top + 200}]
 
 puts "BLOCK [expr {($right - $left) / 200.0}] x [expr {($y_top + 400) / 200.0}] um"
 
