@@ -93,7 +93,10 @@ proc reach {args} {
                 if {$x < $x1 + $margin || $x > $x2 - $margin} continue
                 if {![catch {riser $net $x local $y}]} { set placed 1 }
             }
-            if {!$placed} {catch {riser $net $middle local $y} why; puts "WHY $why"; error "no free column for $net at [expr {$x1 / 200.0}] to [expr {$x2 / 200.0}] um, y [expr {$y / 200.0}] um"}
+            if {!$placed} {
+                catch {riser $net $middle local $y} why
+                error "no free column for $net at [expr {$x1 / 200.0}] to [expr {$x2 / 200.0}] um, y [expr {$y / 200.0}] um: $why"
+            }
         }
     }
 }
@@ -249,7 +252,7 @@ proc capacitor {name w l x y top_net bottom_net} {
     lappend spans [list b:$top_net m4 $y_tab [expr {$x_tab - 800}] [expr {$x_tab + 800}]]
     set y_plate [expr {$bottom_net eq "vss" ? $yc - $half_y + 100 : $yc + $half_y - 100}]
     lappend spans [list b:$bottom_net m3 $y_plate [expr {$xc + 200}] [expr {$xc + $half_x - 400}]]
-    return [list [expr {$xc + $half_x}] $x_tab]
+    return [expr {$xc + $half_x}]
 }
 
 # BLOCK
@@ -311,13 +314,11 @@ set right [expr {[width_of [unit_row [lindex $dac_grid 1] vpref vdd] 8] + 600}]
 set y 0
 strap vss [expr {$y + 200}]
 set x 0
-set tabs {}
 foreach {name w top_net bottom_net} {
     c_vbn 22 vbn vss  c_vcn 22 vcn vss  c_vcp 22 vcp vss  c_vcm 22 vcm vss
     c_vbp 22 vbp vdd  c_vbc 10 vbc vss  c_vbs 10 vbs vss
 } {
-    lassign [capacitor $name $w $w $x 800 $top_net $bottom_net] x x_tab
-    dict set tabs $top_net $x_tab
+    set x [capacitor $name $w $w $x 800 $top_net $bottom_net]
     incr x 600
 }
 set y [expr {800 + [u 22] + 80 + 1200}]
@@ -337,7 +338,6 @@ resistor r_vt 1 29.5 [expr {$x + [u 15] + 600}] $y_res vt vss
 set y [expr {$y_res + 800}]
 
 # NMOS ROWS
-set y_nmos $y
 set vss_tap [list [list p vss [expr {$left + 100}] [expr {$right - 100}]]]
 set y [row $y $vss_tap [side_by_side 0 \
     [list nfet_01v8 12 4 $core_tokens] [list nfet_01v8 12 1 $casr_tokens]] \
@@ -404,7 +404,6 @@ for {set k 0} {$k < [llength $fences] - 1} {incr k} {
 
 # PMOS ROWS
 set y [expr {$well_top + 200}]
-set y_pmos $y
 set vdd_tap [list [list n vdd [expr {$left + 100}] [expr {$right - 100}]]]
 
 # start-up pull-up, and the switches to vdd in power-down
@@ -489,15 +488,17 @@ foreach net {vss vdd} offset {3000 5000} {
 }
 
 set x 1000
-foreach net {vnref vpref degen ar pu vbn vcn vbc vbs vcm vcp itrim vt vbpt vbp vcmx vtx vy1 vnc start
-        unitbase unit0 unit1 unit2 unit3 unit4 off0 off1 off2 off3 off4 pdb pd trim0 trim1 trim2 trim3 trim4} {
+foreach net [lsort -unique [lmap span $spans {string range [lindex $span 0] 2 end}]] {
+    if {$net in {vss vdd}} continue
     set tracks 0
     foreach span $spans {
         if {[lindex $span 0] eq "b:$net" && [full $span]} { incr tracks }
     }
-    if {$tracks > 1} { spine $net $x }
-    incr x 480
-    if {$x > $right - 1000} { set x 1100 }
+    if {$tracks > 1} {
+        spine $net $x
+        incr x 480
+        if {$x > $right - 1000} { set x 1100 }
+    }
 }
 
 # Single gate contacts of short devices are too small alone
