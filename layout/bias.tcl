@@ -358,15 +358,14 @@ set y [row $y $vss_tap [side_by_side 0 \
 set y [row $y $vss_tap [side_by_side 0 \
     [list nfet_01v8 2 1 [chain [dummy vss] [units vbc vss vbc vss vbc vss vcm vss vcm] [units vbs vss vbs] [dummy vss]]]] \
     {vss vbc vbs vcm} over]
-# The vss strap lies over the diode of the NMOS tails' reference, so that the filter's own straps
-# can land there.
 set y_diode $y
 set y [row $y $vss_tap [side_by_side 0 \
     [list nfet_01v8 4 2 [chain [dummy vss] [units itrim vss itrim vss itrim vss itrim vss itrim] [units vbn vss vcp] \
         [units vbn vss vt vss vt vss vt vss vt] [list vss {vbn t} vt] [dummy vt]]] \
     [list nfet_01v8 3.92 2 [chain [dummy vss] [units vbn {*}[lrepeat 10 vss vbpt]] [dummy vss]]]] \
     {vss itrim vcp vt vbpt vbn} over]
-strap vss [expr {($y_diode + $y) / 2}]
+set y_vss [expr {($y_diode + $y) / 2}]
+strap vss $y_vss
 tap b p vss [expr {$left + 100}] [expr {$right - 100}] $y
 
 # ISOLATED P-WELLS
@@ -429,7 +428,8 @@ set y [row $y $vdd_tap [side_by_side 0 \
     [list pfet_01v8 8 2 [chain [dummy vdd] [units vbp {*}$tail_units] [list vdd {vbp t} vy1 {vbp t} vdd {vbp t} vy1] [dummy vy1]]] \
     [list pfet_01v8_lvt 6 0.35 [chain [dummy vy1] [list vy1 {vcp t} vcp {vcp t} vy1 {vcp t} vcp] [dummy vcp]]]] \
     {vdd vbp vcm vy1 vcp} over]
-strap vdd [expr {($y_tail + $y) / 2}]
+set y_vdd [expr {($y_tail + $y) / 2}]
+strap vdd $y_vdd
 
 foreach slots $mirror_grid {
     set y [row $y $vdd_tap [side_by_side 0 [list pfet_01v8_lvt 4 8 [unit_row $slots vpref vdd]]] {vdd vnref vpref vnc} over]
@@ -512,7 +512,9 @@ foreach span $spans {
 
 # FLAT CELL AND PORTS
 # The trim and pd pins end on the left edge and the bias lines on the right edge, on their
-# highest and lowest m2 tracks, and the supplies on their rails.
+# highest and lowest m2 tracks. The supplies are named on the straps over the tail references,
+# where the filter's straps must land: from the straps at the edges the block's own wiring
+# drops 0.6 mV to the NMOS reference and 0.8 mV to the PMOS one at tt.
 flatten bias
 load bias
 proc track_of {net end} {
@@ -526,8 +528,8 @@ proc track_of {net end} {
 set index 1
 foreach net {trim4 trim3 trim2 trim1 trim0 pd vbn vbp vcn vcp vbc vbs vcm vdd vss} {
     switch $net {
-        vdd { box values $left $y_top [expr {$left + 400}] [expr {$y_top + 400}]; set layer metal4 }
-        vss { box values $left 0 [expr {$left + 400}] 400; set layer metal4 }
+        vdd { box values $left [expr {$y_vdd - 200}] [expr {$left + 400}] [expr {$y_vdd + 200}]; set layer metal4 }
+        vss { box values $left [expr {$y_vss - 200}] [expr {$left + 400}] [expr {$y_vss + 200}]; set layer metal4 }
         default {
             if {[string match trim* $net] || $net eq "pd"} {
                 set y [track_of $net end]
