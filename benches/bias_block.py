@@ -2,6 +2,7 @@ import os
 import re
 
 from . import measure, spice
+from .inductor import inline
 from .runs import note
 
 CODES = range(32)
@@ -71,24 +72,12 @@ def metered(text, suffix, cells):
     return out, rewired
 
 
-def inline(path, root, depth=0):
-    if not path.is_file():
-        raise spice.SimulationError(f"schematic file missing: {path} (make schematics)")
-    lines = []
-    for line in path.read_text(errors="replace").splitlines():
-        words = line.split()
-        if words and words[0].lower() == ".include":
-            if depth > 2 or len(words) != 2:
-                raise spice.SimulationError(f"{path}: cannot follow {line.strip()}")
-            lines += inline(root / words[1], root, depth + 1)
-        else:
-            lines.append(line)
-    return lines
-
-
 def copies(setup):
     drawn, count = metered(setup.netlist.read_text(errors="replace"), "_drawn", ("bias",))
     note(f"drawn block: {count} DAC terminals parted from itrim")
+    missing = [name for name in LEAVES if not (setup.root / name).is_file()]
+    if missing:
+        raise spice.SimulationError(f"schematic netlists missing: {', '.join(missing)} (make schematics)")
     schematic = []
     for name in (LEVEL, *LEAVES):
         schematic += inline(setup.root / name, setup.root)
