@@ -5,8 +5,8 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from . import (cm_step, core_block, couplings, headroom, inductor, io_block, measure, model, noise, powerdown, rejection,
-               review, spice)
+from . import (bias_block, cm_step, core_block, couplings, headroom, inductor, io_block, measure, model, noise,
+               powerdown, rejection, review, spice)
 from .runs import LIVE_BAND_MHZ, LIVE_GAIN_DB, ac_response, find_code, note, require_live
 
 # THD BENCH
@@ -382,7 +382,7 @@ BENCHES = {"trim": bench_trim, "thd": bench_thd, "noise": bench_noise, "function
            "temperature": bench_temperature, "inductor": inductor.bench_inductor,
            "core_caps": core_block.bench_core_caps,
            "pins_open": bench_pins_open, "powerdown": bench_powerdown, "cm_step": cm_step.bench_cm_step,
-           "rejection": rejection.bench_rejection, "io_gain": io_block.bench_io_gain,
+           "rejection": rejection.bench_rejection, "io_gain": io_block.bench_io_gain, "dac": bias_block.bench_dac,
            **review.BENCHES}
 # benches that read files only, with no corner and no simulation
 PLAIN = {"couplings": couplings.bench_couplings}
