@@ -307,21 +307,27 @@ for {set bit 0} {$bit < 5} {incr bit} {
     lappend inverter_n off$bit "trim$bit t" vss
 }
 
-# Width of the block, set by the DAC's middle row
+# CAPACITORS
+set capacitors {
+    c_vcn 22 vcn vss  c_vcp 22 vcp vss  c_vcm 22 vcm vss  c_vbp 22 vbp vdd
+    c_vbc 10 vbc vss  c_vbs 10 vbs vss  c_vbn 54 vbn vss
+}
+
+# Width of the block, set by the DAC's middle row or by the capacitors
 set right [expr {[width_of [unit_row [lindex $dac_grid 1] vpref vdd] 8] + 600}]
+set row 0
+foreach {name w top_net bottom_net} $capacitors { incr row [expr {[u $w] + 372 + 600}] }
+set right [expr {max($right, $row + 600)}]
 
 # SUPPLY STRAP AND CAPACITORS
 set y 0
 strap vss [expr {$y + 200}]
 set x 0
-foreach {name w top_net bottom_net} {
-    c_vbn 22 vbn vss  c_vcn 22 vcn vss  c_vcp 22 vcp vss  c_vcm 22 vcm vss
-    c_vbp 22 vbp vdd  c_vbc 10 vbc vss  c_vbs 10 vbs vss
-} {
+foreach {name w top_net bottom_net} $capacitors {
     set x [capacitor $name $w $w $x 800 $top_net $bottom_net]
     incr x 600
 }
-set y [expr {800 + [u 22] + 80 + 1200}]
+set y [expr {800 + [u 54] + 80 + 1200}]
 
 # RESISTORS
 # xres sets Gm, so it lies between two dummies. Each resistor is one bar, so that its heads
