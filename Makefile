@@ -6,7 +6,7 @@ REVIEWS := review-r3 review-r4 review-r5 review-r9 review-r10
 CROSSINGS := crossings/gmc_bpf_crossings.toml
 CROSSING_CORNERS := ss_cold_low_rc,ss_low_rc,ff_hot_low_vdd,ff_hot_high_rc
 
-.PHONY: all trim test unit signoff pending trim-curve model-curve model-thd temperature-sweep rejection-mismatch plots model schematics schematic-png layout pex review-runs $(REVIEWS) crossings clean
+.PHONY: all trim test unit signoff pending trim-curve model-curve model-thd temperature-sweep rejection-mismatch plots model schematics schematic-png layout-png layout pex review-runs $(REVIEWS) crossings clean
 
 all: trim
 
@@ -97,8 +97,10 @@ plots: schematics layout pex model
 	  signoff sim $(CONFIG) trim --corner $$corner --samples 0 --out build/plots/$$corner || exit 1; done
 	python3 doc/plots.py
 
-doc/gyrator_layout.png: build/layout/gyrator.mag layout/gyrator_png.py
-	klayout -zz -r layout/gyrator_png.py
+layout-png: $(DRAWN:%=doc/%_layout.png)
+
+doc/%_layout.png: build/layout/%.mag layout/layout_png.py
+	klayout -zz -rd block=$* -r layout/layout_png.py
 
 # RECORDS OUTSIDE CI
 # Each writes its record under doc/records, failures included, and fails if a run failed.

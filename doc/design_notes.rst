@@ -822,6 +822,229 @@ The response has a single maximum at every corner, so the dip reads 0. The
 model filter carries the same series resistors, banks and C1 and C2, and at tt
 its f0 lies 1.38% under the transistors' (29.49 against 29.90 MHz).
 
+Layout of the core, bias and io
+-------------------------------
+
+Every block of the filter is now drawn by its own Magic script, which sources
+``layout/primitives.tcl`` for fingers, strips, taps, via stacks and trunks.
+The IFCS cell is drawn by one procedure in ``layout/ifcs.tcl``, which the
+gyrator and the core both call. Each block is signed off alone by its own
+configuration, with DRC, LVS against its xschem leaves and one row on what
+its drawing could break, and every filter bench simulates all four
+extractions.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Size
+     - Floorplan
+     - Matching
+   * - core
+     - 232 x 221 um
+     - G1, G2, G5, G6 and G9 side by side (G5 and G6 together), a channel
+       of shielded m4 lines above them, and C1 and C2 as two 2 x 2 MIM
+       arrays
+     - each node's p and n capacitors in one common-centroid array (P N over
+       N P); the cells as in the gyrator
+   * - bias
+     - 203 x 240 um
+     - a row of filter capacitors at the bottom, the resistors, the NMOS
+       rows, the isolated p-wells, then the PMOS rows with the DAC and the
+       constant-gm mirror
+     - DAC units (base and bits) in one point-symmetric 3 x 9 grid; the
+       constant-gm mirror in a 3 x 7 checkerboard; the 1 to 4 pair in two
+       palindromic rows; xres between two dummies
+   * - io
+     - 90 x 126 um
+     - the p half drawn once and the n half as its mirror image; the
+       divider below, the followers above, a channel of shared lines
+       between
+     - each side's series capacitor under its shunt capacitor; every p
+       device mirrored to its n partner
+
+The IFCS rows are now mirror images of themselves with the p and n roles
+swapped. Units of a pair run A B B A and, where a half holds an even number
+of pairs, B A A B in the second half, so each row ends in one unit of each
+device. The pairs' dummies sit on the common source, an sn tap lies between
+the NMOS pair and its cascodes so that both gate bars of the pair face a tap,
+the cascodes' gates are contacted at both ends, and the m3 trunks of a cell
+run in an order that mirrors itself around every pair. The two trunks of a
+pair run over the same height. In the extractions every p device has the
+same drain and source area and perimeter as its n partner, in all three
+blocks.
+
+The core's wiring adds 0.18 to 0.23 pF to each side of n1 and nl2, about
+1.5% of C1 and C2, which lowers the trimmed bandwidth by about 0.2 MHz. The
+CMFB deck places that load as ``circuit/wire/core.spice`` beside the
+gyrator's. The core's row (each outer node's capacitance at 30 MHz within
+1% of its schematic, which holds the same load) reads 0.32 to 0.40%.
+
+The bias block's filter capacitors lie in one row under the devices. The
+6 pF capacitor on vbn (see Common-mode loops in closed loop) widened the
+block from 173 to 203 um and raised it by 32 um. A resistive extraction of
+the bias block alone, fed at one end of its straps at tt, put the NMOS
+reference diode's source 0.42 to 0.45 mV over vss and the PMOS tail
+reference's source 0.42 to 0.51 mV under vdd. That is over the plan's
+0.3 mV, so the top must land its straps along the whole length of the two
+inner m4 straps over those references. It was run once, by hand, and is
+not yet a record (see the pending list).
+
+Supply rejection
+----------------
+
+The schematic is exactly symmetric, so the supply reaches the differential
+output only through the drawn blocks. The ``rejection`` bench trims at
+27 C, then drives 1 V of ac on the supply, on the input common mode and on
+the differential input in three AC runs from 20 to 40 MHz. Its own row
+takes the worst supply response over that band, because the two gyrators'
+errors cancel at the centre only when their sides agree. It also prints
+the response at 30 MHz and the PSRR and CMRR referred to the input.
+
+The drawn gyrator gave -52.2 dB at 30 MHz (tt). We first looked at the
+extraction's p and n sides net by net, and then took copies of it with
+chosen pairs of capacitors averaged, to see which asymmetry the figure
+followed:
+
+.. list-table:: Attempts on the supply response, tt, worst from 20 to 40 MHz / at 30 MHz
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Result
+   * - as landed
+     - the gyrator drawn with shared diffusions
+     - -51.7 / -52.2 dB
+   * - 1
+     - the gyrator's cells drawn by ``layout/ifcs.tcl``: units with the
+       source outside, so p and n drains have equal areas
+     - -63.2 / -63.7 dB
+   * - 2
+     - 1, and the CMFB's output pairs as units, its sense bus between p
+       and n, and trunk shields
+     - -60.8 / -61.6 dB
+   * - 3
+     - 2, and each pair's trunks drawn to the same height
+     - -46.0 / -46.5 dB
+   * - 4
+     - the core's IFCS (sn tap between pair and cascodes, mirrored trunk
+       order), io drawn
+     - -55.3 / -55.8 dB
+   * - 5
+     - 4, and the CMFB's output pairs as units, so a and b have equal
+       junctions
+     - -65.0 / -66.2 dB
+   * - 6
+     - 5, and the CMFB's sense bus between p and n, its output pair's
+       gates on both sides
+     - -67.2 / -68.8 dB
+
+Common-mode loops in closed loop
+--------------------------------
+
+The cmfb bench opens each node's loop at its CMFB and folds the phase at
+unity into (-360, 0] before it takes the margin. That fold means little for
+nl1 and nc2. Swept from 1 Hz, their loop gain starts above 100 dB at zero
+phase and falls at 20 dB a decade, while the phase rises by more than half
+a turn before unity. The rise comes from the quad cell that reads the inner
+node. For the node's common mode its input pairs are source followers that
+carry the node onto their tails, whose nodes are loaded by the large tail
+devices, and a source follower with a capacitive load presents a negative
+input conductance. The quad cell's input is four times the unit cell's, so
+it gives nl1 and nc2 a negative common-mode conductance. With the quad cell
+taken out of the deck the same loop is a plain integrator with -120 degrees
+at unity. A loop with a right-half-plane
+element inside it is not judged by a folded phase margin, so the margin
+that the cmfb row prints for nl1 and nc2 only shows that the loop's gain and
+phase at unity did not change from one landing to the next. The cmfb row
+stays, because its sign and latch checks catch a crossed CMFB.
+
+Stability is shown by the ``cm_step`` bench on the whole filter in closed
+loop, every block extracted. At codes 0 and 31 it steps 2 uA into each side
+of n1, nl1, nl2 and nc2 in turn, 400 ns apart, with a 0.5 ns step, and takes
+each node's settling to 2% of its change and its overshoot. Before the steps
+every node must sit within 0.15 V of vcm, or the run started latched.
+
+.. list-table:: Common-mode steps, all blocks extracted (settling in ns, overshoot in %)
+   :header-rows: 1
+
+   * - Node
+     - tt
+     - ss_cold
+     - ff_hot
+   * - n1
+     - 92 to 99, 8 to 10
+     - 55 to 113, 1 to 5
+     - 79 to 82, 14 to 16
+   * - nl1
+     - 43 to 46, 56 to 57
+     - 50 to 57, 39 to 42
+     - 31 to 34, 74 to 75
+   * - nl2
+     - 98 to 102, 9 to 11
+     - 93 to 119, 3 to 6
+     - 82 to 84, 16 to 17
+   * - nc2
+     - 46 to 48, 56 to 58
+     - 52 to 59, 40 to 42
+     - 32 to 39, 75 to 76
+
+The inner nodes overshoot by 39 to 76% and settle in under 60 ns without
+ringing, which is the response of a loop with a right-half-plane zero well
+above its crossover. The outer nodes settle more slowly because their
+capacitors are five times larger.
+
+At first the ss_cold run read 200.3 ns at n1, code 31, against the 200 ns
+row. The node settled to within 3% in 100 ns and then crept 90 uV over the
+next 300 ns. With vcm held by an ideal source in a copy of the deck it
+settled in 93 ns. The creep came from vbn. The input pairs' sources follow
+each node's common mode and kick the NMOS tails' gates through their
+drain capacitance, and vbn sits behind a 20 kohm filter resistor. vt (the
+source of the vcm replica) follows vbn through its current sink, and vcm
+follows vt. The vbn filter capacitor is now 6 pF in place of 1 pF (2 pF
+gave 190 ns), which brought the worst case to 119 ns and also lowers the
+tails' noise. vt with 20 pF of its own did the same, at more area.
+
+Bench sizes
+-----------
+
+The function bench ran three 12 us transients at a 0.1 ns step and the
+power-down bench its wake-up runs at 0.1 ns, which were three quarters of
+CI's CPU time. The function transients now stop at 6 us, which leaves the
+ramp, 4 us of settling and the 1 us window of whole periods, and both
+benches step at 0.25 ns, eight points a period of the 90 MHz tone. The
+wake-up runs keep their length, because the row is read 10 us after pd
+falls. We ran both settings once, on the circuits of commit a33ae35, with
+``signoff sim ... -j 3`` on this machine:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and corner
+     - 12 us at 0.1 ns
+     - 6 us at 0.25 ns
+   * - function, tt (selectivity)
+     - 35.087 dB, 351 s
+     - 35.071 to 35.086 dB, 95 s
+   * - function, ss_cold
+     - 34.01 dB, 393 s
+     - 33.943 to 34.008 dB, 105 s
+   * - powerdown, tt (wake-up selectivity)
+     - 35.087 dB, 335 s
+     - 35.086 dB, 172 s
+   * - powerdown, ss_cold
+     - 34.01 dB, 407 s
+     - 34.008 dB, 183 s
+
+The power-down current is the same in both (0.0311 uA at tt, 0.0058 uA at
+ss_cold). The new benches are sized in the same way: ``cm_step`` runs four
+400 ns windows at 0.5 ns, ``wake`` restarts the bias block alone for the
+start-up fault, and ``rejection`` runs three AC sweeps of 201 points.
+Each planted fault runs the shortest bench whose row catches it: the model
+bench for the quad cell, the trim bench for the crossed termination, the
+cmfb deck for the crossed CMFB and the bias block's wake deck for the
+start-up injector.
+
 Design failures
 ---------------
 
@@ -987,6 +1210,63 @@ Design failures
   power-down current is 0.0058 uA, which the sign-off tool took for a
   figure printed in the wrong unit against the 20 uA row. The powerdown
   bench now lists ``idd_pd_ua`` in ``as_printed``.
+* **Crossed load termination no longer planted.** When the filter was split
+  into core and io levels, G9 moved out of ``circuit/gmc_bpf.spice``, and
+  the fault's patch no longer applied there. It is now made on the core's
+  level and, since the core is drawn, on its drawing as well. The start-up
+  injector's patch likewise removes the device from the bias block's
+  drawing.
+* **Switches exempted by name.** The headroom bench exempted switches by
+  instance name, and its pattern for cgm_bias (``^x(pd)``) also matched the
+  20 diode units xpdiode0 to xpdiode19, which were never judged. A flat
+  extraction renames every device in any case. Switches are now told by
+  their nets (gate on pd, pdb, start or a DAC bit line, a drain or source on
+  a bit line or in the start-up chain, or a gate held at a rail), and the
+  bench checks that it finds exactly 49.
+* **Core trunks drawn by net name.** The repeated trunks of a cell (vss,
+  sn, sp, vdd) all landed on one position, so each pair had a shield on one
+  side only. n1 took 2.5 fF more to vdd and 5.5 fF more to vss on one side,
+  and y1 and y2 3.2 fF between them. Trunks are now drawn by position.
+* **Rows ending in the same device.** An A B B A row of four pairs ends in A
+  at both ends, so A's outer contacts faced the dummies: dp2 took 1.19 fF
+  more to vdd and dn1 1.17 fF more to sn. The second half of such a row now
+  runs B A A B.
+* **Input gate bars with different neighbours.** y2's bar faced the sn tap
+  and y1's the cascode's gate bar (0.6 fF to vcn). An sn tap now lies
+  between the pair and its cascodes.
+* **Magic's coupling over a top plate.** Magic counts the m4 of the kit's
+  full top-plate contact as coupling to the bottom plate, 260 fF on a 55 um
+  unit (4.3%). The core's capacitors take narrow contact strips (13 fF).
+* **Node arrays side by side.** With the two outer nodes' arrays side by
+  side, n1n to nl2p was 10 fF against 1.1 fF the other way. Each node now
+  has its own 2 x 2 array.
+* **Four capacitor units a side.** C1 split into four 17.9 x 81.8 um units
+  was 2.7 to 3.5% under the single 78 x 78 um device, and no four-unit split
+  comes within 0.24% at every corner, because the perimeter weighs
+  differently at each corner. Two 53.9 x 56.35 um units a side are within
+  0.10%.
+* **A variable named like a primitive's array.** io's script set a global
+  ``fingers``, which clobbered the array that ``finger`` keeps in
+  ``primitives.tcl``. The local variable was renamed.
+* **Small m3 landings and m1 gaps in io.** A lone via stack on a resistor
+  head left 0.18 um^2 of m3, and extra via1 on a contact left 0.09 um m1
+  gaps. Each head has a 0.6 um m3 pad, and each via column a solid m1
+  strip.
+* **Single vias in the followers' path.** One via2 or via3 a level carried
+  0.51 mA at ff_hot, over the kit's 0.48 mA. The followers now have three
+  trunks a net, 1.3 um buses and three via1 on every contact, and the vss
+  port sits on the line that carries their current.
+* **Bias nets shorted by gate bars.** A strip draws each gate net's bar from
+  its first finger to its last, and it ran over dummies and over xnref's
+  itrim gates between vbn fingers, shorting vpref to vdd and vbn to itrim.
+  Dummies inside a row take their gate from a bar under the diffusion, and
+  each gate net's fingers stay together.
+* **A riser over a capacitor plate.** A vss riser crossed the vbp
+  capacitor's bottom plate, which is vdd, and shorted the supplies. A riser
+  now refuses to cross another net's plate, which also made the 6 pF vbn
+  capacitor move to the end of the capacitor row.
+* **Isolated p-well body open.** The bias block's island taps got no riser.
+  Every net with a bar, head, tab or tap now gets one.
 
 Review runs
 -----------

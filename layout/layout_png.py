@@ -1,4 +1,4 @@
-# Reads build/layout/gyrator.gds and writes doc/gyrator_layout.png
+# Reads build/layout/BLOCK.gds and writes doc/BLOCK_layout.png (klayout -zz -rd block=BLOCK -r this file)
 import pya
 
 LAYERS = {  # GDS layer: colour
@@ -6,9 +6,10 @@ LAYERS = {  # GDS layer: colour
     (67, 20): 0x4040ff, (68, 20): 0x0080ff, (69, 20): 0xff00ff, (70, 20): 0x00c0c0,
     (71, 20): 0xc08000, (72, 20): 0x8000ff, (89, 44): 0x606060,
 }
+HEIGHT = 900  # pixels; the width follows the block's aspect
 
 view = pya.LayoutView()
-view.load_layout("build/layout/gyrator.gds", True)
+view.load_layout(f"build/layout/{block}.gds", True)
 layout = view.active_cellview().layout()
 for (number, datatype), colour in LAYERS.items():
     properties = pya.LayerPropertiesNode()
@@ -22,4 +23,5 @@ view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
 view.max_hier()
 view.zoom_fit()
-view.save_image("doc/gyrator_layout.png", 500, 1200)
+box = layout.top_cell().bbox()
+view.save_image(f"doc/{block}_layout.png", max(200, round(HEIGHT * box.width() / box.height())), HEIGHT)
