@@ -51,11 +51,11 @@ proc cmfb {cell x0 y0 ports} {
         set l($device) $length
         set n($device) $fingers
     }
-    set out_p [chain [dummy vdd] [pair_units $n(out_p) vdd p n {da tb} {da tb}] [dummy vdd]]
+    set out_p [chain [dummy vdd] [pair_units $n(out_p) vdd p n {da t} {da b}] [list vdd {= b} vdd]]
     set load_p [chain [dummy vdd] [shared $n(load_p) vdd da db {da t} {db b}] [unit $n(load_p) vdd dn {db b}] [dummy vdd]]
     set pair [chain [dummy tc] [shared $n(pair) tc da db {vcm t} {s b}] [dummy tc]]
     set tail [unit $n(tail) vss tc {vbc t}]
-    set out_n [chain [dummy vss] [pair_units $n(out_n) vss p n {dn t} {dn t}] [list dn {dn t} vss] [dummy vss]]
+    set out_n [chain [dummy vss] [pair_units $n(out_n) vss p n {dn t} {dn t}] [list vss {dn t} dn] [dummy vss]]
 
     set xs [expr {$x0 + 400}]
     set xr $xs
@@ -73,12 +73,24 @@ proc cmfb {cell x0 y0 ports} {
     # PMOS LOADS
     set y [expr {$y0 + 120}]
     tap $cell n vdd $xs $xr $y
+
+    # A vdd line below the output row stands where the loads' vdd bus stands above it, so that
+    # out_p's p bus and n bus face the same metal.
+    set y_shield [expr {$y - 290}]
+    rect m2 [expr {$xs - 40}] [expr {$y_shield - 40}] $xr [expr {$y_shield + 40}]
+    lappend spans [list $cell:vdd m2 $y_shield [expr {$xs - 40}] $xr]
     incr y 200
+    # The p units take their gates from the bar above, the n units from the bar below, and both
+    # bars span the row, so the row turned half round reads the same with p and n exchanged.
+    set yb $y
     set y [strip $cell pfet_01v8_lvt $w(out_p) $l(out_p) $xs $y $out_p {p -180 vdd 0 n 180} $xr]
+    even_bars pfet_01v8_lvt $w(out_p) $l(out_p) $xs $yb $out_p
+    lassign [gate_span $out_p $l(out_p)] first last
+    lappend spans [list $cell:da m1 [expr {$yb - 64}] [expr {$xs + $first}] [expr {$xs + $last}]]
     incr y 200
     tap $cell n vdd $xs $xr $y
     incr y 200
-    set y [strip $cell pfet_01v8_lvt $w(load_p) $l(load_p) $xs $y $load_p {da -210 vdd -70 dn 70 db 210} $xr]
+    set y [strip $cell pfet_01v8_lvt $w(load_p) $l(load_p) $xs $y $load_p {vdd -210 da -70 dn 70 db 210} $xr]
     incr y 200
     tap $cell n vdd $xs $xr $y
 
@@ -100,8 +112,13 @@ proc cmfb {cell x0 y0 ports} {
     tap $cell p vss $xs $xr $y
     incr y 200
     set y [strip $cell nfet_01v8 $w(tail) $l(tail) $xs $y $tail {vss -90 tc 90} $xr]
-    incr y 840
-    set y [strip $cell nfet_01v8 $w(out_n) $l(out_n) $xs $y $out_n {p -200 n -340 vss -480 dn -620} $xr 1]
+    # The buses lie below the narrow row, p and n each between two vss buses.
+    incr y 1120
+    set y [strip $cell nfet_01v8 $w(out_n) $l(out_n) $xs $y $out_n {vss -200 p -340 vss:1 -480 n -620 vss:2 -760 dn -900} $xr 1]
+    set spans [lmap span $spans {
+        if {[lindex $span 0] in [list $cell:vss:1 $cell:vss:2]} {lset span 0 $cell:vss}
+        set span
+    }]
     incr y 200
     tap $cell p vss $xs $xr $y
 
@@ -137,13 +154,16 @@ proc cmfb {cell x0 y0 ports} {
     set y [expr {$yr - $body - 350}]
     rect m1 [expr {$xs + ($last - 1) * $pitch_res - 25}] [expr {$y - 40}] [expr {$xs + $last * $pitch_res + 25}] [expr {$y + 40}]
     set pad_bottom [expr {$yr - $body - 426}]
-    foreach {net i y} [list p 0 $bus_y s $last [expr {$bus_y + 140}] n 1 [expr {$bus_y + 280}]] {
+    foreach {net i y} [list p 0 [expr {$bus_y + 140}] n 1 [expr {$bus_y + 280}] s $last [expr {$bus_y + 420}]] {
         set x [expr {$xs + $i * $pitch_res}]
         rect m1 [expr {$x - 26}] [expr {$y - 36}] [expr {$x + 26}] $pad_bottom
         stack $x $y 1 1 v
         rect m2 [expr {$xs - 40}] [expr {$y - 40}] $xe [expr {$y + 40}]
         lappend spans [list $cell:$net m2 $y [expr {$xs - 40}] $xe]
     }
+    # a second s bus below p, so that the p and n buses each lie beside one s bus
+    rect m2 [expr {$xs - 40}] [expr {$bus_y - 40}] $xe [expr {$bus_y + 40}]
+    lappend spans [list $cell:s m2 $bus_y [expr {$xs - 40}] $xe]
 
     # BYPASS CAPACITORS
     # The top plates reach their trunks through m4 tabs that clear the bottom plate. A tab ends at
@@ -168,7 +188,11 @@ proc cmfb {cell x0 y0 ports} {
     set x [expr {$xs + 600}]
     foreach net {da vbc db vcm s dn tc vss p n vss vdd} {
         trunk $cell:$net $x [expr {[dict exists $ports $net] ? [dict get $ports $net] : ""}]
+        set at($net) $x
         incr x 200
+    }
+    if {[string match cm:a_* [dict get $ports p]]} {
+        cross_alike $at(n) [dict get $ports n] [dict get $ports p]
     }
     return $xe
 }
@@ -279,8 +303,18 @@ foreach net {vss a_p a_n vss b_p b_n vss vdd} {
 # Trunks of a node's two sides lie side by side between shields: the inputs left, the outputs right.
 set ports3 {y1 a_p y2 a_n p b_p n b_n vbn vbn vbp vbp vcn vcn vcp vcp vdd vdd vss vss}
 set ports4 {y1 b_p y2 b_n p a_n n a_p vbn vbn vbp vbp vcn vcn vcp vcp vdd vdd vss vss}
-ifcs_trunks xg3 $xs3 $ports3
-ifcs_trunks xg4 $xs4 $ports4
+# A trunk that ends at the nearer of two partner lines goes on to the other, so both sides
+# cross the same lines. The inner node's trunks stop at their own lines, because the b_p lead
+# riser already crosses the vdd line that the longer b_n trunks cross.
+proc cross_alike {x near far} {
+    global lines
+    set y1 [expr {min($lines($near), $lines($far)) - 42}]
+    set y2 [expr {max($lines($near), $lines($far)) + 42}]
+    rect m3 [expr {$x - 40}] $y1 [expr {$x + 40}] $y2
+}
+
+ifcs_trunks xg3 $xs3 $ports3 {y1 y2 dn1 dn3 dp2 dp4}
+ifcs_trunks xg4 $xs4 $ports4 {dn1 dn3 dp2 dp4 n p}
 
 # LEAD RESISTORS
 # Both sides rise in m5 over the quad cell, clear of its trunks, so they cross the same rows.
@@ -289,6 +323,7 @@ set name [kit_cell res_lead res_high_po_[string map {. p} [format %.2f $lead_w]]
     [list w $lead_w l $lead_l nx 1 guard 0]]
 set riser_p [expr {$xs4 + 5000}]
 set riser_n [expr {$xs4 + 7000}]
+set top_riser [expr {max($lines(b_p), $lines(b_n))}]  ;# both risers cross the same channel lines
 foreach {riser line reach} [list $riser_p $lines(b_p) [expr {$ya + $line_outer}] $riser_n $lines(b_n) [expr {$ya + $line_inner}]] {
     getcell $name child 0 0 parent $riser $y_res
     set low [expr {$y_res - $head}]
@@ -300,7 +335,8 @@ foreach {riser line reach} [list $riser_p $lines(b_p) [expr {$ya + $line_outer}]
     if {$reach == $ya + $line_outer} {stack $riser $reach 4 4}
     stack $riser $line 4 4
     rect m5 [expr {$riser - 160}] $reach [expr {$riser + 160}] $low
-    rect m5 [expr {$riser - 160}] $high [expr {$riser + 160}] $line
+    rect m5 [expr {$riser - 160}] $high [expr {$riser + 160}] $top_riser
+    crect m5 $riser $top_riser 160 160
 }
 
 # The capacitors' vss joins the first tap of xg3 midway between a bc_p and a bc_n tab, so it

@@ -77,6 +77,15 @@ proc even_bars {model w l xs yb tokens} {
     }
 }
 
+# A tap with an m2 line of its net over it. The lines at the wells' edges part the last bus of
+# one row from the first of the next, which are a p-side net and an n-side one.
+proc shielded_tap {key kind net x1 x2 y} {
+    global spans
+    tap $key $kind $net $x1 $x2 $y
+    rect m2 [expr {$x1 - 40}] [expr {$y - 40}] [expr {$x2 + 40}] [expr {$y + 40}]
+    lappend spans [list $key:$net m2 $y [expr {$x1 - 40}] [expr {$x2 + 40}]]
+}
+
 # IFCS
 # From the bottom: the NMOS tail on the substrate, the NMOS pair and cascodes in an isolated
 # p-well on sn, then the PMOS cascodes, pair and tail in one n-well at vdd. The sizes come from
@@ -127,17 +136,17 @@ proc ifcs {cell x0 y0 {sizes ""}} {
     # A tap between the pair and its cascodes gives each row a tap on either side.
     set well_bottom [expr {$y + 200}]
     set y [expr {$well_bottom + 320}]
-    tap $cell p sn $xs $xr $y
+    shielded_tap $cell p sn $xs $xr $y
     incr y 200
     set yb $y
     set y [strip $cell nfet_01v8_lvt $w(in_n) $l(in_n) $xs $y $in_n {dn1 -240 sn 0 dn3 240} $xr]
     even_bars nfet_01v8_lvt $w(in_n) $l(in_n) $xs $yb $in_n
     incr y 200
-    tap $cell p sn $xs $xr $y
+    shielded_tap $cell p sn $xs $xr $y
     incr y 200
     set y [strip $cell nfet_01v8_lvt $w(cas_n) $l(cas_n) $xs $y $cas_n {dn1 -320 n -160 sn 0 p 160 dn3 320} $xr]
     incr y 200
-    tap $cell p sn $xs $xr $y
+    shielded_tap $cell p sn $xs $xr $y
     set well_top [expr {$y + 320}]
     box values $x0 $well_bottom $xe $well_top
     sky130::deep_nwell_draw
@@ -154,13 +163,13 @@ proc ifcs {cell x0 y0 {sizes ""}} {
         lappend rows_p tail_p $tail_p {vdd -200 sp 200} pfet_01v8
     }
     set y [expr {$well_top + 200}]
-    tap $cell n vdd $xs $xr $y
+    shielded_tap $cell n vdd $xs $xr $y
     foreach {device tokens buses model} $rows_p {
         set yb [expr {$y + 200}]
         set y [strip $cell $model $w($device) $l($device) $xs $yb $tokens $buses $xr]
         if {$device eq "in_p"} {even_bars $model $w($device) $l($device) $xs $yb $tokens}
         incr y 200
-        tap $cell n vdd $xs $xr $y
+        shielded_tap $cell n vdd $xs $xr $y
     }
     rect nwell [expr {$x0 - 80}] [expr {$well_top - 100}] [expr {$xe + 80}] [expr {$y + 120}]
     return [list $xs $xe [expr {$y + 120}]]
@@ -170,10 +179,10 @@ proc ifcs {cell x0 y0 {sizes ""}} {
 # The m3 trunks of a cell drawn by ifcs, from its left edge at start, each taken to the line of
 # the net that ports maps it to (a dict of cell net to line). Each side of a pair has a shield or
 # its partner on either hand, and the supplies and sn and sp have a trunk on each side of their
-# pairs, so the order mirrors itself around every pair.
-proc ifcs_trunks {cell start ports} {
+# pairs, so the order mirrors itself around every pair. The trunks of each pair in pairs run over
+# the same height.
+proc ifcs_trunks {cell start ports {pairs {y1 y2 dn1 dn3 dp2 dp4 n p}}} {
     set order {vss y1 y2 vss vcn vbn sn dn1 dn3 sn sp dp2 dp4 sp vbp vcp vdd n p vdd}
-    set pairs {y1 y2 dn1 dn3 dp2 dp4 n p}
     set x [expr {$start + 300}]
     foreach net $order {
         set line [expr {[dict exists $ports $net] ? [dict get $ports $net] : ""}]
