@@ -559,9 +559,9 @@ trim moves them together. Every transistor is built finger by finger from
 the kit's generators, the resistors and capacitors are the generators'
 arrays, and every wire is painted by the script. The sizes of all devices
 stand in variables at the top of the script, together with the folding of
-the long devices. The cell is 111 by 266 um (29 532 um^2). Two copies and
-the four 12.2 pF outer-node capacitors take about 0.084 mm^2 of the plan's
-0.20 mm^2.
+the long devices. The cell is 111 by 268 um (29 712 um^2). Two copies, the
+core (0.051 mm^2), the bias block (0.049 mm^2) and io (0.011 mm^2) take
+0.171 mm^2 of the plan's 0.20 mm^2 before the top's straps.
 
 From the bottom, the cell holds the inner-node bank, the two series
 resistors, xgf and xgr side by side, a channel of m4 lines, and the two
@@ -584,8 +584,8 @@ The layout answers three findings of the review of the signed-off design:
   same rows. The bank's top plates leave through m4 tabs to one outer m4 line
   and one inner m5 line on each side, with bc_p on the outer line above and
   the inner line below, and bc_n the other way round. The largest p to n
-  difference of a node's coupling to vdd, vss or a bias line is 0.90 fF
-  (b to vdd).
+  difference of a node's coupling to vdd, vss or a bias line is 0.81 fF
+  (bc to vss).
 - **Bank reduced by its wiring.** The extraction puts about 0.36 pF on each
   side of b and bc. The bank is 4 x 16.3 um squares a side (about 2.16 pF),
   so the node's total stays at the 2.52 pF of the scaled ladder.
@@ -595,11 +595,14 @@ The layout answers three findings of the review of the signed-off design:
 
    * - Devices
      - Arrangement
-   * - input, cascode and CMFB pairs
-     - one diffusion with the common source, fingers A BB AA .. BB A
+   * - input pairs and the CMFB's output pairs
+     - units of two fingers with the common source outside, A B B A, and
+       B A A B in the second half of a row of eight or more
    * - PMOS and NMOS cascode pairs
-     - units in the order A B B A; those of xgr in two rows, the second
-       B A A B
+     - units on their own diffusions in the same order; those of xgr in two
+       rows
+   * - CMFB error pair
+     - one diffusion with the common source, fingers A BB AA .. BB A
    * - CMFB sense resistors
      - fourteen segments each in the order A B B A, linked in series
    * - inner-node bank
@@ -938,6 +941,82 @@ followed:
      - 5, and the CMFB's sense bus between p and n, its output pair's
        gates on both sides
      - -67.2 / -68.8 dB
+
+In parallel the gyrator alone (io, core and bias schematic) was taken on from
+attempt 1 with the earlier IFCS:
+
+.. list-table:: Attempts on the gyrator alone, tt, worst / at 30 MHz
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Result
+   * - B0
+     - units of eight ordered A B B A B A A B, which reads as its own p/n
+       swap from the other end
+     - -56.8 / -57.2 dB
+   * - B1
+     - B0, and the CMFB's output PMOS as units with the p gates on the bar
+       above and the n gates on the bar below, both bars spanning the row
+     - -63.7 / -64.6 dB
+   * - B2
+     - B1, and a vdd line below the output row to match the loads' vdd bus
+       above it
+     - -65.5 / -66.9 dB
+   * - B3
+     - B2, and an m2 line of the tap's net over every sn and vdd tap of the
+       IFCS wells, so the last bus of one row no longer faces the first of
+       the next
+     - -66.0 / -66.2 dB
+   * - B4
+     - B3, and the b_p lead riser carried up to the b_n channel line
+     - -71.0 / -71.3 dB
+   * - B5
+     - B4, and the CMFB's sense buses in the order s p n s
+     - -75.7 / -76.9 dB
+   * - B6
+     - B5, and each outer-node trunk carried on to its partner's line
+     - -80.0 / -81.1 dB, but the couplings row failed (b to vss 1.19 fF)
+   * - B7
+     - B6, and the CMFB's output NMOS as units with p and n each between
+       two vss buses
+     - -75.3 / -75.8 dB (ss_cold -78.9, ff_hot -73.5)
+
+Two changes that fixed a real asymmetry made the figure worse (B0 and B7),
+because the term they removed had been cancelling another. Carrying the
+inner node's trunks on as well gave -73.9 dB. We then put B1 to B7 on the
+core's IFCS (attempt 6) and let the inner node's trunks stop at their own
+lines:
+
+.. list-table:: The drawn filter, every block extracted (worst / at 30 MHz)
+   :header-rows: 1
+
+   * - Corner
+     - Supply response
+     - PSRR
+     - CMRR
+   * - tt
+     - -72.8 / -73.6 dB
+     - PSRR_TT
+     - CMRR_TT
+   * - ss_cold
+     - -76.2 / -76.5 dB
+     - PSRR_SS
+     - CMRR_SS
+   * - ff_hot
+     - -72.3 / -73.5 dB
+     - PSRR_FF
+     - CMRR_FF
+
+In the gyrator every matched p and n device now has the same diffusion and
+the same total junction on every net. The largest p to n differences of a
+wiring capacitance are 0.81 fF (bc to vss), 0.67 fF (a to vss) and 0.48 fF
+(a to vcn), and the rest are under 0.4 fF. On the gyrator-alone extraction
+of B7 a breakdown that simulated each difference alone found about ten of
+-79 to -85 dB each and none dominant, most from m3 trunks that cross the
+contacts of whichever side lies under them. The plan's share for the
+gyrator pair (-77 dB) is not yet shown on its own, and neither are the
+core's, io's and bias's.
 
 Common-mode loops in closed loop
 --------------------------------

@@ -387,7 +387,10 @@ gyrator on both resonators.
      - Gyrator row: p and n couplings of a node to vdd, vss and every bias
        line within 1 fF
      - met: largest p to n
-       difference 0.90 fF
+       difference 0.90 fF, but
+       the supply response it
+       was to bound still read
+       -52.2 dB (V10)
 
 Review of the plan beyond the specification
 -------------------------------------------
@@ -417,3 +420,115 @@ belongs to this revision. B1 and B3 to B5 belong to automatic tuning.
      - met: 0.031 uA at tt,
        2.31 uA at ff_hot, wake-up
        at least 34.0 dB
+
+Review of the fourth landing
+----------------------------
+
+The landing that placed one drawn gyrator on both resonators was read and
+simulated again. The fixes below went into the revision that draws every
+block.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 17 8
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - V9
+     - The nl1 and nc2 loops opened at their CMFBs are not minimum phase:
+       their phase rises from 0 to about +276 degrees by 1 MHz, and the
+       cmfb bench folds that into a 62 degree margin. No row showed their
+       stability in closed loop.
+     - A stability row that does not measure stability
+     - The closed-loop common-mode step of every node; the design notes
+       say why the phase rises (the quad cell's input pairs are source
+       followers into their tails) and what the folded margin means.
+     - cm_step bench at every corner, codes 0 and 31 (own row: settling
+       within 2% in at most 200 ns, overshoot printed)
+     - met: 119 ns worst
+       (ss_cold), after the vbn
+       filter grew to 6 pF
+   * - V10
+     - With 1 V on vdd and no mismatch the differential output was
+       -52.2 dB at 30 MHz, from unequal diffusions and wiring of the
+       gyrator's p and n sides, while the couplings row passed.
+     - Supply ripple reaches the output
+     - Every drawn block with mirrored p and n halves, down to each
+       device's diffusion and the cells' internal nets.
+     - rejection bench at every corner (own row: at most -70 dB from 20
+       to 40 MHz), PSRR and CMRR over 10 mismatch samples as a record
+     - met: -72.3 to
+       -76.2 dB
+   * - V11
+     - The function and power-down benches were three quarters of CI's
+       CPU time, and CI took 29 min 44 s on a clean clone.
+     - The whole filter drawn would not fit CI
+     - Transients sized to what they measure (6 us at 0.25 ns), the
+       start-up fault on a bias-only deck, every fault on its shortest
+       bench; the old and new settings compared once.
+     - the README's clean-clone time and bench table
+     - see the README
+
+Review of the plan for the drawn filter
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 17 8
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - D1
+     - 1 fF from one gyrator's inner node to vdd moves the output by
+       -59.5 dB/V in both copies, so each block could pass its own row
+       while the filter misses -70 dB.
+     - Supply response out of budget
+     - Shares per block that add to -70 dB.
+     - rejection bench on the whole filter
+     - whole filter met;
+       shares not measured
+       one block at a time
+       (pending)
+   * - D2
+     - xl2 with its ports swapped gives -75.2 dB at 30 MHz but -58.9 dB
+       at 25 MHz, since the copies' errors cancel at the centre only.
+     - A row at 30 MHz alone passes 13 dB short in band
+     - Judge the worst supply response from 20 to 40 MHz.
+     - rejection bench
+     - done
+   * - D3
+     - The headroom bench exempted switches by name, which a flat
+       extraction renumbers.
+     - The headroom row fails or hides a real margin
+     - Switches told by their nets, and their count checked exactly.
+     - unit tests on an extraction-style netlist; headroom bench
+     - done: 49
+       switches
+   * - D4
+     - The function, power-down and THD benches and the new steps would
+       push CI over 30 minutes.
+     - CI over time
+     - Benches sized to what they measure, a per-bench table remeasured at
+       each landing.
+     - the README's table
+     - see the README
+   * - D5
+     - Extraction is capacitance only, so no strap resistance is
+       simulated.
+     - A silicon risk that no row shows
+     - At most 0.3 mV between the bias block's rails and any reference,
+       recorded from a resistive extraction at each landing that draws
+       wiring.
+     - a record
+     - one hand run on
+       the bias block
+       (0.42 to 0.51 mV);
+       pending
