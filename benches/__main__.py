@@ -176,6 +176,9 @@ def pull_currents(setup):
         "vtrim4 trim4 0 dc 0",
         *[f"vtrim{bit} trim{bit} 0 pwl(0 0 {PULL_RAMP_S:g} {{vdd}})" for bit in (3, 2, 1, 0)],
         f"vpd pd 0 pwl(0 0 {PULL_PD_S:g} 0 {PULL_PD_S + 10e-9:g} {{vdd}})",
+        # The pins are ideal sources on capacitive nets, on which the trapezoidal rule rings from
+        # step to step for the rest of the run, so the pin currents are read with Gear's method.
+        ".option method=gear",
     ])
     sources = [f"i(v{pin})" for pin in (*PULL_PINS, "pd")]
     control = ["save " + " ".join(sources),

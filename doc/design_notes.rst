@@ -1344,6 +1344,12 @@ Design failures
   capacitor's bottom plate, which is vdd, and shorted the supplies. A riser
   now refuses to cross another net's plate, which also made the 6 pF vbn
   capacitor move to the end of the capacitor row.
+* **Pin current read from trapezoidal ringing.** With the bias block
+  extracted, the pin bench read 145 nA into pd at ss_cold, against 100 nA.
+  The current alternated in sign from one time step to the next: pd is an
+  ideal source on a capacitive net, and the trapezoidal rule rings there
+  for the rest of the run. The deck now integrates with Gear's method, and
+  pd reads 0.01 nA.
 * **Isolated p-well body open.** The bias block's island taps got no riser.
   Every net with a bar, head, tab or tap now gets one.
 
