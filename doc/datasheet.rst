@@ -38,7 +38,7 @@ units. Both resonators are the same drawn gyrator cell (G3 or G8, G4 or G7,
 the inner node's capacitors with a 186 ohm series resistor on each side, and
 the CMFBs of both its nodes). The series resistors cancel the cells' excess
 phase, so the emulated inductors are nearly lossless. The ideal
-ladder needs 500 uS a unit cell. The trimmed cells give 526 to 636 uS over
+ladder needs 500 uS a unit cell. The trimmed cells give 544 to 636 uS over
 the corners (run A), because the parasitic capacitance of every node must
 also be charged. The nodes nl1 and nc2 are scaled down by four to keep their swing
 inside a cell's linear range.
@@ -120,7 +120,7 @@ Every figure below comes from one of the runs in this table, at the three
 corners of the specification. tt is tt process at 1.8 V and 27 C, ss_cold
 is ss at 1.62 V and -40 C with high resistance and capacitance, and ff_hot
 is ff at 1.98 V and 125 C with low resistance and capacitance. Each corner
-is trimmed at 27 C with its own code (tt 14, ss_cold 25, ff_hot 5) and then
+is trimmed at 27 C with its own code (tt 14, ss_cold 25, ff_hot 6) and then
 measured at its own temperature unless a row says otherwise.
 
 .. list-table::
@@ -132,12 +132,13 @@ measured at its own temperature unless a row says otherwise.
      - Result
    * - A
      - ``signoff run signoff/gmc_bpf.toml --release``
-     - 5d385cb
-     - SIGNOFF PASS, 30 of 30 rows, all four planted circuit faults caught
+     - 5073e3c
+     - SIGNOFF PASS, 33 of 33 rows, all four planted circuit faults caught
    * - B
-     - ``signoff run signoff/gyrator.toml``, whole (``make signoff``)
-     - 6bb72e3
-     - SIGNOFF PASS, DRC clean, LVS match, planted layout fault caught
+     - ``signoff run signoff/BLOCK.toml`` for the gyrator, core, bias and io
+     - 5073e3c
+     - SIGNOFF PASS each, DRC clean, LVS match, the gyrator's planted layout
+       fault caught
    * - C
      - ``make temperature-sweep``, ``doc/records/temperature_sweep.csv``
      - 0d0affb
@@ -154,15 +155,23 @@ measured at its own temperature unless a row says otherwise.
      - ``make model-thd``, ``doc/records/model_thd.csv``
      - 0d0affb
      - every run passed
+   * - G
+     - ``make rejection-mismatch``, ``doc/records/rejection_mismatch.csv``
+     - 5073e3c
+     - every run passed
 
-The circuit is the same at all three commits. The source column says what was
-simulated.
+Runs C to F were made on the earlier circuit, with the gyrator drawn and
+the other blocks from their schematics, and were not repeated on the drawn
+blocks. The source column says what was simulated.
 
-* **S+E**: every leaf cell from its xschem netlist with estimated wire
-  loads, and the gyrator (G3 and G4 on n1, G8 and G7 on nl2, with their
-  inner nodes' capacitors and series resistors and the CMFBs of all four
-  nodes) from its extracted layout with merged fingers, in both places.
-* **E**: the gyrator alone from its extracted layout.
+* **E**: every block from its extracted layout with merged fingers: the
+  gyrator (G3 and G4 on n1, G8 and G7 on nl2, with their inner nodes'
+  capacitors and series resistors and the CMFBs of all four nodes) in both
+  places, the core (G1, G2, G5, G6, G9, C1 and C2), the bias block and io.
+* **S+E**: the earlier circuit, with every leaf cell from its xschem
+  netlist with estimated wire loads and the gyrator from its extraction.
+* **S**: the leaf cells' schematics with the drawn blocks' wire loads, in
+  the CMFB deck, which opens each loop outside the filter's hierarchy.
 * **M**: the filter built from the Verilog-A IFCS model, with parameters
   taken from the transistor cells at the same corner and code.
 
@@ -181,25 +190,25 @@ Electrical characteristics
      - Source, run
    * - Centre frequency f0 after trim
      - 27 C, each corner's code
-     - 29.66
-     - 29.90
-     - 30.24
+     - 29.68
+     - 29.68
+     - 30.44
      - MHz
-     - S+E, A
+     - E, A
    * - f0 after trim, mismatch
      - 27 C, 10 samples at each corner
-     - 29.51
-     - 29.94
-     - 30.40
+     - 29.49
+     - 30.12
+     - 30.33
      - MHz
-     - S+E, A
+     - E, A
    * - f0, 27 C code held
      - -40 and 125 C
-     - 29.02
-     - 29.08 to 29.75
-     - 30.34
+     - 28.86
+     - 28.86 to 29.54
+     - 30.14
      - MHz
-     - S+E, A
+     - E, A
    * - f0, 27 C code held
      - -40 to 125 C in 15 C steps
      - 29.02
@@ -211,135 +220,184 @@ Electrical characteristics
      - 1.62 and 1.98 V, 27 C
      - 
      - 1.61
-     - 1.81
+     - 1.75
      - %
-     - S+E, A
+     - E, A
    * - -3 dB bandwidth
      - corner's temperature
+     - 9.66
      - 9.85
-     - 10.09
-     - 10.09
+     - 9.94
      - MHz
-     - S+E, A
+     - E, A
    * - -3 dB bandwidth, mismatch
      - 27 C, 10 samples at each corner
-     - 9.91
-     - 10.09
-     - 10.25
+     - 9.74
+     - 10.01
+     - 10.12
      - MHz
-     - S+E, A
+     - E, A
    * - Passband dip
      - lower hump less the least gain between the humps
      - 0
      - 0
      - 0
      - dB
-     - S+E, A
+     - E, A
    * - Centre gain
      - inp to outp, corner's temperature
      - -14.20
      - -13.69
-     - -13.68
+     - -13.69
      - dB
-     - S+E, A
+     - E, A
    * - Rejection at 10 MHz
      - against the centre gain
      - 34.3
      - 35.3
-     - 35.3
+     - 35.4
      - dB
-     - S+E, A
+     - E, A
    * - Rejection at 90 MHz
      - against the centre gain
-     - 36.2
-     - 36.2
-     - 36.8
+     - 36.6
+     - 36.7
+     - 36.7
      - dB
-     - S+E, A
+     - E, A
    * - THD
      - 400 mVpp at 30 MHz, harmonics 2 to 5
      - 0.03
-     - 0.16
-     - 0.16
+     - 0.12
+     - 0.13
      - %
-     - S+E, A
+     - E, A
    * - Output noise
      - 20 to 40 MHz, outp to outn
-     - 107.3
-     - 138.8
-     - 176.0
+     - 107.8
+     - 139.6
+     - 175.3
      - uVrms
-     - S+E, A
+     - E, A
    * - Supply power
      - code 31, tt only
      - 
      - 3.60
      - 
      - mW
-     - S+E, A
+     - E, A
    * - Selectivity
      - 10, 30 and 90 MHz tones at 130 mVpp, from power-up and two latched starts
-     - 34.01
-     - 35.09
-     - 35.09
+     - 33.87
+     - 35.05
+     - 35.31
      - dB
-     - S+E, A
+     - E, A
+   * - Supply to differential output
+     - 1 V on vdd, worst from 20 to 40 MHz, no mismatch
+     - -76.2
+     - -72.8
+     - -72.3
+     - dB
+     - E, A
+   * - PSRR
+     - 30 MHz, referred to the input, no mismatch
+     - 59.8
+     - 59.9
+     - 62.4
+     - dB
+     - E, A
+   * - PSRR, mismatch
+     - 30 MHz, referred to the input, 10 samples at tt
+     - 32.3
+     - 
+     - 53.0
+     - dB
+     - E, G
+   * - CMRR
+     - 30 MHz, referred to the input, no mismatch
+     - 79.5
+     - 83.4
+     - 87.9
+     - dB
+     - E, A
+   * - CMRR, mismatch
+     - 30 MHz, referred to the input, 10 samples at tt
+     - 48.8
+     - 
+     - 75.6
+     - dB
+     - E, G
+   * - Common-mode step settling
+     - 2 uA a side into each node, codes 0 and 31, to 2%
+     - 85
+     - 104
+     - 122
+     - ns
+     - E, A
    * - CMFB phase margin
      - four loops, codes 0 and 31
      - 56.8
-     - 61.9
-     - 80.8
+     - 61.8
+     - 80.3
      - deg
-     - S+E, A
+     - S, A
    * - Bias settling
      - 1 us and 100 us supply ramps
      - 0
-     - 2.78
-     - 3.82
+     - 3.33
+     - 4.85
      - us
-     - S+E, A
+     - E, A
+   * - Bias restart
+     - after pd falls, bias block alone
+     - 2.65
+     - 2.83
+     - 3.19
+     - us
+     - E, A
    * - f0 at code 0
      - 27 C
-     - 14.84
-     - 18.74
-     - 24.38
+     - 14.73
+     - 18.60
+     - 24.18
      - MHz
-     - S+E, A
+     - E, A
    * - f0 at code 31
      - 27 C
-     - 33.59
-     - 42.12
-     - 54.04
+     - 33.34
+     - 41.80
+     - 53.61
      - MHz
-     - S+E, A
+     - E, A
    * - Largest trim step
      - code 0 to 1, 27 C
-     - 4.40
+     - 4.44
      - 4.46
-     - 4.49
+     - 4.46
      - %
-     - S+E, A
+     - E, A
    * - Least Vds - Vdsat
      - every device but switches and start-up, codes 0 and 31
-     - 53.8
+     - 53.9
      - 66.9
      - 78.2
      - mV
-     - S+E, A
+     - E, A
    * - L of the drawn gyrator
      - 30 MHz, differential into its outer node
-     - 4.49
-     - 4.62
-     - 5.37
+     - 4.51
+     - 4.64
+     - 5.03
      - uH
      - E, B
    * - Model f0 against transistors
      - corner's temperature, trimmed code
-     - -1.52
-     - -1.38
-     - -1.33
+     - -0.79
+     - -0.74
+     - -0.74
      - %
-     - M and S+E, A
+     - M and E, A
    * - Model f0 against transistors
      - 27 C, codes 0 to 31
      - -1.55
@@ -349,11 +407,11 @@ Electrical characteristics
      - M and S+E, E
 
 .. image:: response.png
-   :alt: Trimmed differential response at tt, ss_cold and ff_hot with both gyrators extracted
+   :alt: Trimmed differential response at tt, ss_cold and ff_hot with every block extracted
 
 The plot shows the differential response from inp and inn to outp and
 outn at each corner's code and temperature, from the trim bench of
-``make plots`` on the same netlists as run A (S+E).
+``make plots`` at commit 5073e3c, on the same netlists as run A (E).
 
 Mismatch rows use 10 samples with fixed seeds. Min and max are taken over
 the corners and samples, and typ is tt (the mean of its samples for a
@@ -399,7 +457,9 @@ Temperature drift
 -----------------
 
 With the 27 C code held, f0 moves by -3.7% to +0.9% between -40 and
-125 C (run C, S+E). The low end is ss_cold at -40 C (29.13 MHz), inside
+125 C (run C, S+E, on the earlier circuit; run A's -40 and 125 C points on
+the drawn blocks read 28.86 to 30.14 MHz). The low end is ss_cold at -40 C
+(29.13 MHz), inside
 the specification's 26.4 to 33.6 MHz and its 6% stretch (28.2 to
 31.8 MHz). f0 rises from -40 C to a flat peak between 50 and 80 C and
 falls slightly towards 125 C.
@@ -540,8 +600,8 @@ Noise
 -----
 
 The output noise integrated from 20 to 40 MHz at outp and outn is
-138.8 uVrms at tt, 107.3 uVrms at ss_cold and 176.0 uVrms at ff_hot, against
-the specification's 300 uVrms (run A, S+E, ngspice .noise at each corner's
+139.6 uVrms at tt, 107.8 uVrms at ss_cold and 175.3 uVrms at ff_hot, against
+the specification's 300 uVrms (run A, E, ngspice .noise at each corner's
 trimmed code and temperature).
 
 Most of the noise comes from the cells that write the scaled nodes, because
@@ -550,12 +610,14 @@ into n1 or nl2. At tt the shares of the output noise power are 63% from
 the gyrator on nl2 (G7, G8 and the CMFBs of nl2 and nc2) and 29% from the
 gyrator on n1 (G3, G4 and the CMFBs of n1 and nl1). The followers give 3%
 together, and every other cell and the bias 1.3% or less each
-(``make review-runs``, R9 in the design notes).
+(``make review-runs``, R9 in the design notes, on the earlier circuit with
+the other blocks as schematics; with the core extracted the bench no longer
+splits it by cell).
 
 Power
 -----
 
-The supply power at code 31 and tt is 3.60 mW (run A, S+E, the average
+The supply power at code 31 and tt is 3.60 mW (run A, E, the average
 from 15 to 20 us after a 1 us supply ramp), against the specification's
 12 mW. Code 31 draws the most, because the tails follow the DAC current.
 The filter takes its bias from its own constant-gm reference, so no
@@ -576,9 +638,10 @@ cells on the real bias block at the 27 C code and the corner's
 temperature. It builds the filter from the model with the kit's MIM
 capacitors, the series resistors and banks of both gyrators, the real input
 network, linear loads for the CMFBs and the followers, and the capacitance
-that the extraction of the gyrator puts on its nets, in both places. It
-then compares f0 with the transistor filter at the same code and
-temperature (run A).
+that the extraction of the gyrator puts on its nets, in both places. The
+core's wiring on n1 and nl2 (0.2 pF a side) is not added. It then compares
+f0 with the transistor filter at the same code and temperature, whose
+blocks are all extracted (run A).
 
 .. list-table::
    :header-rows: 1
@@ -591,57 +654,57 @@ temperature (run A).
    * - Trim code
      - 14
      - 25
-     - 5
+     - 6
      - 
    * - Unit cell gm_p, gm_n
      - 296.7
      - 318.2
-     - 263.0
+     - 272.2
      - uS
    * - Unit cell i_lim_p, i_lim_n
      - 33.9
      - 31.0
-     - 38.0
+     - 39.5
      - uA
    * - Unit cell output resistance
      - 516
      - 559
-     - 294
+     - 285
      - kohm
    * - Unit cell output capacitance
      - 49.8
      - 51.5
-     - 50.3
+     - 50.4
      - fF
    * - Unit cell input capacitance
      - 122.8
      - 121.2
-     - 129.4
+     - 130.2
      - fF
    * - Quad cell gm_p, gm_n
      - 1186.7
-     - 1273.7
-     - 1051.7
+     - 1273.6
+     - 1088.7
      - uS
    * - Quad cell i_lim_p, i_lim_n
      - 135.6
      - 124.1
-     - 151.8
+     - 157.9
      - uA
    * - Quad cell output resistance
      - 129.0
-     - 139.4
-     - 73.6
+     - 139.5
+     - 71.4
      - kohm
    * - Quad cell output capacitance
      - 187.1
      - 193.8
-     - 188.7
+     - 189.0
      - fF
    * - Quad cell input capacitance
-     - 485.2
-     - 478.8
-     - 511.7
+     - 485.1
+     - 478.7
+     - 514.7
      - fF
    * - Quad against unit Gm
      - 4.000
@@ -649,30 +712,25 @@ temperature (run A).
      - 3.999
      - 
    * - CMFB load, each side
-     - 104.0 and 66.4
-     - 119.5 and 76.5
-     - 80.8 and 57.1
+     - 105.0 and 65.7
+     - 120.8 and 76.0
+     - 81.5 and 56.2
      - kohm and fF
    * - f0, model
-     - 29.49
-     - 28.74
-     - 28.80
+     - 29.46
+     - 28.70
+     - 29.76
      - MHz
    * - f0, transistors
-     - 29.90
-     - 29.13
-     - 29.24
+     - 29.68
+     - 28.91
+     - 30.00
      - MHz
    * - f0 error
-     - -1.38
-     - -1.33
-     - -1.52
+     - -0.74
+     - -0.75
+     - -0.79
      - %
-   * - -3 dB bandwidth, model and transistors
-     - 10.38 and 10.09
-     - 10.11 and 9.86
-     - 10.25 and 9.85
-     - MHz
 
 The P and N values agree to five digits, because the two halves of a cell
 are matched. Over all 32 codes at 27 C the model's f0 lies 1.31 to 1.55%
@@ -685,53 +743,86 @@ lossless. We did not split the difference further. The row model_f0 (at most 3%)
 Layout
 ------
 
-The gyrator (a unit and a quad cell, the inner node's eight capacitors and
-two series resistors, and the CMFBs of both its nodes) is drawn in Magic and
-placed twice, on n1 and on nl2. The matched pairs are interdigitated on
-one diffusion (A BB AA .. BB A) with a dummy finger at each end of a row,
-and the inner node's capacitors form a common-centroid 4 x 2 array. The
-outer and inner nodes' lines are kept apart by vdd and vss shields, and the
-p and n lines of each node mirror each other. The cell covers 29 532 um2
-(run B). The kit's KLayout deck and Magic's full rules find no error, LVS
-matches it to its schematic, and its extraction is simulated in both places
-in every run of the whole filter.
+Every block is drawn in Magic by its own script: the gyrator (a unit and a
+quad cell, the inner node's eight capacitors and two series resistors, and
+the CMFBs of both its nodes), placed twice on n1 and on nl2, the core (G1,
+G2, G5, G6, G9, C1 and C2), the bias block and io (the input divider and
+both followers). The matched pairs are drawn as units of two fingers with
+the common source outside, in the order A B B A (B A A B in the second half
+of a long row), with a dummy at each end of a row. The capacitor arrays are
+common centroid, and the DAC's units and the constant-gm mirror are
+point-symmetric grids. The p and n halves of every block mirror each other,
+down to each device's diffusion. The kit's KLayout deck and Magic's full
+rules find no error in any block, LVS matches each to its schematic, and
+every run of the whole filter simulates all four extractions (run B).
 
 .. list-table::
    :header-rows: 1
 
-   * - Parameter
+   * - Block and row
      - tt
      - ss_cold
      - ff_hot
      - Limit
-   * - L at 30 MHz, extracted
-     - 4.62
-     - 4.49
-     - 5.37
+   * - gyrator, 111 x 268 um: L at 30 MHz, extracted
+     - 4.64
+     - 4.51
+     - 5.03
      - 3 to 7 uH
-   * - L against the schematic's
-     - 0.93 %
-     - 2.12 %
-     - 2.89 %
+   * - gyrator: L against the schematic's
+     - 0.53 %
+     - 2.51 %
+     - 2.41 %
      - at most 3 %
-   * - Q at 30 MHz, extracted
-     - -446
-     - +66.7
-     - -91.2
+   * - gyrator: Q at 30 MHz, extracted
+     - -224
+     - +78.1
+     - -92.9
      - magnitude at least 40
-   * - Largest coupling between the outer and inner node
-     - 1.26 fF
-     - 1.26 fF
-     - 1.26 fF
+   * - gyrator: largest coupling between the outer and inner node
+     - 1.23 fF
+     - 1.23 fF
+     - 1.23 fF
      - at most 5 fF
-   * - Largest p and n coupling difference of a node
-     - 0.90 fF
-     - 0.90 fF
-     - 0.90 fF
+   * - gyrator: largest p and n coupling difference of a node
+     - 0.81 fF
+     - 0.81 fF
+     - 0.81 fF
      - at most 1 fF
+   * - core, 232 x 221 um: outer nodes' capacitance against the schematic
+     - 0.31 %
+     - 0.27 %
+     - 0.34 %
+     - at most 1 %
+   * - bias, 203 x 240 um: DAC DNL over 32 codes
+     - 5e-5 LSB
+     - 1e-5 LSB
+     - 2e-4 LSB
+     - at most 0.5 LSB, monotonic
+   * - io, 90 x 126 um: divider ratio against the schematic
+     - 0.31 %
+     - 0.27 %
+     - 0.36 %
+     - at most 1 %
+   * - io: followers' gain at 30 MHz into 2 pF
+     - -1.390 dB
+     - -1.290 dB
+     - -1.551 dB
+     - within 0.1 dB of the schematic
+
+The blocks take 0.171 mm2 with the gyrator twice, before the top's straps.
 
 .. image:: gyrator_layout.png
    :alt: Layout of the gyrator
+
+.. image:: core_layout.png
+   :alt: Layout of the core
+
+.. image:: bias_layout.png
+   :alt: Layout of the bias block
+
+.. image:: io_layout.png
+   :alt: Layout of io
 
 Power-down and open pins
 ------------------------
@@ -756,46 +847,46 @@ pin's own inverter. A pin driven against its pull draws at most 0.1 uA.
      - Source, run
    * - Supply current in power-down
      - pd high, trim pins at the corner's code, vdd and every pin driven high
-     - 0.0058
-     - 0.031
-     - 2.31
+     - 0.0090
+     - 0.034
+     - 2.30
      - uA
-     - S+E, A
+     - E, A
    * - Selectivity after power-down
      - 10 us after pd falls, entered from both latched states
-     - 34.01
-     - 35.09
-     - 35.09
+     - 34.03
+     - 35.12
+     - 35.31
      - dB
-     - S+E, A
+     - E, A
    * - Outputs in power-down
      - outp and outn against vss
      - 
-     - 3e-5
-     - 5e-4
+     - 4e-5
+     - 4e-4
      - mV
-     - S+E, A
+     - E, A
    * - f0 with the trim pins open
      - against code 16 driven, corner's temperature
      - 
-     - 6e-8
+     - 8e-8
      - 3e-6
      - %
-     - S+E, A
+     - E, A
    * - f0 with the trim pins open
      - corner's temperature
-     - 23.98
-     - 31.41
-     - 39.55
+     - 23.81
+     - 31.17
+     - 39.24
      - MHz
-     - S+E, A
+     - E, A
    * - Pin current against its pull
      - pin driven to the other rail, 1.98 V
-     - 15.1
+     - 14.9
      - 24.9
-     - 41.7
+     - 42.6
      - nA
-     - S+E, A
+     - E, A
 
 In power-down the pins are driven at the corner's 27 C code, and the
 current counts vdd and every pin driven high. The filter has no clock
@@ -806,10 +897,11 @@ Limits of verification
 
 What was simulated, and what was not:
 
-* Only the gyrator is drawn and extracted, in both of its places. The
-  other blocks are schematics with estimated wire loads, so the capacitance
-  of their real wiring, the resistance of any wiring and the coupling
-  between blocks are not in the figures. Magic extracts capacitance only.
+* Every block is drawn and extracted, but the top is not drawn yet, so the
+  straps between the blocks and their coupling are not in the figures.
+  Magic extracts capacitance only, so no wiring resistance is simulated.
+  One resistive extraction of the bias block alone put its references 0.42
+  to 0.51 mV off its rails, over the plan's 0.3 mV (see the pending list).
 * The corners are the three of the specification. Crossed corners (ss
   cold with low R and C, ff hot at 1.62 V, and others) were run once
   outside CI and are recorded in the design notes. There the own 50 mV
@@ -821,14 +913,17 @@ What was simulated, and what was not:
 * Noise comes from ngspice .noise at the operating point. The filter is
   continuous-time, so no periodic noise analysis is needed, but flicker
   noise below 20 MHz and the noise of the supply are not included.
-* Stability is shown by the phase margin of each common-mode loop, broken
-  at its node in a separate fixture, and by transients from power-up and
-  from two latched states. The fixture checks each loop's sign and its
-  node's operating point before it takes the margin. The phase of the nl1
-  and nc2 loops rises by more than half a turn before unity and is folded
-  before the margin is read. A closed-loop common-mode step of nl1, which
-  settles with no ring, was run at tt only.
+* Stability is shown by a closed-loop common-mode step into every node at
+  codes 0 and 31 on the whole extracted filter, by the phase margin of each
+  loop broken at its node in a separate fixture, and by transients from
+  power-up and from two latched states. The phase of the nl1 and nc2 loops
+  rises by more than half a turn before unity, so their folded margin is
+  not a stability figure on its own.
+* Supply rejection is shown at 30 MHz and over 20 to 40 MHz on the
+  extracted blocks, without mismatch at every corner and with 10 mismatch
+  samples at tt. Ripple on vss and the package's supply impedance are not
+  included.
 * The model carries no excess phase and no even-order distortion, and the
   buffers and the CMFBs enter the model filter as linear loads.
-* Not simulated at all: ageing, ESD, latch-up, the package, substrate
-  noise and supply ripple rejection.
+* Not simulated at all: ageing, ESD, latch-up, the package and substrate
+  noise.

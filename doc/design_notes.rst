@@ -997,16 +997,23 @@ lines:
      - CMRR
    * - tt
      - -72.8 / -73.6 dB
-     - PSRR_TT
-     - CMRR_TT
+     - 59.9 dB
+     - 83.4 dB
    * - ss_cold
      - -76.2 / -76.5 dB
-     - PSRR_SS
-     - CMRR_SS
+     - 62.4 dB
+     - 87.9 dB
    * - ff_hot
      - -72.3 / -73.5 dB
-     - PSRR_FF
-     - CMRR_FF
+     - 59.8 dB
+     - 79.5 dB
+
+The figures come from the release run at commit 5073e3c (extracted
+layout, no mismatch). PSRR and CMRR are referred to the input at 30 MHz.
+With mismatch the supply response is set by the devices, not the wiring:
+over 10 samples at tt (``make rejection-mismatch``, same commit) the worst
+supply response from 20 to 40 MHz is -43.7 to -53.0 dB, the PSRR at 30 MHz
+32.3 to 53.0 dB and the CMRR 48.8 to 75.6 dB.
 
 In the gyrator every matched p and n device now has the same diffusion and
 the same total junction on every net. The largest p to n differences of a
@@ -1044,7 +1051,7 @@ of n1, nl1, nl2 and nc2 in turn, 400 ns apart, with a 0.5 ns step, and takes
 each node's settling to 2% of its change and its overshoot. Before the steps
 every node must sit within 0.15 V of vcm, or the run started latched.
 
-.. list-table:: Common-mode steps, all blocks extracted (settling in ns, overshoot in %)
+.. list-table:: Common-mode steps, all blocks extracted, release run at commit 5073e3c (settling in ns, overshoot in %)
    :header-rows: 1
 
    * - Node
@@ -1052,23 +1059,23 @@ every node must sit within 0.15 V of vcm, or the run started latched.
      - ss_cold
      - ff_hot
    * - n1
-     - 92 to 99, 8 to 10
-     - 55 to 113, 1 to 5
-     - 79 to 82, 14 to 16
+     - 94 to 100, 8 to 11
+     - 54 to 116, 2 to 5
+     - 81 to 83, 15 to 17
    * - nl1
-     - 43 to 46, 56 to 57
-     - 50 to 57, 39 to 42
-     - 31 to 34, 74 to 75
+     - 45 to 47, 57 to 58
+     - 51 to 58, 40 to 42
+     - 32 to 36, 75 to 76
    * - nl2
-     - 98 to 102, 9 to 11
-     - 93 to 119, 3 to 6
-     - 82 to 84, 16 to 17
+     - 100 to 104, 10 to 12
+     - 98 to 122, 3 to 6
+     - 83 to 85, 16 to 18
    * - nc2
-     - 46 to 48, 56 to 58
-     - 52 to 59, 40 to 42
-     - 32 to 39, 75 to 76
+     - 47 to 49, 57 to 59
+     - 53 to 60, 40 to 43
+     - 40 to 41, 76 to 77
 
-The inner nodes overshoot by 39 to 76% and settle in under 60 ns without
+The inner nodes overshoot by 40 to 77% and settle in 60 ns or less without
 ringing, which is the response of a loop with a right-half-plane zero well
 above its crossover. The outer nodes settle more slowly because their
 capacitors are five times larger.
@@ -1081,7 +1088,7 @@ each node's common mode and kick the NMOS tails' gates through their
 drain capacitance, and vbn sits behind a 20 kohm filter resistor. vt (the
 source of the vcm replica) follows vbn through its current sink, and vcm
 follows vt. The vbn filter capacitor is now 6 pF in place of 1 pF (2 pF
-gave 190 ns), which brought the worst case to 119 ns and also lowers the
+gave 190 ns), which brought the worst case to 122 ns and also lowers the
 tails' noise. vt with 20 pF of its own did the same, at more area.
 
 Bench sizes

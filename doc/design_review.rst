@@ -449,7 +449,7 @@ block.
        followers into their tails) and what the folded margin means.
      - cm_step bench at every corner, codes 0 and 31 (own row: settling
        within 2% in at most 200 ns, overshoot printed)
-     - met: 119 ns worst
+     - met: 122 ns worst
        (ss_cold), after the vbn
        filter grew to 6 pF
    * - V10

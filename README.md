@@ -1,6 +1,6 @@
 # gmc_bpf: 30 MHz fourth-order Gm-C band-pass filter
 
-gmc_bpf is a fully differential fourth-order Gm-C band-pass filter for the IF strip of an automotive tuner, on SKY130 with one supply of 1.62 to 1.98 V from -40 to 125 C. It is centred on 30 MHz with a 10 MHz bandwidth and emulates a doubly terminated Butterworth ladder, scaled to 2 kohm, with improved floating current sources (IFCS). A constant-gm bias sets Gm against one poly resistor, and a 5-bit current DAC on the trim pins centres the filter at test. Both resonators are one drawn gyrator cell, placed twice. Open trim pins read code 16, and pd turns the filter off.
+gmc_bpf is a fully differential fourth-order Gm-C band-pass filter for the IF strip of an automotive tuner, on SKY130 with one supply of 1.62 to 1.98 V from -40 to 125 C. It is centred on 30 MHz with a 10 MHz bandwidth and emulates a doubly terminated Butterworth ladder, scaled to 2 kohm, with improved floating current sources (IFCS). A constant-gm bias sets Gm against one poly resistor, and a 5-bit current DAC on the trim pins centres the filter at test. Every block is drawn in Magic: the gyrator, placed twice for both resonators, the core, the bias block and io. Open trim pins read code 16, and pd turns the filter off.
 
 ```
 inp, inn ──► input_net ──► G1 ──► [n1] ◄── G2 (source termination)
@@ -19,54 +19,78 @@ Every node [ ] has its MIM capacitor pair and one push-pull CMFB.
 
 ## Results
 
-From `signoff run signoff/gmc_bpf.toml --release` at commit 5d385cb (run A of the datasheet), which ends SIGNOFF PASS. The gyrator (G3 and G4 on n1, G8 and G7 on nl2, each with its inner node's capacitors and series resistors and the CMFBs of both its nodes) is simulated from its extracted layout, in both places, in every bench that holds the whole filter, and the other blocks from their schematics with estimated wire loads. The CMFB bench rebuilds each node with the gyrator's extracted wire load, because a loop can only be opened outside the hierarchy. The tool labels every row "on the schematic" because most blocks are schematics. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 125 C, low R and C), each trimmed at 27 C with its own code.
+From `signoff run signoff/gmc_bpf.toml --release` at commit 5073e3c, which ends SIGNOFF PASS with every row met and the four planted circuit faults caught. Every bench that holds the whole filter simulates the four drawn blocks from their extractions (the gyrator in both places, the core, the bias block and io), and the tool labels those rows as met on the configured netlists. The CMFB deck, the model bench and the quad ratio take the leaf cells' schematics, because they open the loops or read one cell alone, and the tool labels them "on the schematic". Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 125 C, low R and C), each trimmed at 27 C with its own code.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| f0 after trim at 27 C | 29.25 to 30.75 MHz | 29.90 (code 14) | 30.24 (code 25) | 29.66 (code 5) |
-| f0 at -40 and 125 C, 27 C code held | 26.4 to 33.6 MHz | 29.08 to 29.75 | 29.13 to 30.34 | 29.02 to 29.24 |
-| f0 after trim, 10 mismatch samples | 29.25 to 30.75 MHz | 29.63 to 30.34 | 29.77 to 30.25 (own row) | 29.51 to 30.40 (own row) |
-| -3 dB bandwidth | 8 to 12 MHz | 10.09 | 9.86 | 9.85 |
-| -3 dB bandwidth, 10 mismatch samples | 8 to 12 MHz | 9.96 to 10.22 | 10.10 to 10.25 (own row) | 9.91 to 10.21 (own row) |
-| passband bandwidth (own row) | 9.5 to 10.5 MHz | 10.09 | 9.86 | 9.85 |
+| f0 after trim at 27 C | 29.25 to 30.75 MHz | 29.68 (code 14) | 30.01 (code 25) | 30.44 (code 6) |
+| f0 at -40 and 125 C, 27 C code held | 26.4 to 33.6 MHz | 28.86 to 29.54 | 28.91 to 30.14 | 29.81 to 30.00 |
+| f0 after trim, 10 mismatch samples | 29.25 to 30.75 MHz | 29.75 to 30.33 | 29.77 to 30.18 (own row) | 29.49 to 30.26 (own row) |
+| -3 dB bandwidth | 8 to 12 MHz | 9.85 | 9.66 | 9.94 |
+| -3 dB bandwidth, 10 mismatch samples | 8 to 12 MHz | 9.90 to 10.08 | 9.96 to 10.12 (own row) | 9.74 to 9.98 (own row) |
+| passband bandwidth (own row) | 9.5 to 10.5 MHz | 9.85 | 9.66 | 9.94 |
 | passband dip between the humps (own row) | at most 0.3 dB | 0 | 0 | 0 |
-| rejection at 10 MHz | at least 27 dB | 35.3 | 34.3 | 34.7 |
-| rejection at 90 MHz | at least 27 dB | 36.2 | 36.2 | 36.8 |
-| THD, 400 mVpp at 30 MHz | at most 3 % | 0.16 | 0.03 | 0.07 |
-| output noise, 20 to 40 MHz | at most 300 uVrms | 139 | 107 | 176 |
+| rejection at 10 MHz | at least 27 dB | 35.3 | 34.3 | 35.4 |
+| rejection at 90 MHz | at least 27 dB | 36.7 | 36.7 | 36.6 |
+| THD, 400 mVpp at 30 MHz | at most 3 % | 0.12 | 0.03 | 0.13 |
+| output noise, 20 to 40 MHz | at most 300 uVrms | 140 | 108 | 175 |
 | power at code 31 | at most 12 mW (tt) | 3.60 | - | - |
-| selectivity from power-up and latched starts | at least 20 dB | 35.1 | 34.0 | 34.7 |
-| CMFB phase margin, codes 0 and 31 | at least 45 deg | 61.9 to 74.5 | 67.3 to 80.8 | 56.8 to 69.7 |
-| bias settling, 1 and 100 us ramps | at most 10 us | 0 to 2.78 | 0 to 3.82 | 0 to 2.26 |
-| least Vds - Vdsat, codes 0 and 31 (own row) | at least 50 mV | 66.9 to 78.2 | 53.8 to 60.9 | 67.1 to 73.2 |
-| f0 at code 0 at 27 C (own row) | at most 28.5 MHz | 18.74 | 14.84 | 24.38 |
-| f0 at code 31 at 27 C (own row) | at least 31.5 MHz | 42.12 | 33.59 | 54.04 |
-| step from code 0 to 1 (own row) | at most 4.5 % | 4.46 | 4.49 | 4.40 |
-| f0 at 1.62 and 1.98 V, 1.8 V code held (own row) | at most 2 % | 1.61 | 1.81 | 1.55 |
-| model f0 against transistors, same code | at most 3 % | 1.38 | 1.33 | 1.52 |
+| selectivity from power-up and latched starts | at least 20 dB | 35.0 | 33.9 | 35.3 |
+| CMFB phase margin, codes 0 and 31 | at least 45 deg | 61.8 to 74.1 | 67.2 to 80.3 | 56.8 to 69.5 |
+| bias settling, 1 and 100 us ramps | at most 10 us | 0 to 3.33 | 0 to 4.85 | 0 to 2.48 |
+| least Vds - Vdsat, codes 0 and 31 (own row) | at least 50 mV | 66.9 to 78.2 | 53.9 to 61.0 | 67.1 to 73.3 |
+| f0 at code 0 at 27 C (own row) | at most 28.5 MHz | 18.60 | 14.73 | 24.18 |
+| f0 at code 31 at 27 C (own row) | at least 31.5 MHz | 41.80 | 33.34 | 53.61 |
+| step from code 0 to 1 (own row) | at most 4.5 % | 4.46 | 4.44 | 4.44 |
+| f0 at 1.62 and 1.98 V, 1.8 V code held (own row) | at most 2 % | 1.61 | 1.75 | 1.55 |
+| model f0 against transistors, same code | at most 3 % | 0.74 | 0.75 | 0.79 |
 | quad cell Gm over unit cell Gm (own row) | 3.9 to 4.1 | 4.000 | 4.002 | 3.999 |
-| f0 with the trim pins open against code 16 (own row) | at most 1 % | 6e-8 | 7e-8 | 3e-6 |
-| pin current against its pull at 1.98 V (own row) | at most 100 nA | 24.9 | 15.1 | 41.7 |
-| supply current in power-down (own rows) | at most 1 uA (tt), 20 uA (ff_hot) | 0.031 | 0.0058 (printed) | 2.31 |
-| selectivity 10 us after pd falls, from both latched states (own row) | at least 20 dB | 35.1 | 34.0 | 34.7 |
+| f0 with the trim pins open against code 16 (own row) | at most 1 % | 8e-8 | 6e-8 | 3e-6 |
+| pin current against its pull at 1.98 V (own row) | at most 100 nA | 24.9 | 14.9 | 42.6 |
+| supply current in power-down (own rows) | at most 1 uA (tt), 20 uA (ff_hot) | 0.034 | - | 2.30 |
+| selectivity 10 us after pd falls, from both latched states (own row) | at least 20 dB | 35.1 | 34.0 | 35.3 |
+| bias restart after pd falls (own row) | at most 10 us | 2.83 | 3.19 | 2.65 |
+| supply to differential output, worst 20 to 40 MHz, no mismatch (own row) | at most -70 dB | -72.8 | -76.2 | -72.3 |
+| common-mode step settling, every node, codes 0 and 31 (own row) | at most 200 ns | 104 | 122 | 85 |
 
-The locked mismatch rows run at tt, and the own rows marked so repeat them at ss_cold and ff_hot. The centre gain is -13.7 dB at tt. Bandwidth, rejection, THD and the passband rows are taken at each corner's own temperature. The passband has a single maximum at every corner, so its dip reads 0. The model's f0 lies under the transistors' at every corner. All four planted circuit faults are caught in the same run at every corner: the quad cell's NMOS input pair left at the unit size (quad_ratio 3.50 to 3.64), the load termination wired as a negative resistor (bandwidth 0.06 to 0.58 MHz), the CMFB's error pair crossed (phase margin 0) and the start-up injector left out (selectivity after power-down -81.7 to -32.4 dB). The datasheet, `doc/datasheet.rst`, gives the same figures with min, typical and max, the production trim procedure, power-down and the open pins, the temperature drift, THD against amplitude, noise, power and the model's parameters.
+The locked mismatch rows run at tt, and the own rows marked so repeat them at ss_cold and ff_hot. The centre gain is -13.6 dB at tt. Bandwidth, rejection, THD and the passband rows are taken at each corner's own temperature. The passband has a single maximum at every corner, so its dip reads 0. All four planted circuit faults are caught in the same run at every corner: the quad cell's NMOS input pair left at the unit size (quad_ratio 3.50 to 3.63), the load termination wired as a negative resistor in the core's level and drawing (bandwidth 0.23 to 0.72 MHz), the CMFB's error pair crossed (phase margin 0) and the start-up injector left out of the bias block (restart 12 us, the end of the run). The datasheet, `doc/datasheet.rst`, gives the same figures with min, typical and max, the production trim procedure, power-down and the open pins, the temperature drift, THD against amplitude, noise, power, supply and common-mode rejection and the model's parameters.
 
-Items still open, with their figures and reasons, are listed in `signoff/pending`, which `make test` prints. Only the crossings' headroom miss at code 31 is left there, after three recorded attempts. The design notes in `doc/design_notes.rst` hold the changes from the 0.18 um original, the headroom inequalities, the trim range, the supply drift, the pulls and power-down, the layout, the passband and its compensation, the review runs, the crossings and the design failures, and `doc/design_review.rst` the reviews with their status.
+### Supply and common-mode rejection
 
-### Drawn gyrator
+The `rejection` bench drives 1 V of ac on the supply, on the input common mode and on the differential input after trim. Without mismatch the drawn blocks' p and n halves mirror each other, and the figures below come from the same release run (extracted layout). With mismatch the devices set them: over 10 samples at tt (`make rejection-mismatch`, commit 5073e3c, `doc/records/rejection_mismatch.csv`) the PSRR at 30 MHz is 32.3 to 53.0 dB, the CMRR 48.8 to 75.6 dB and the worst supply response from 20 to 40 MHz -43.7 to -53.0 dB.
 
-The gyrator (a unit cell, a quad cell, the inner node's capacitors with a series resistor on each side, and the CMFBs of both its nodes) is drawn in Magic and signed off alone by `signoff/gyrator.toml` (SIGNOFF PASS at commit 6bb72e3, run B of the datasheet). The filter places it on n1 and on nl2, and every bench that holds the whole filter simulates its extraction in both places. The layout is clean in the kit's KLayout deck and in Magic's full rules, matches the schematic, and a planted layout fault is caught by LVS. Each corner runs at the filter's 27 C trim code.
+| Figure, at 30 MHz, referred to the input | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| PSRR, no mismatch | 59.9 dB | 62.4 dB | 59.8 dB |
+| CMRR, no mismatch | 83.4 dB | 87.9 dB | 79.5 dB |
+| PSRR, 10 mismatch samples | 32.3 to 53.0 dB | - | - |
+| CMRR, 10 mismatch samples | 48.8 to 75.6 dB | - | - |
 
-| Row | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| L at 30 MHz, differential, extracted | 3 to 7 uH | 4.62 | 4.49 | 5.37 |
-| L against the schematic's at the same code | at most 3 % | 0.93 | 2.12 | 2.89 |
-| Q at 30 MHz, extracted (magnitude) | at least 40 | -446 | +66.7 | -91.2 |
-| largest coupling between the outer and inner node | at most 5 fF | 1.26 | 1.26 | 1.26 |
-| largest p and n difference of a node's couplings | at most 1 fF | 0.90 | 0.90 | 0.90 |
+Items still open, with their figures and reasons, are listed in `signoff/pending`, which `make test` prints: the crossings' headroom miss at code 31, after three recorded attempts, the supply-rail record and the per-block shares of the supply response. The design notes in `doc/design_notes.rst` hold the changes from the 0.18 um original, the headroom inequalities, the trim range, the supply drift, the pulls and power-down, the layout of every block, the supply rejection, the common-mode steps, the bench sizes, the passband and its compensation, the review runs, the crossings and the design failures, and `doc/design_review.rst` the reviews with their status.
 
-![gyrator layout](doc/gyrator_layout.png)
+### Drawn blocks
+
+Each block is drawn by one short Magic script in `layout/` and signed off alone by its own configuration (`signoff run signoff/BLOCK.toml`, each SIGNOFF PASS at commit 5073e3c): clean in the kit's KLayout deck and in Magic's full rules, LVS against its xschem leaves, and rows on what its drawing could break. Each corner runs at the filter's 27 C trim code. The gyrator's planted layout fault (the NMOS input drains shorted in the shared IFCS drawing) is caught by LVS.
+
+| Block | Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| gyrator (111 x 268 um) | L at 30 MHz, differential, extracted | 3 to 7 uH | 4.64 | 4.51 | 5.03 |
+| | L against the schematic's at the same code | at most 3 % | 0.53 | 2.51 | 2.41 |
+| | Q at 30 MHz, extracted (magnitude) | at least 40 | 224 | 78.1 | 92.9 |
+| | largest coupling between the outer and inner node | at most 5 fF | 1.23 | 1.23 | 1.23 |
+| | largest p and n difference of a node's couplings | at most 1 fF | 0.81 | 0.81 | 0.81 |
+| core (232 x 221 um) | outer nodes' capacitance, extracted against the schematic | at most 1 % | 0.31 | 0.27 | 0.34 |
+| bias (203 x 240 um) | DAC DNL over the 32 codes | at most 0.5 LSB | 5e-5 | 1e-5 | 2e-4 |
+| | DAC monotonic | every step up | yes | yes | yes |
+| io (90 x 126 um) | input divider ratio, extracted against the schematic | at most 1 % | 0.31 | 0.27 | 0.36 |
+| | followers' gain at 30 MHz into 2 pF against the schematic | at most 0.1 dB | 0.0007 | 0.0070 | 0.0009 |
+
+The four blocks take 0.171 mm^2 with the gyrator twice, before the top's straps. The gyrator's Q is -224 at tt and -93 at ff_hot with its sign, and the followers' gain is -1.39 dB at tt.
+
+| | |
+|---|---|
+| ![gyrator layout](doc/gyrator_layout.png) | ![core layout](doc/core_layout.png) |
+| ![bias layout](doc/bias_layout.png) | ![io layout](doc/io_layout.png) |
 
 ## Pins
 
@@ -92,6 +116,19 @@ make test
 ```
 
 `make test` runs the unit tests, netlists the xschem schematics, draws every block (`make layout`) and merges the fingers of each extraction (`make pex`), then runs `signoff run` on every configuration in `signoff/` (gmc_bpf, gyrator, core, bias and io), and prints the pending list. `.ci/run` does the same on a clean clone. CI_TIME_SENTENCE
+
+The benches of the whole filter are sized to what they measure (6 us transients at 0.25 ns for selectivity, 400 ns windows for the common-mode steps, the start-up fault on the bias block alone). Their times in the release run at commit 5073e3c on this machine (`-j 8`), each the sum over the corners of every run's wall time, were:
+
+| Bench | Runs | Time | Bench | Runs | Time |
+|---|---|---|---|---|---|
+| trim (with 30 mismatch samples) | 42 | 706 s | pins_open | 3 | 96 s |
+| thd | 3 | 626 s | rejection | 3 | 76 s |
+| function (three starts at once) | 3 | 513 s | supply | 3 | 64 s |
+| powerdown (two wake-ups at once) | 3 | 499 s | model | 3 | 63 s |
+| startup | 6 | 249 s | noise, cm_step | 3 each | 59 s each |
+| cmfb | 3 | 125 s | headroom, range, wake, power | 3, 3, 3, 1 | 46, 28, 15, 6 s |
+
+The four planted faults took 90 s and the whole release run 10 min 22 s.
 
 Every leaf cell is also drawn in xschem. `make schematics` netlists them into `build/xschem/` with the kit's xschemrc, and the benches simulate those netlists. Each schematic is its leaf's only source, with the reason for each size beside the device, and the schematic notes ("Schematics of the leaf cells") record how they replaced the earlier SPICE copies. `make model` compiles the Verilog-A model of the IFCS with OpenVAF.
 
