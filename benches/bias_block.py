@@ -2,7 +2,7 @@ import os
 import re
 
 from . import measure, spice
-from .inductor import inline
+from .schematic import inline
 from .runs import note
 
 CODES = range(32)

@@ -4,14 +4,14 @@ from collections import defaultdict
 
 from . import measure, spice
 from .couplings import NUMBER, SCALE, CouplingError, read
-from .inductor import BIAS, inline
+from .inductor import BIAS
 from .runs import note
+from .schematic import SUFFIX, copy_hierarchy, supply_and_trim
 
 FREQUENCY = 30e6
 NODES = ("n1p", "n1n", "nl2p", "nl2n")
 SCHEMATIC = ("circuit/core.spice", "circuit/outer_cap.spice", "build/xschem/ifcs.spice")
 RENAMED = ("core", "ifcs")
-SUFFIX = "_schematic"
 
 # p and n names of the outer nodes, the inputs and each cell's inner nets
 MIRRORED = {"n1p": "n1n", "nl2p": "nl2n", "y1": "y2", "dn1": "dn3", "dp2": "dp4"}
@@ -20,46 +20,13 @@ P_SIDE = ("n1p", "nl2p", "y1", "dn1", "dp2")
 SHARED = ("vdd", "vss", "vbn", "vbp", "vcn", "vcp")
 
 
-# SCHEMATIC COPY
-# The netlist that signoff supplies defines core, so the schematic hierarchy is written again
-# under names of its own, wire loads inlined.
-
-def rename(lines, renamed=RENAMED):
-    names = {name: name + SUFFIX for name in renamed}
-    out = []
-    for line in lines:
-        code, _, comment = line.partition(";")
-        words = code.split()
-        if words and words[0].lower() in (".subckt", ".ends") and len(words) > 1:
-            words[1] = names.get(words[1].lower(), words[1])
-        elif words and words[0].lower().startswith("x"):
-            plain = [index for index, word in enumerate(words) if "=" not in word]
-            words[plain[-1]] = names.get(words[plain[-1]].lower(), words[plain[-1]])
-        else:
-            out.append(line)
-            continue
-        out.append(" ".join(words) + (f" ;{comment}" if comment else ""))
-    return out
-
-
-def schematic_copy(setup):
-    lines = []
-    for name in SCHEMATIC:
-        lines += inline(setup.root / name, setup.root)
-    path = setup.run_dir / "core_schematic.spice"
-    path.write_text("\n".join(rename(lines)) + "\n")
-    return path
-
-
 # DECK
 # The bias block's schematic sets the cells' bias at the corner's trim code. Every outer node and
 # both inputs sit at its vcm through a buffered source, so each node is driven in turn while the
 # others stay at AC ground.
 
 def body(cell):
-    lines = ["vsup vdd 0 {vdd}", "vgnd vss 0 0"]
-    for bit in reversed(range(5)):
-        lines += [f"vt{bit} t{bit} 0 {{vdd*(floor(code/{2 ** bit})%2)}}", f"rt{bit} t{bit} trim{bit} 1k"]
+    lines = supply_and_trim()
     lines += [
         "xbias trim4 trim3 trim2 trim1 trim0 vss vbn vbp vcn vcp vbc vbs vcm vdd vss bias",  # pd low
         "ecm vcm_ac 0 vcm 0 1",
@@ -108,7 +75,8 @@ def error_pct(value, reference):
 
 def bench_core_caps(setup):
     drawn = capacitances(setup, "extracted", "core", [])
-    schematic = capacitances(setup, "schematic", "core" + SUFFIX, [schematic_copy(setup)])
+    copy = copy_hierarchy(setup, SCHEMATIC, RENAMED, "core")
+    schematic = capacitances(setup, "schematic", "core" + SUFFIX, [copy])
     errors = {node: error_pct(drawn[node], schematic[node]) for node in NODES}
     for node in NODES:
         note(f"{node}: {drawn[node] * 1e12:.4f} pF extracted, {schematic[node] * 1e12:.4f} pF schematic, "

@@ -31,40 +31,9 @@ class NetlistError(ValueError):
 
 # NETLIST
 
-def read_subcircuits(paths):
-    """{name: [(instance, subcircuit), ...]} from the .subckt blocks of the given files."""
-    cells, current = {}, None
-    for path in paths:
-        lines = Path(path).read_text(errors="replace").splitlines()
-        joined = []
-        for line in lines:
-            if line.startswith("+") and joined:
-                joined[-1] += " " + line[1:]
-            else:
-                joined.append(line)
-        for line in joined:
-            words = line.split(";")[0].split()
-            if not words or words[0].startswith("*"):
-                continue
-            keyword = words[0].lower()
-            if keyword == ".subckt":
-                current = words[1].lower()
-                if current in cells:
-                    raise NetlistError(f"subcircuit {current} defined twice")
-                cells[current] = []
-            elif keyword == ".ends":
-                current = None
-            elif current and keyword.startswith("x"):
-                plain = [word for word in words[1:] if "=" not in word]
-                if not plain:
-                    raise NetlistError(f"instance {words[0]} in {current} names no subcircuit")
-                cells[current].append((keyword, plain[-1].lower()))
-    return cells
-
-
-def read_nodes(paths):
-    """{subcircuit: {instance: [nodes]}} of the kit MOS devices in the given files."""
-    nodes, current = {}, None
+def statements(paths):
+    """(subcircuit or None, words) of every statement of the given files, continuation lines joined."""
+    current = None
     for path in paths:
         joined = []
         for line in Path(path).read_text(errors="replace").splitlines():
@@ -79,13 +48,39 @@ def read_nodes(paths):
             keyword = words[0].lower()
             if keyword == ".subckt":
                 current = words[1].lower()
-                nodes.setdefault(current, {})
-            elif keyword == ".ends":
+            yield current, words
+            if keyword == ".ends":
                 current = None
-            elif current and keyword.startswith("x"):
-                plain = [word.lower() for word in words[1:] if "=" not in word]
-                if len(plain) == 5 and KIT_MOS.match(plain[-1]):
-                    nodes[current][keyword] = plain[:4]
+
+
+def read_subcircuits(paths):
+    """{name: [(instance, subcircuit), ...]} from the .subckt blocks of the given files."""
+    cells = {}
+    for current, words in statements(paths):
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if current in cells:
+                raise NetlistError(f"subcircuit {current} defined twice")
+            cells[current] = []
+        elif current and keyword.startswith("x"):
+            plain = [word for word in words[1:] if "=" not in word]
+            if not plain:
+                raise NetlistError(f"instance {words[0]} in {current} names no subcircuit")
+            cells[current].append((keyword, plain[-1].lower()))
+    return cells
+
+
+def read_nodes(paths):
+    """{subcircuit: {instance: [nodes]}} of the kit MOS devices in the given files."""
+    nodes = {}
+    for current, words in statements(paths):
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            nodes.setdefault(current, {})
+        elif current and keyword.startswith("x"):
+            plain = [word.lower() for word in words[1:] if "=" not in word]
+            if len(plain) == 5 and KIT_MOS.match(plain[-1]):
+                nodes[current][keyword] = plain[:4]
     return nodes
 
 

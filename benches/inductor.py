@@ -2,72 +2,19 @@ import math
 
 from . import measure, spice
 from .runs import note
+from .schematic import SUFFIX, copy_hierarchy, supply_and_trim
 
 FREQUENCY = 30e6
 BIAS = ("circuit/bias.spice", "build/xschem/cgm_bias.spice", "build/xschem/trim_dac.spice", "build/xschem/bias_dist.spice")
 SCHEMATIC = ("circuit/gyrator.spice", "circuit/bank.spice", "build/xschem/ifcs.spice", "build/xschem/ifcs4.spice",
              "build/xschem/cmfb.spice")
 RENAMED = ("gyrator", "ifcs4", "ifcs", "cmfb")
-SUFFIX = "_schematic"
-
-
-# SCHEMATIC COPY
-# The netlist that signoff supplies already defines gyrator (and, under --schematic, its cells),
-# so the schematic hierarchy is written once more under names of its own, wire loads inlined.
-
-def inline(path, root, depth=0):
-    if not path.is_file():
-        raise spice.SimulationError(f"schematic file missing: {path}")
-    lines = []
-    for line in path.read_text(errors="replace").splitlines():
-        words = line.split()
-        if words and words[0].lower() == ".include":
-            if depth > 2 or len(words) != 2:
-                raise spice.SimulationError(f"{path}: cannot follow {line.strip()}")
-            lines += inline(root / words[1], root, depth + 1)
-        else:
-            lines.append(line)
-    return lines
-
-
-def rename(lines):
-    names = {name: name + SUFFIX for name in RENAMED}
-    out = []
-    for line in lines:
-        code, _, comment = line.partition(";")
-        words = code.split()
-        if words and words[0].lower() in (".subckt", ".ends") and len(words) > 1:
-            words[1] = names.get(words[1].lower(), words[1])
-        elif words and words[0].lower().startswith("x"):
-            plain = [index for index, word in enumerate(words) if "=" not in word]
-            last = plain[-1]
-            words[last] = names.get(words[last].lower(), words[last])
-        else:
-            out.append(line)
-            continue
-        out.append(" ".join(words) + (f" ;{comment}" if comment else ""))
-    return out
-
-
-def schematic_copy(setup):
-    lines = []
-    for name in SCHEMATIC:
-        lines += inline(setup.root / name, setup.root)
-    path = setup.run_dir / "gyrator_schematic.spice"
-    path.write_text("\n".join(rename(lines)) + "\n")
-    return path
 
 
 # DECK
 
 def body(cell):
-    lines = [
-        "vsup vsrc 0 {vdd}",
-        "rsup vsrc vdd 1",
-        "vgnd vss 0 0",
-    ]
-    for bit in reversed(range(5)):
-        lines += [f"vt{bit} t{bit} 0 {{vdd*(floor(code/{2 ** bit})%2)}}", f"rt{bit} t{bit} trim{bit} 1k"]
+    lines = supply_and_trim()
     lines += [
         "xbias trim4 trim3 trim2 trim1 trim0 vss vbn vbp vcn vcp vbc vbs vcm vdd vss bias",  # pd low, running
         # one ampere into a_p and out of a_n, so v(a_p, a_n) is the impedance in ohms
@@ -122,7 +69,8 @@ def error_pct(value, reference):
 
 def bench_inductor(setup):
     drawn = impedance(setup, "extracted", "gyrator", [])
-    schematic = impedance(setup, "schematic", "gyrator" + SUFFIX, [schematic_copy(setup)])
+    copy = copy_hierarchy(setup, SCHEMATIC, RENAMED, "gyrator")
+    schematic = impedance(setup, "schematic", "gyrator" + SUFFIX, [copy])
     l_uh, q = inductor(drawn)
     l_schematic_uh, q_schematic = inductor(schematic)
     note(f"drawn: {l_uh:.4f} uH, Q {q:.2f}; schematic: {l_schematic_uh:.4f} uH, Q {q_schematic:.2f}")

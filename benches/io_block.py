@@ -4,8 +4,8 @@ import re
 from collections import defaultdict
 
 from . import couplings, measure, spice
-from .inductor import inline
 from .runs import note
+from .schematic import SUFFIX, copy_hierarchy, supply_and_trim
 
 FREQUENCY = 30e6
 LOAD = "2p"  # off-chip load of each follower
@@ -14,42 +14,10 @@ BIAS = ("circuit/bias.spice", "build/xschem/cgm_bias.spice", "build/xschem/trim_
         "build/xschem/bias_dist.spice")
 SCHEMATIC = ("circuit/io.spice", "build/xschem/input_net.spice", "build/xschem/sf_buffer.spice")
 RENAMED = ("io", "input_net", "sf_buffer")
-SUFFIX = "_schematic"
 PREFIXES = {"extracted": "", "schematic": "s_"}
 SIDES = (("inp", "inn"), ("y1", "y2"), ("nl2p", "nl2n"), ("outp", "outn"))
 INNER_PREFIXES = ("xbp_", "xbn_")  # the followers' own nets
 PARAMETER = re.compile(r"^(\w+)=(\S+)$")
-
-
-# SCHEMATIC COPY
-# The sign-off netlist already defines io (and, under --schematic, its leaves), so the schematic
-# hierarchy is written once more under names of its own, wire loads inlined.
-
-def rename(lines, names=RENAMED, suffix=SUFFIX):
-    renamed = {name: name + suffix for name in names}
-    out = []
-    for line in lines:
-        code, _, comment = line.partition(";")
-        words = code.split()
-        if words and words[0].lower() in (".subckt", ".ends") and len(words) > 1:
-            words[1] = renamed.get(words[1].lower(), words[1])
-        elif words and words[0].lower().startswith("x"):
-            plain = [index for index, word in enumerate(words) if "=" not in word]
-            words[plain[-1]] = renamed.get(words[plain[-1]].lower(), words[plain[-1]])
-        else:
-            out.append(line)
-            continue
-        out.append(" ".join(words) + (f" ;{comment}" if comment else ""))
-    return out
-
-
-def schematic_copy(setup):
-    lines = []
-    for name in SCHEMATIC:
-        lines += inline(setup.root / name, setup.root)
-    path = setup.run_dir / "io_schematic.spice"
-    path.write_text("\n".join(rename(lines)) + "\n")
-    return path
 
 
 # DECK
@@ -74,13 +42,7 @@ def dut(prefix, cell):
 
 
 def body():
-    lines = [
-        "vsup vsrc 0 {vdd}",
-        "rsup vsrc vdd 1",
-        "vgnd vss 0 0",
-    ]
-    for bit in reversed(range(5)):
-        lines += [f"vt{bit} t{bit} 0 {{vdd*(floor(code/{2 ** bit})%2)}}", f"rt{bit} t{bit} trim{bit} 1k"]
+    lines = supply_and_trim()
     lines += [
         "xbias trim4 trim3 trim2 trim1 trim0 vss vbn vbp vcn vcp vbc vbs vcm vdd vss bias",
         "evcm vcm_ac 0 vcm 0 1",
@@ -272,7 +234,8 @@ def bench_io_gain(setup):
     if missing:
         raise spice.SimulationError(f"bias file missing: {', '.join(missing)}")
     title = f"io divider and followers at {FREQUENCY / 1e6:g} MHz, extracted and schematic"
-    text = spice.deck(setup, title, body(), control(), hierarchy=bias + [schematic_copy(setup)])
+    copy = copy_hierarchy(setup, SCHEMATIC, RENAMED, "io")
+    text = spice.deck(setup, title, body(), control(), hierarchy=bias + [copy])
     log = spice.run(setup, "io_gain", text, setup.temp)
 
     ratios = {}

@@ -1,6 +1,6 @@
 import pytest
 
-from benches import core_block, couplings, measure, spice
+from benches import core_block, couplings, measure, schematic, spice
 
 NETLIST = """* core, extracted by Magic
 .subckt core y1 y2 n1p n1n nl2p nl2n vbn vbp vcn vcp vdd vss
@@ -109,7 +109,8 @@ def test_schematic_copy_renames_core_and_ifcs_and_inlines_wire_loads(tmp_path, m
     for name, value in (("SIGNOFF_HEADER", netlist), ("SIGNOFF_NETLIST", netlist),
                         ("SIGNOFF_DIR", tmp_path / "run"), ("SIGNOFF_TEMP", "27")):
         monkeypatch.setenv(name, str(value))
-    text = core_block.schematic_copy(spice.Setup.from_environment(tmp_path)).read_text()
+    setup = spice.Setup.from_environment(tmp_path)
+    text = schematic.copy_hierarchy(setup, core_block.SCHEMATIC, core_block.RENAMED, "core").read_text()
     assert ".subckt core_schematic " in text and ".subckt ifcs_schematic " in text
     assert "xg1 y1 y2 n1p n1n vbn vbp vcn vcp vdd vss ifcs_schematic ; input" in text
     assert "cw1p n1p vss 1f" in text and ".include" not in text.lower()

@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from benches import inductor, measure
+from benches import inductor, measure, schematic
 
 OMEGA = 2 * math.pi * inductor.FREQUENCY
 
@@ -40,7 +40,7 @@ def test_schematic_copy_renames_cells_only():
              "xr b_p bc_p vss sky130_fd_pr__res_high_po w=5.73 l=2.0",
              "xcm a_p a_n vcm vbc vdd vss cmfb ; sense",
              ".ends gyrator"]
-    renamed = inductor.rename(lines)
+    renamed = schematic.rename(lines, inductor.RENAMED)
     assert renamed[0].split()[1] == "gyrator_schematic"
     assert renamed[1].split()[-1] == "ifcs_schematic"
     assert renamed[2] == lines[2]
@@ -50,7 +50,7 @@ def test_schematic_copy_renames_cells_only():
 
 def test_schematic_copy_of_the_project_defines_every_cell(setup_with):
     setup = setup_with("* empty\n")
-    text = inductor.schematic_copy(setup).read_text()
+    text = schematic.copy_hierarchy(setup, inductor.SCHEMATIC, inductor.RENAMED, "gyrator").read_text()
     for name in ("gyrator", "ifcs", "ifcs4", "cmfb"):
         assert f".subckt {name}_schematic " in text
     assert ".include" not in text.lower()

@@ -3,7 +3,7 @@ import math
 
 import pytest
 
-from benches import io_block, measure
+from benches import io_block, measure, schematic
 
 EXTRACTED = """\
 .subckt io inp inn y1 y2 vcm nl2p nl2n outp outn vbs pd vdd vss
@@ -69,7 +69,7 @@ def test_schematic_copy_renames_cells_only():
              "xbp nl2p outp vbs pd vdd vss sf_buffer ; p side",
              "Xsink out vbs vss vss sky130_fd_pr__nfet_01v8 L=1 W=80 nf=40",
              ".ends"]
-    renamed = io_block.rename(lines)
+    renamed = schematic.rename(lines, io_block.RENAMED)
     assert renamed[0].split()[1] == "io_schematic"
     assert renamed[1].split()[-1] == "input_net_schematic"
     assert renamed[2].split(";")[0].split()[-1] == "sf_buffer_schematic"
