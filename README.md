@@ -149,7 +149,7 @@ Every leaf cell is also drawn in xschem. `make schematics` netlists them into `b
 
 The IP has no logic. The trim pins and pd drive transistor inverters in the bias block and are static in use, so there is no logic bench, flow or fault.
 
-Records too long for CI are make targets that write a small CSV file under `doc/records/` with the command and commit of each run, failed runs included: `make trim-curve` (f0 at all 32 codes from the transistors), `make model-curve` (the same from the model, beside the transistors), `make model-thd` (THD against amplitude from the model, with the transistors at 400 mVpp) and `make temperature-sweep` (f0 from -40 to 125 C with the 27 C code held). `make plots` draws the datasheet's plots from them and installs matplotlib for that alone.
+Records too long for CI are make targets that write a small CSV file under `doc/records/` with the command and commit of each run, failed runs included: `make trim-curve` (f0 at all 32 codes from the transistors), `make model-curve` (the same from the model, beside the transistors), `make model-thd` (THD against amplitude from the model, with the transistors at 400 mVpp) `make temperature-sweep` (f0 from -40 to 125 C with the 27 C code held) and `make rejection-mismatch` (PSRR and CMRR over 10 mismatch samples at tt). `make plots` draws the datasheet's plots from them and installs matplotlib for that alone, and `make layout-png` draws the picture of each block with KLayout.
 
 `make review-runs` and `make crossings` stay outside CI. They run the benches that answer the design review and the crossed corners through `signoff sim`, and write the figures to `doc/records/` with the command of each run, failed runs included.
 
