@@ -10,6 +10,9 @@ SWEEP = (201, 20e6, 40e6)  # points, start, stop (0.1 MHz steps)
 CENTRE_HZ = 30e6
 # ac amplitudes of the differential input, the input common mode and vsupply
 DRIVES = {"differential": (1, 0, 0), "common": (0, 1, 0), "supply": (0, 0, 1)}
+# what each drive puts on the circuit's own pins, which must reach at least MIN_DRIVE_V
+APPLIED = {"differential": "mag(v(inp)-v(inn))", "common": "mag(v(inp)+v(inn))/2", "supply": "mag(v(vdd))"}
+MIN_DRIVE_V = 0.5
 # a live filter passes the centre at about -14 dB
 MIN_GAIN_DB = -40.0
 
@@ -21,6 +24,14 @@ def at_frequency(freq_hz, values, frequency):
     if not freq_hz[0] <= frequency <= freq_hz[-1]:
         raise MeasureError(f"rejection: {frequency:g} Hz lies outside the sweep {freq_hz[0]:g} to {freq_hz[-1]:g} Hz")
     return float(np.interp(frequency, freq_hz, values))
+
+
+def check_drive(name, applied):
+    """A drive that never reaches the pins leaves the output at zero, which would read as rejection."""
+    applied = np.asarray(applied, dtype=float)
+    if not np.all(np.isfinite(applied)) or applied.min() < MIN_DRIVE_V:
+        raise MeasureError(f"rejection: the {name} drive reaches the pins at {np.nanmin(applied):g} V, "
+                           f"under {MIN_DRIVE_V:g} V")
 
 
 def rejection(freq_hz, responses):
@@ -35,6 +46,8 @@ def rejection(freq_hz, responses):
             raise MeasureError(f"rejection: no {name} response")
         if len(responses[name]) != len(freq_hz):
             raise MeasureError(f"rejection: the {name} response and the frequency axis differ in length")
+        if not np.all(np.isfinite(responses[name])):
+            raise MeasureError(f"rejection: the {name} response is not finite")
     gain = at_frequency(freq_hz, responses["differential"], CENTRE_HZ)
     if gain < MIN_GAIN_DB:
         raise MeasureError(f"rejection: differential gain {gain:.1f} dB at the centre, so the filter is not working")
@@ -61,10 +74,13 @@ def response(setup, code, name):
     reference = "v(vdd)" if name == "supply" else "1"
     control = [f"ac lin {points} {start:g} {stop:g}",
                f"let response = db((v(outp)-v(outn))/{reference})",
-               f"wrdata {table} response"]
+               f"let applied = {APPLIED[name]}",
+               "set wr_singlescale",
+               f"wrdata {table} response applied"]
     text = spice.deck(setup, f"gmc_bpf {name} drive to the differential output, code {code}", body, control)
     spice.run(setup, label, text, setup.temp)
-    data = spice.read_table(table, 2, rows=points)
+    data = spice.read_table(table, 3, rows=points)
+    check_drive(name, data[:, 2])
     return data[:, 0], data[:, 1]
 
 

@@ -8,8 +8,9 @@ xrlp b_p bc_p vss sky130_fd_pr__res_high_po w=5.73 l=2.0
 xrln b_n bc_n vss sky130_fd_pr__res_high_po w=5.73 l=2.0
 
 * CAPACITORS
-* 2.52 pF a side: the inductor scaled to 2 kohm, and its node scaled down by four. The drawn
-* wiring of b and bc adds 0.36 pF a side (circuit/wire/gyrator.spice), so the bank is 4 x 0.54 pF.
+* 2.52 pF a side: the inductor scaled to 2 kohm, and its node scaled down by four. The bank of
+* 4 x 0.54 pF was sized for 0.36 pF of drawn wiring a side. The present drawing puts 0.33 pF on b
+* and bc (circuit/wire/gyrator.spice), which the gyrator's L rows and the trim absorb.
 xcp1 bc_p vss sky130_fd_pr__cap_mim_m3_1 w=16.3 l=16.3
 xcp2 bc_p vss sky130_fd_pr__cap_mim_m3_1 w=16.3 l=16.3
 xcp3 bc_p vss sky130_fd_pr__cap_mim_m3_1 w=16.3 l=16.3

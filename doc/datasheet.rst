@@ -811,6 +811,10 @@ every run of the whole filter simulates all four extractions (run B).
      - within 0.1 dB of the schematic
 
 The blocks take 0.171 mm2 with the gyrator twice, before the top's straps.
+After run B the gyrator's and the core's wire-load estimates, which their
+schematics carry, were refreshed from the present extractions. Against
+them the gyrator's L error reads 0.79, 2.26 and 2.70 % and the core's row
+0.33, 0.29 and 0.36 %.
 
 .. image:: gyrator_layout.png
    :alt: Layout of the gyrator

@@ -586,9 +586,11 @@ The layout answers three findings of the review of the signed-off design:
   the inner line below, and bc_n the other way round. The largest p to n
   difference of a node's coupling to vdd, vss or a bias line is 0.81 fF
   (bc to vss).
-- **Bank reduced by its wiring.** The extraction puts about 0.36 pF on each
-  side of b and bc. The bank is 4 x 16.3 um squares a side (about 2.16 pF),
-  so the node's total stays at the 2.52 pF of the scaled ladder.
+- **Bank reduced by its wiring.** The first drawing put about 0.36 pF on
+  each side of b and bc. The bank is 4 x 16.3 um squares a side (about
+  2.16 pF), so the node's total stayed at the 2.52 pF of the scaled ladder.
+  The mirrored drawing puts 0.33 pF there, 1% under the ladder's node, which
+  the common trim absorbs.
 
 .. list-table::
    :header-rows: 1
@@ -1357,6 +1359,12 @@ Design failures
   ideal source on a capacitive net, and the trapezoidal rule rings there
   for the rest of the run. The deck now integrates with Gear's method, and
   pd reads 0.01 nA.
+* **Wire loads left from the first drawings.** ``circuit/wire/gyrator.spice``
+  still held the first gyrator's extraction (b_p and b_n 5.5 fF apart to
+  vss, a 9 fF under the mirrored drawing), and the core's file its drawing
+  before the shielded taps. The block rows compare each extraction with a
+  schematic that carries these files, and the CMFB deck loads its nodes with
+  them. Both files are now taken from the present extractions.
 * **Isolated p-well body open.** The bias block's island taps got no riser.
   Every net with a bar, head, tab or tap now gets one.
 

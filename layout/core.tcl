@@ -1,14 +1,4 @@
 # SIZES
-# The unit IFCS as in its schematic: total width, length and fingers, then the folding.
-array set cell_size {
-    in_n   {32 0.3 8}
-    in_p   {36 0.55 6}
-    cas_n  {16 0.3 4}
-    cas_p  {96 0.35 16}
-    tail_n {80 2 20}
-    tail_p {192 2 24}
-    rows_tail 2 rows_cas 1 unit_cas_n 1 unit_cas_p 4
-}
 set node_cap {53.9 56.35}  ;# each of the two units a side of C1 and C2
 
 source layout/primitives.tcl
@@ -93,7 +83,7 @@ set cells {xg1 xg2 xg5 xg6 xg9}
 set x 0
 set tops {}
 foreach cell $cells {
-    lassign [ifcs $cell $x 0 cell_size] start($cell) x_end tops_cell
+    lassign [ifcs $cell $x 0 ifcs_unit] start($cell) x_end tops_cell
     lappend tops $tops_cell
     if {$cell eq "xg1"} {
         set pitch [expr {max($x_end + 1300, ($right - $x_end) / 4)}]

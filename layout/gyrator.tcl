@@ -1,13 +1,6 @@
 # SIZES
-# Every device as in its schematic: total width, length and fingers.
-array set xg3 {
-    in_n   {32 0.3 8}
-    in_p   {36 0.55 6}
-    cas_n  {16 0.3 4}
-    cas_p  {96 0.35 16}
-    tail_n {80 2 20}
-    tail_p {192 2 24}
-}
+# Every device as in its schematic: total width, length and fingers. The unit cell (xg3) takes
+# the sizes of layout/ifcs.tcl.
 array set xg4 {
     in_n   {128 0.3 32}
     in_p   {144 0.55 24}
@@ -33,7 +26,6 @@ set lead_l 2.0  ;# phase-compensation resistor in series with each bank
 # FOLDING
 # rows of the tails and of the PMOS cascode pair, fingers per unit of a cascode pair,
 # and segments of each sense resistor
-array set xg3 {rows_tail 2 rows_cas 1 unit_cas_n 1 unit_cas_p 4}
 array set xg4 {rows_tail 4 rows_cas 2 unit_cas_n 4 unit_cas_p 8}
 set segments 14
 
@@ -268,7 +260,7 @@ set caps_top [expr {$ya + $line_outer + 100}]
 set head [expr {[u [expr {$lead_l - 0.16}]] / 2 + 215}]
 set y_res [expr {$caps_top + 300 + $head + 220}]
 set y_cells [expr {$y_res + $head + 620}]
-lassign [ifcs xg3 0 $y_cells] xs3 xe3 top3
+lassign [ifcs xg3 0 $y_cells ifcs_unit] xs3 xe3 top3
 lassign [ifcs xg4 [expr {$xe3 + 1600}] $y_cells] xs4 xe4 top4
 
 # CHANNEL

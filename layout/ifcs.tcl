@@ -1,3 +1,16 @@
+# UNIT CELL
+# The unit IFCS as in its schematic: total width, length and fingers, then the folding (rows of
+# the tails and of the PMOS cascodes, and fingers per unit of each cascode pair).
+array set ifcs_unit {
+    in_n   {32 0.3 8}
+    in_p   {36 0.55 6}
+    cas_n  {16 0.3 4}
+    cas_p  {96 0.35 16}
+    tail_n {80 2 20}
+    tail_p {192 2 24}
+    rows_tail 2 rows_cas 1 unit_cas_n 1 unit_cas_p 4
+}
+
 # PATTERNS
 # Units in the order A B B A A B .., so that both devices share one centroid. Where each half
 # holds an even number of pairs the second half runs B A A B .., so that the row ends in one

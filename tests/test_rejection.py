@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from benches.measure import MeasureError
-from benches.rejection import rejection
+from benches.rejection import check_drive, rejection
 
 
 def sweep():
@@ -54,4 +54,18 @@ def test_centre_outside_sweep_is_refused():
     freq = np.linspace(35e6, 40e6, 51)
     data = {name: values[:51] for name, values in responses(sweep()).items()}
     with pytest.raises(MeasureError, match="outside the sweep"):
+        rejection(freq, data)
+
+
+def test_drive_that_misses_the_pins_is_refused():
+    with pytest.raises(MeasureError, match="supply drive"):
+        check_drive("supply", np.zeros(201))
+    check_drive("supply", np.full(201, 0.999))
+
+
+def test_infinite_response_is_refused():
+    freq = sweep()
+    data = responses(freq)
+    data["supply"] = np.full(freq.size, -np.inf)
+    with pytest.raises(MeasureError, match="not finite"):
         rejection(freq, data)

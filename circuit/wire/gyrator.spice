@@ -3,24 +3,24 @@
 * resistor (under 0.4 fF) is left out.
 
 * INNER NODE
-cwbp b_p vss 118.6f
-cwbn b_n vss 124.1f
-cwbpd b_p vdd 43.3f
-cwbnd b_n vdd 42.4f
-cwb b_p b_n 30.5f
+cwbp b_p vss 129.7f
+cwbn b_n vss 130.8f
+cwbpd b_p vdd 43.8f
+cwbnd b_n vdd 43.9f
+cwb b_p b_n 28.9f
 cwcp bc_p vss 120.1f  ; bank lines and top-plate fringe
 cwcn bc_n vss 120.9f
 cwc bc_p bc_n 5.8f
 
 * OUTER NODE
-cwap a_p vss 152.5f
-cwan a_n vss 156.5f
-cwapd a_p vdd 44.0f
-cwand a_n vdd 43.3f
-cwa a_p a_n 31.5f
+cwap a_p vss 161.3f
+cwan a_n vss 161.6f
+cwapd a_p vdd 43.9f
+cwand a_n vdd 43.9f
+cwa a_p a_n 30.8f
 
 * OUTER TO INNER
-cwapbp a_p b_p 1.3f
-cwapbn a_p b_n 1.3f
-cwanbp a_n b_p 1.3f
-cwanbn a_n b_n 1.2f
+cwapbp a_p b_p 1.2f
+cwapbn a_p b_n 1.2f
+cwanbp a_n b_p 1.2f
+cwanbn a_n b_n 1.1f

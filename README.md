@@ -85,7 +85,7 @@ Each block is drawn by one short Magic script in `layout/` and signed off alone 
 | io (90 x 126 um) | input divider ratio, extracted against the schematic | at most 1 % | 0.31 | 0.27 | 0.36 |
 | | followers' gain at 30 MHz into 2 pF against the schematic | at most 0.1 dB | 0.0007 | 0.0070 | 0.0009 |
 
-The four blocks take 0.171 mm^2 with the gyrator twice, before the top's straps. The gyrator's Q is -224 at tt and -93 at ff_hot with its sign, and the followers' gain is -1.39 dB at tt.
+After that run the gyrator's and the core's wire-load estimates in `circuit/wire/`, which their schematics and the CMFB deck carry, were refreshed from the present extractions. On the schematic side this moves the gyrator's L error to 0.79, 2.26 and 2.70 % and the core's row to 0.33, 0.29 and 0.36 % (`signoff sim` at the refresh commit); the CMFB margins moved by under 0.03 degree. The four blocks take 0.171 mm^2 with the gyrator twice, before the top's straps. The gyrator's Q is -224 at tt and -93 at ff_hot with its sign, and the followers' gain is -1.39 dB at tt.
 
 | | |
 |---|---|
