@@ -68,7 +68,8 @@ Pins
    * - pd
      - input
      - power-down, CMOS level. High turns every bias current off and holds
-       the outputs near vss. A weak pull-down keeps an open pin running.
+       the outputs near vss. pd has no pull-down and must be driven. Left
+       open, it rises with the supply at power-up and holds the filter off.
    * - vdd
      - supply
      - 1.62 to 1.98 V
@@ -120,8 +121,9 @@ Every figure below comes from one of the runs in this table, at the three
 corners of the specification. tt is tt process at 1.8 V and 27 C, ss_cold
 is ss at 1.62 V and -40 C with high resistance and capacitance, and ff_hot
 is ff at 1.98 V and 125 C with low resistance and capacitance. Each corner
-is trimmed at 27 C with its own code (tt 14, ss_cold 25, ff_hot 6) and then
-measured at its own temperature unless a row says otherwise.
+is trimmed at 27 C at its own supply, with its own code (tt 14, ss_cold 25,
+ff_hot 6), and then measured at its own temperature unless a row says
+otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -420,12 +422,13 @@ mismatch row). Power is bounded at tt only.
 Trim procedure for production test
 ----------------------------------
 
-The filter is trimmed once, at 27 C and 1.8 V. The centre frequency f0 is
-the geometric mean of the outermost -3 dB frequencies around the maximum
-of the differential response, and the bandwidth is their difference.
+The filter is trimmed once, at 27 C and at the supply that it will run at.
+The centre frequency f0 is the geometric mean of the outermost -3 dB
+frequencies around the maximum of the differential response, and the
+bandwidth is their difference.
 
-#. Power the part at 1.8 V and 27 C. Hold the trim pins at code 0 and let
-   the bias settle for 10 us.
+#. Power the part at 27 C and at the supply that it will run at. Hold the
+   trim pins at code 0 and let the bias settle for 10 us.
 #. Drive inp and inn differentially from 100 ohm each side with a swept
    sine of at most 130 mVpp, and load each output with at most 2 pF.
    Measure f0 on a grid of 0.1 MHz or finer.
@@ -445,10 +448,12 @@ trimmed f0 lies within half the largest step (2.25%) of 30 MHz before the
 measurement error (run D).
 Near 27 C, f0 changes by about 0.007 MHz per degree at tt (29.85 MHz at
 20 C and 29.95 MHz at 35 C, run C), so a test temperature of 27 +- 5 C adds
-about 0.04 MHz. The code found at 1.8 V holds f0 within 1.81% over 1.62
-to 1.98 V. At 27 C the three corners trim to codes 14 (tt), 25 (ss_cold)
-and 5 (ff_hot), and the range of 14.8 to 54.0 MHz over codes 0 to 31
-leaves room for mismatch at both ends (runs A and D).
+about 0.04 MHz. The code found at 1.8 V holds f0 within 1.75% over 1.62
+to 1.98 V (run A), which can take f0 outside 29.25 to 30.75 MHz at another
+supply (tt falls below 29.25 MHz at 1.62 V). The corners' codes are those
+under Verification corners. Codes 0 to 31 span 14.73 to 53.61 MHz at 27 C
+over the three corners (run A), which leaves room for mismatch at both
+ends.
 
 .. image:: trim_curve.png
    :alt: f0 at 27 C against the trim code at three corners, transistors and model
@@ -834,10 +839,11 @@ Power-down and open pins
 pd high turns every bias current off. The reference's gates go to their
 off rails, the start-up is held off, every tail, cascode and CMFB gate goes
 to the rail that turns it off, and a PMOS switch opens each follower's
-drain while the outputs are held at vss. An open pd pin is held low by a
-keeper and the filter runs. Open trim pins read code 16 (trim4 high, the
-others low) through pulls mirrored from the reference and keepers from each
-pin's own inverter. A pin driven against its pull draws at most 0.1 uA.
+drain while the outputs are held at vss. pd has no pull-down and must be
+driven. Left open, it rises with the supply at power-up and holds the
+filter off. Open trim pins read code 16 (trim4 high, the others low)
+through pulls mirrored from the reference and keepers from each pin's own
+inverter. A pin driven against its pull draws at most 0.1 uA.
 
 .. list-table::
    :header-rows: 1

@@ -260,9 +260,10 @@ signoff/gmc_bpf.toml trim --corner CORNER`` on the schematic).
 Supply
 ------
 
-A part is trimmed once, at 1.8 V, so f0 must hold over 1.62 to 1.98 V with
-that code. The first landing moved 7.8%, because the reference current, vcm
-and the NMOS tails' Vds all followed vdd. vcm and vt are now referred to vss.
+f0 should move little with the supply once trimmed, so the own supply row
+holds the code found at 1.8 V over 1.62 to 1.98 V. The first landing moved
+7.8%, because the reference current, vcm and the NMOS tails' Vds all
+followed vdd. vcm and vt are now referred to vss.
 
 We split the remaining drift at tt, code 13, by feeding the reference and
 the DAC from a separate supply in a copy of the netlist. With the
@@ -285,8 +286,8 @@ was tried first.
 Open pins and power-down
 ------------------------
 
-The trim pins and pd have a defined state when they are left open, and pd
-high turns the whole filter off.
+The trim pins have a defined state when they are left open. pd must be
+driven, and pd high turns the whole filter off.
 
 .. list-table::
    :header-rows: 1
@@ -304,14 +305,16 @@ high turns the whole filter off.
      - xpull3 to xpull0, nfet_01v8 at W = 0.42 and L = 10 on vnref, and
        the NMOS keepers xkeep3 to xkeep0
    * - pd
-     - low (running)
-     - xpdkeep, an NMOS gated by pdb
+     - not defined (must be driven)
+     - no pull-down; xpdkeep, an NMOS gated by pdb, holds a driven low
 
 The mirrored pulls run only while the bias runs. Each keeper holds only
 the open state, so a pin driven the other way sees the mirrored pull alone
 once its inverter has switched, and the keepers hold open pins while the
 mirrored pulls are off in power-down. The pd keeper is off while pd is
-driven high.
+driven high. Left open, pd rises with the supply at power-up through the
+gates of io's two xenable switches, pdb falls and the keeper stays off, so
+the filter stays off.
 
 With pd high:
 
@@ -333,9 +336,10 @@ clock.
 
 Two benches cover the pins. ``pins_open`` first starts the bias block from
 zero supply with every pin open and requires the pins to read code 16 and
-pd to read low. It then compares the AC response with the trim pins open
-against code 16 driven, at the corner's temperature, and drives every pin
-against its pull at 1.98 V. ``powerdown`` takes the mean current drawn
+pd to read low. Nothing lifts pd on the bias block alone, so that reading
+does not hold for an open pd in the filter. It then compares the AC
+response with the trim pins open against code 16 driven, at the corner's
+temperature, and drives every pin against its pull at 1.98 V. ``powerdown`` takes the mean current drawn
 from vdd and from every pin driven high over 15 to 20 us of a transient
 that starts at zero supply with pd high and the trim pins at the corner's
 27 C code. It then starts the filter from both latched states with the
@@ -377,8 +381,8 @@ with the pins open is that of code 16 (1.75 mA at tt, 1.20 mA at ss_cold,
 2.67 mA at ff_hot). Both latched starts give the same selectivity, because
 power-down clears the latched state. The outputs stay within 1 uV of vss
 in power-down at ff_hot. In the runs made while the circuit was built
-(commit 8890e03, C1 and C2 still at 75 um), pd drew 0.14 to 4.1 nA against
-its pull-down.
+(commit 8890e03, C1 and C2 still at 75 um), pd drew 0.14 to 4.1 nA driven
+high.
 
 The follower's switch drops 75 mV at 235 uA at ss_cold. The follower
 then keeps 0.82 V of Vds over its Vdsat and the sink 0.51 V, and the

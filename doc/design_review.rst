@@ -532,3 +532,25 @@ Review of the plan for the drawn filter
        the bias block
        (0.42 to 0.51 mV);
        pending
+
+Review of the drawn blocks
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 17 8
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - W1
+     - An open pd rises at power-up through io's xenable gates and holds
+       the filter off; a 1.8 V code puts tt under 29.25 MHz at 1.62 V.
+       Documents said otherwise.
+     - Minor, misleads users
+     - Documents corrected
+     - no bench
+     - done

@@ -459,7 +459,7 @@ tap b n vdd [expr {$left + 100}] [expr {$right - 100}] $y
 rect nwell [expr {$left - 100}] [expr {$well_top - 100}] [expr {$right + 100}] [expr {$y + 300}]
 
 # LOGIC NMOS
-# The trim and pd pins' pulls and keepers, below the N halves of their inverters
+# The trim pins' pulls and keepers and pd's keeper, below the N halves of their inverters
 set y [expr {$y + 1000}]
 set y [row $y $vss_tap [side_by_side 0 \
     [list nfet_01v8 0.42 0.15 $inverter_n] \

@@ -196,7 +196,7 @@ for {set bit 3} {$bit >= 0} {incr bit -1} {
 }
 remark 5180 490 "1/570 of the core diode"
 
-note 5000 2200 "POWER-DOWN INPUT" "The pd keeper is the pin's pull-down. It holds an open pin low from power-up and\nis off while pd is driven high, so power-down draws only its leakage."
+note 5000 2200 "POWER-DOWN INPUT" "pd has no pull-down and must be driven. The pd keeper holds a driven low and\nis off while pd is driven high, so power-down draws only its leakage."
 mos pfet_01v8 pdinvp 5000 2450 pdb pd vdd vdd {1 0.5 1 0.29 0.29 2.58 2.58}
 mos nfet_01v8 pdinvn 5000 2650 pdb pd vss vss {0.42 0.5 1 0.1218 0.1218 1.42 1.42}
 mos nfet_01v8 pdkeep 5000 2850 pd pdb vss vss {0.42 10 1 0.1218 0.1218 1.42 1.42}

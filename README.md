@@ -19,7 +19,7 @@ Every node [ ] has its MIM capacitor pair and one push-pull CMFB.
 
 ## Results
 
-From `signoff run signoff/gmc_bpf.toml --release` at commit 5073e3c, which ends SIGNOFF PASS with every row met and the four planted circuit faults caught. Every bench that holds the whole filter simulates the four drawn blocks from their extractions (the gyrator in both places, the core, the bias block and io), and the tool labels those rows as met on the configured netlists. The CMFB deck, the model bench and the quad ratio take the leaf cells' schematics, because they open the loops or read one cell alone, and the tool labels them "on the schematic". Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 125 C, low R and C), each trimmed at 27 C with its own code.
+From `signoff run signoff/gmc_bpf.toml --release` at commit 5073e3c, which ends SIGNOFF PASS with every row met and the four planted circuit faults caught. Every bench that holds the whole filter simulates the four drawn blocks from their extractions (the gyrator in both places, the core, the bias block and io), and the tool labels those rows as met on the configured netlists. The CMFB deck, the model bench and the quad ratio take the leaf cells' schematics, because they open the loops or read one cell alone, and the tool labels them "on the schematic". Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 125 C, low R and C), each trimmed at 27 C at its own supply with its own code.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -99,12 +99,12 @@ After that run the gyrator's and the core's wire-load estimates in `circuit/wire
 | inp, inn | input | differential signal, AC-coupled on chip, 400 mVpp differential full scale, any common mode inside the supply |
 | outp, outn | output | source-follower outputs, each for a load of 2 pF |
 | trim4 to trim0 | input | trim code, static CMOS levels, trim4 the MSB. Weak pulls inside the IP read code 16 when the pins are open |
-| pd | input | power-down, active high. A weak pull-down keeps an open pin running |
+| pd | input | power-down, active high. pd has no pull-down and must be driven. Left open, it rises with the supply at power-up and holds the filter off |
 | vdd, vss | supply | 1.62 to 1.98 V |
 
 ## Trim
 
-The code is found at 27 C by a binary search from the MSB. A bit is kept while the centre frequency stays at or under 30 MHz, and the last kept code k is then compared with k + 1. The one nearer 30 MHz is used. The centre frequency is the geometric mean of the outermost -3 dB edges around the response's maximum. `make` runs this search at tt through the sign-off tool. The datasheet gives the procedure for production test.
+The code is found at 27 C, at the supply that the part will run at, by a binary search from the MSB. A bit is kept while the centre frequency stays at or under 30 MHz, and the last kept code k is then compared with k + 1. The one nearer 30 MHz is used. The centre frequency is the geometric mean of the outermost -3 dB edges around the response's maximum. `make` runs this search at tt through the sign-off tool. The datasheet gives the procedure for production test.
 
 ## Set-up and tests
 
