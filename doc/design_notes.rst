@@ -339,10 +339,10 @@ zero supply with every pin open and requires the pins to read code 16 and
 pd to read low. Nothing lifts pd on the bias block alone, so that reading
 does not hold for an open pd in the filter. It then compares the AC
 response with the trim pins open against code 16 driven, at the corner's
-temperature, and drives every pin against its pull at 1.98 V. ``powerdown`` takes the mean current drawn
-from vdd and from every pin driven high over 15 to 20 us of a transient
-that starts at zero supply with pd high and the trim pins at the corner's
-27 C code. It then starts the filter from both latched states with the
+temperature, and drives every pin against its pull at 1.98 V.
+``powerdown`` takes the mean current drawn from vdd and from every pin
+driven high over 15 to 20 us of a transient that starts at zero supply
+with pd high and the trim pins at the corner's 27 C code. It then starts the filter from both latched states with the
 function bench's three tones, raises pd from 0.1 to 1.1 us, and reads the
 selectivity in the 1 us window that ends 10 us after pd falls. A filter
 that has not woken passes no tone, so the rejected tones are read as no
